@@ -1,0 +1,18 @@
+* MEISA-BAND output noise from 10 to 200 kHz
+.include $ROOT/benches/section.sp
+
+vdd vdd 0 {vdd}
+vref ref_supply 0 {vdd}
+iiref ref_supply iref 1u
+vinp inp_drv 0 dc 0.9 ac 1
+vinn inn_drv 0 dc 0.9
+
+.control
+set num_threads=1
+optran 0 0 0 1u 200u 0
+noise v(outp,outn) vinp dec 100 10k 200k
+setplot noise2
+let uvrms = onoise_total*1e6
+echo "output_uvrms = $&uvrms"
+.endc
+.end

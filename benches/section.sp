@@ -1,0 +1,37 @@
+* MEISA-BAND section fixture: one macro with its modem-side loads and sources
+.include $ROOT/cells/meisa_core.spice
+.include $ROOT/cells/meisa_band.spice
+
+* MODEM REFERENCES
+vvcm vcm_src 0 0.9
+rvcm vcm_src vcm 1k
+
+* CODE PINS
+* CMOS levels from the tester through 1 kOhm; str_* and dac_* are 0 or 1
+vstr2 str2_drv 0 {vdd*str2}
+vstr1 str1_drv 0 {vdd*str1}
+vstr0 str0_drv 0 {vdd*str0}
+vdac4 dac4_drv 0 {vdd*dac4}
+vdac3 dac3_drv 0 {vdd*dac3}
+vdac2 dac2_drv 0 {vdd*dac2}
+vdac1 dac1_drv 0 {vdd*dac1}
+vdac0 dac0_drv 0 {vdd*dac0}
+rstr2 str2_drv str2 1k
+rstr1 str1_drv str1 1k
+rstr0 str0_drv str0 1k
+rdac4 dac4_drv dac4 1k
+rdac3 dac3_drv dac3 1k
+rdac2 dac2_drv dac2 1k
+rdac1 dac1_drv dac1 1k
+rdac0 dac0_drv dac0 1k
+
+* SIGNAL SOURCE IMPEDANCE
+rinp inp_drv inp 1k
+rinn inn_drv inn 1k
+
+* SECTION
+xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 meisa_band
+
+* ADC INPUT LOAD
+cadcp outp 0 2p
+cadcn outn 0 2p

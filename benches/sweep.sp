@@ -1,0 +1,17 @@
+* MEISA-BAND magnitude sweep for centre frequency and peak gain
+.include $ROOT/benches/section.sp
+
+vdd vdd 0 {vdd}
+vref ref_supply 0 {vdd}
+iiref ref_supply iref 1u
+vinp inp_drv 0 dc 0.9 ac 0.5
+vinn inn_drv 0 dc 0.9 ac -0.5
+
+.control
+set num_threads=1
+optran 0 0 0 1u 200u 0
+ac dec 400 15k 150k
+let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+wrdata sweep.txt gain
+.endc
+.end

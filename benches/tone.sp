@@ -1,0 +1,21 @@
+* MEISA-BAND tone from power-up: 100 mV peak differential at 52 kHz
+.include $ROOT/benches/section.sp
+
+* SUPPLY AND REFERENCE RAMP
+vdd vdd 0 pwl(0 0 10u {vdd})
+vref ref_supply 0 pwl(0 0 10u {vdd})
+iiref ref_supply iref pwl(0 0 10u 1u)
+
+* TONE
+vinp inp_drv 0 sin(0.9 0.05 52k)
+vinn inn_drv 0 sin(0.9 -0.05 52k)
+
+.control
+set num_threads=1
+tran 50n 1.02m 0 100n uic
+let vin = v(inp)-v(inn)
+let vout = v(outp)-v(outn)
+linearize vin vout
+wrdata tone.txt vin vout
+.endc
+.end

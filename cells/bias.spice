@@ -1,0 +1,71 @@
+.subckt bias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg
+
+* REFERENCE INPUT
+xref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit, long for matching and output resistance
+xref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+
+* PMOS MASTER
+* The master sink has no cascode on purpose. The vbn generator runs on this current, so a
+* vbn cascode here would give the bias a stable state with no current at all.
+xmaster_sink1 pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xmaster_sink2 pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xmaster_cas pgate vbp master_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.25 uA/um
+xmaster1 master_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit, 64 um2 for about 3% match
+xmaster2 master_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+
+* NMOS CASCODE BIAS
+* vbn is a cascode replica at the 0.5 uA/um limit standing on about 300 kOhm of poly at 1 uA.
+* Every NMOS cascode at or below that density then leaves at least the resistor drop across
+* its sink. A plain small-W/L diode would let that margin grow by about 0.1 V from cold to hot.
+xvbn_src1 vbn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xvbn_src2 vbn_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xvbn_cas vbn vbp vbn_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.25 uA/um
+xvbn_rep vbn vbn vbn_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA on 2 um is the densest cascode allowed
+xvbn_res1 vbn_foot vbn_res1 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm a piece, 0.30 V in all
+xvbn_res2 vbn_res1 vbn_res2 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+xvbn_res3 vbn_res2 vbn_res3 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+xvbn_res4 vbn_res3 vss vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+
+* PMOS CASCODE BIAS
+xvbp_res1 vdd vbp_res1 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm a piece, 0.30 V in all
+xvbp_res2 vbp_res1 vbp_res2 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+xvbp_res3 vbp_res2 vbp_res3 vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+xvbp_res4 vbp_res3 vbp_head vss sky130_fd_pr__res_high_po w=0.35 l=75 ; about 75 kOhm
+xvbp_rep vbp vbp vbp_head vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 1 uA on 2 um is the densest cascode allowed
+xvbp_sink1 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xvbp_sink2 vbp iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+
+* DAC REFERENCE
+xdac_src1 dac_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xdac_src2 dac_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xdac_cas iref_dac vbp dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.25 uA/um
+
+* BUFFER SINK BIAS
+xbuf_src1 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_src2 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_src3 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_src4 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_src5 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_cas vbuf vbp buf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode at 0.25 uA/um
+xbuf_diode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; the buffer's own sink device, at 2.5 uA
+
+* STRING GATE
+* The string is fed at i_vg and its gates hang on vg through a poly resistor. No DC flows in
+* the resistor, so vg is the string's drain voltage, and the resistor with the gate load
+* filters the line.
+xvs_in1 i_vs i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.45 uA unit
+xvs_in2 i_vs i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.45 uA unit
+xvs_sink1 vs_rep i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; four units sink i_vs plus i_vg
+xvs_sink2 vs_rep i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.45 uA unit
+xvs_sink3 vs_rep i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.45 uA unit
+xvs_sink4 vs_rep i_vs vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.45 uA unit
+xinput_rep vdd vcm vs_rep vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; copy of the OTA input device
+xstring7 i_vg vg string6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; copy of the string unit
+xstring6 string6 vg string5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xstring5 string5 vg string4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xstring4 string4 vg string3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xstring3 string3 vg string2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xstring2 string2 vg string1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xstring1 string1 vg vs_rep vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; string unit
+xvg_res i_vg vg vss sky130_fd_pr__res_high_po w=0.35 l=20 ; about 20 kOhm, short and not critical
+.ends

@@ -1,0 +1,36 @@
+.subckt meisa_band vdd vss inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1
++ dac0
+
+* BIAS AND TRIM DAC
+xbias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
+xdac vdd vss dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs idac
+
+* FILTER
+xgin vdd vss inp inn v1p v1n vcm vg vbn vbp ib_gin str2 str1 str0 ota_lo
+xgf1 vdd vss v1p v1n v1n v1p vcm vg vbn vbp ib_gf1 str2 str1 str0 ota_lo
+xcore vdd vss v1p v1n v2p v2n vcm vg vbn vbp ib_g2 ib_gf2 str2 str1 str0 meisa_core
+
+* OUTPUT BUFFER
+xbuf vdd vss v1p v1n outp outn vbuf buffer
+
+* WIRE LOADS
+* estimates from the floorplan: 30 fF on the filter nodes, 20 fF on bias and code nets
+cwv1p v1p vss 30f
+cwv1n v1n vss 30f
+cwv2p v2p vss 30f
+cwv2n v2n vss 30f
+cwoutp outp vss 20f
+cwoutn outn vss 20f
+cwvg vg vss 20f
+cwvbn vbn vss 20f
+cwvbp vbp vss 20f
+cwvbuf vbuf vss 20f
+cwgin ib_gin vss 20f
+cwgf1 ib_gf1 vss 20f
+cwg2 ib_g2 vss 20f
+cwgf2 ib_gf2 vss 20f
+cwstr2 str2 vss 20f
+cwstr1 str1 vss 20f
+cwstr0 str0 vss 20f
+
+.ends meisa_band

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The architecture was reviewed before design by reading, with concrete failing cases worked
+through it. A second reading added three cases (S1 to S3). Each row gives the case, its
+severity, the fix or the reason for none, and the run or test that covers it. "Open" means
+the covering run is not built yet and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At ff, -40 C the untrimmed f0 was 1.42 of 52 kHz and the DAC alone could not pull it
+       back, so the search railed. The fine LSB at ss, 85 C was up to 1.15%.
+     - serious
+     - The DAC feeds the vg and source-node replicas as well as IB, so a DAC step lowers R1
+       while it raises IB. Measured fine span 24.6%, LSB 0.71%, largest coarse step 16.6%,
+       reach 0.43 to 2.05 of 52 kHz before parasitics (ota_hi block scan at the five corners).
+     - f0_trimmed at five corners (met); unit tests of the search on synthetic parts
+       (tests/test_trim.py). The recorded sweep of both codes at ss, 85 C and ff, -40 C
+       is open.
+   * - R2
+     - A bit of 1 bypasses its segment, so f0 rises with the code, while the first search
+       assumed it falls and railed at tt.
+     - serious
+     - Higher codes raise f0 for both codes. The trim checks that the phase rises from
+       string 3 to 4 at the corner in use and stops with an error if not.
+     - tests/test_trim.py (both directions, reversed part raises); the check runs in every
+       trim.
+   * - R3
+     - A replica of one string unit fed a share of 1 uA runs in weak inversion and cannot
+       bias the unit.
+     - serious
+     - The replica is a stack of seven string units, diode connected, fed from a DAC branch
+       and standing on a copy of the input device.
+     - ota_hi and bias benches record vg overdrive (0.17 to 0.30 V) and R1 (166 to
+       256 kOhm at string 4, DAC 14) at the five corners.
+   * - R4
+     - After trim Gm = w0 C, so noise is worst at ss, 85 C with cap low, which the first
+       budget missed.
+     - serious
+     - OTA noise factor budget F of 6 at most. The ota_hi pair measured F = 3.0 at 52 kHz.
+     - noise_slow_hot row. The recorded run at ss, 85 C, cap low is open.
+   * - R5
+     - IB = 1 uA with R1 = 200 kOhm gives Gm 15% high, and the body effect was left out.
+     - serious
+     - Design point recomputed with n of about 1.35. ota_hi reads 3.05 uA/V at tt at
+       string 4, DAC 14.
+     - ota_hi block bench (Gm at the nominal codes, five corners).
+   * - R6
+     - Three CMFB loops on V1: a strong ota_lo CMFB fights gf2's and can starve a 0.1 uA
+       branch.
+     - minor
+     - ota_lo's CMFB is a diode-loaded pair whose correction is limited to one current unit,
+       a quarter of IB (the architecture asked for a fifth; unit devices set the quarter).
+     - cm_stability and startup rows (met at five corners).
+   * - R7
+     - ota_lo units ten times longer fall in other model bins, so Q moves with temperature.
+     - minor
+     - Each ota_lo element is ten ota_hi units in series. A single device ten units long
+       was measured at 0.80 to 0.93 of ten units over the corners, so the rule stands.
+     - hi to lo Gm ratio 9.84 to 10.0 over the corners; reference_match at tt.
+   * - R8
+     - With IB fixed from iref, T after trim ran from 1.7 to 6.6 over the corners.
+     - minor
+     - Joint DAC scaling of IB and R1 (R1), and IB at 4/3 of the DAC current.
+     - ota_hi bench T of 4.3 to 5.4 at the nominal codes.
+   * - R9
+     - The supply table mixed DAC codes.
+     - minor
+     - Every line at DAC 31.
+     - supply_current at DAC 31 (91.5 uA at tt).
+   * - R10
+     - Harmonic weights sum to 0.575, so -40 dBc OTAs miss the -45 dBc stretch row.
+     - minor
+     - T above 4 after trim gives OTA HD3 well under -50 dBc.
+     - thd and thd_typical_stretch rows.
+   * - S1
+     - The trim tone had no amplitude. At 100 mV the OTAs compress by three times their
+       HD3, and a tester trimming with that tone would set f0 high.
+     - serious
+     - The tester tone is 20 mV peak differential, where compression is under 0.1% of Gm.
+       Simulated trims use AC analysis, the small-signal limit of that tone.
+     - A transient probe at 20 mV on one trimmed corner is open.
+   * - S2
+     - V1 was not on a pin, so a second section could only be fed from the buffer outputs,
+       one Vgs below vcm.
+     - serious
+     - v1p and v1n are macro pins.
+     - A trim and reference run with a second section's gin on v1p/v1n is open.
+   * - S3
+     - The HD3 budget ignored compression, and the neighbour rule could keep a low-T code.
+     - serious
+     - When both string neighbours reach 52 kHz the trim keeps the lower string code, which
+       has the higher T. T is above 4 at the nominal codes at every corner.
+     - tests/test_trim.py (neighbour rule); function and thd rows at five corners.

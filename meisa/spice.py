@@ -1,0 +1,111 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# the kit's models are read in HSPICE compatibility mode, as signoff reads them
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf"
+FIGURE = re.compile(rf"^\s*([^\s=]+)\s*=\s*({NUMBER})\s*$", re.IGNORECASE)
+
+
+def parse_figures(text):
+    """Every line `name = number` of ngspice output, as name -> float (the last one wins)."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck, folder, name, expect=()):
+    """Write folder/name.sp, run `ngspice -b name.sp` there, return the echoed figures."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                              capture_output=True, text=True,
+                              env={**os.environ, "ROOT": str(ROOT)})
+    except OSError as error:
+        raise SpiceError(f"cannot start ngspice: {error}") from error
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice exit {done.returncode} on {folder / name}.sp, "
+                         f"see {folder / name}.log")
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise SpiceError(f"ngspice error on {folder / name}.sp: {errors[0].strip()}")
+    figures = parse_figures(done.stdout)
+    for key in expect:
+        if key not in figures:
+            raise SpiceError(f"{name}: figure {key} missing from ngspice output")
+        if not math.isfinite(figures[key]):
+            raise SpiceError(f"{name}: figure {key} = {figures[key]} is not finite")
+    return figures
+
+
+def read_columns(path):
+    """Read a wrdata file (columns x a x b ...) as (scale, [a, b, ...])."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(word) for word in line.split()])
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not numeric: {line.strip()[:60]}") from None
+        if len(rows[-1]) != len(rows[0]):
+            raise SpiceError(f"{path}:{number}: {len(rows[-1])} columns, "
+                             f"the first line has {len(rows[0])}")
+    if not rows:
+        raise SpiceError(f"{path}: empty")
+    table = np.array(rows)
+    if table.shape[1] % 2:
+        raise SpiceError(f"{path}: {table.shape[1]} columns, wrdata of real vectors "
+                         "gives pairs (scale, value)")
+    if not np.all(np.isfinite(table)):
+        raise SpiceError(f"{path}: holds a value that is not finite")
+    scale = table[:, 0]
+    for column in range(2, table.shape[1], 2):
+        if not np.array_equal(table[:, column], scale):
+            raise SpiceError(f"{path}: scale column {column + 1} differs from column 1")
+    return scale, [table[:, column] for column in range(1, table.shape[1], 2)]
+
+
+def compose(template_path, header, netlist, root, params):
+    """Deck text: title, includes, one .param line, then the template with $ROOT set."""
+    template_path = Path(template_path)
+    for path in (template_path, Path(header), Path(netlist)):
+        if not path.is_file():
+            raise SpiceError(f"{path}: no such file")
+    lines = [f"* meisa bench {template_path.stem}",
+             f'.include "{Path(header).resolve()}"',
+             f'.include "{Path(netlist).resolve()}"']
+    for key, value in params.items():
+        if not math.isfinite(value):
+            raise SpiceError(f"parameter {key} = {value} is not finite")
+    if params:
+        lines.append(".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()))
+    body = template_path.read_text().replace("$ROOT", str(Path(root).resolve()))
+    return "\n".join(lines) + "\n" + body

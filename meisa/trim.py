@@ -1,0 +1,165 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from meisa import measure, spice
+
+ROOT = spice.ROOT
+F_TONE = 52e3
+STRINGS = 8
+DACS = 32
+
+
+class TrimError(RuntimeError):
+    pass
+
+
+def boundary(phase, lo, hi):
+    """First code c in lo+1..hi with phase(c) >= 0, given phase(lo) < 0 and phase(hi) >= 0
+    (lo and hi may lie one step outside the codes, unprobed)."""
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if phase(mid) >= 0:
+            hi = mid
+        else:
+            lo = mid
+    return hi
+
+
+def search(probe, dac_mid=14):
+    """Find (s, d) with the smallest |phase|; probe(s, d) returns the phase in degrees."""
+    seen = {}
+
+    def phase(s, d):
+        if (s, d) not in seen:
+            seen[s, d] = probe(s, d)
+            if not math.isfinite(seen[s, d]):
+                raise TrimError(f"phase at string {s}, DAC {d} is {seen[s, d]}")
+        return seen[s, d]
+
+    # 1. direction
+    p3, p4 = phase(3, dac_mid), phase(4, dac_mid)
+    if p4 <= p3:
+        raise TrimError(f"f0 does not rise from string 3 to 4 (phase {p3:.3g} deg, "
+                        f"then {p4:.3g} deg at DAC {dac_mid})")
+
+    # 2. string boundary b: phase < 0 below b, >= 0 from b on
+    lo, hi = (-1, 3) if p3 >= 0 else (3, 4) if p4 >= 0 else (4, STRINGS)
+    b = boundary(lambda s: phase(s, dac_mid), lo, hi)
+
+    # 3. neighbour: the lower string keeps the higher degeneration
+    if b == 0:
+        s = 0
+    elif b == STRINGS:
+        s = STRINGS - 1
+    elif phase(b - 1, DACS - 1) >= 0:
+        s = b - 1
+    else:
+        s = b
+
+    # 4. DAC boundary c at s, starting from what is known
+    below = [d for (t, d), p in seen.items() if t == s and p < 0]
+    above = [d for (t, d), p in seen.items() if t == s and p >= 0]
+    lo, hi = max(below, default=-1), min(above, default=DACS)
+    if lo >= hi:
+        raise TrimError(f"phase does not rise with the DAC code at string {s}")
+    c = boundary(lambda d: phase(s, d), lo, hi)
+    candidates = [d for d in (c - 1, c) if 0 <= d < DACS]
+    d = min(candidates, key=lambda d: abs(phase(s, d)))
+
+    # 5. out of range: the sign never changed and the rail is more than half a step off
+    if c in (0, DACS):
+        rail, neighbour = (0, 1) if c == 0 else (DACS - 1, DACS - 2)
+        step = abs(phase(s, rail) - phase(s, neighbour))
+        if abs(phase(s, rail)) > step / 2:
+            where = "above" if c == 0 else "below"
+            raise TrimError(f"out of range: f0 stays {where} {F_TONE:.0f} Hz at string {s}, "
+                            f"DAC {rail} (phase {phase(s, rail):.3g} deg, "
+                            f"step {step:.3g} deg)")
+
+    return {"string": s, "dac": d, "phase_deg": phase(s, d), "probes": len(seen)}
+
+
+def bits(s, d):
+    """Deck parameters str2..str0 and dac4..dac0 of the codes."""
+    if not (0 <= s < STRINGS and 0 <= d < DACS):
+        raise TrimError(f"codes out of range: string {s}, DAC {d}")
+    params = {f"str{i}": (s >> i) & 1 for i in (2, 1, 0)}
+    params.update({f"dac{i}": (d >> i) & 1 for i in (4, 3, 2, 1, 0)})
+    return params
+
+
+def run_probe(header, netlist, folder, s, d):
+    """One AC run at 52 kHz: returns gain_db and phase_deg."""
+    deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d))
+    return spice.run(deck, folder, f"probe_{s}_{d}", expect=("gain_db", "phase_deg"))
+
+
+def fresh_output(folder, name):
+    """Path of a file a deck writes, removed first so that an old one is never read."""
+    path = Path(folder) / name
+    path.unlink(missing_ok=True)
+    return path
+
+
+def measure_sweep(header, netlist, folder, s, d):
+    """f0_hz and peak_gain_db from the AC sweep at the codes."""
+    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d))
+    out = fresh_output(folder, "sweep.txt")
+    spice.run(deck, folder, f"sweep_{s}_{d}")
+    freq, values = spice.read_columns(out)
+    if len(values) != 1:
+        raise spice.SpiceError(f"{out}: {len(values)} vectors, the sweep writes one")
+    f0, gain = measure.peak(freq, values[0])
+    return {"f0_hz": f0, "peak_gain_db": 20 * math.log10(gain)}
+
+
+def trim(header, netlist, folder):
+    """Trim the section in ngspice: the search result with the codes."""
+    return search(lambda s, d: run_probe(header, netlist, folder, s, d)["phase_deg"])
+
+
+def parser(module, description):
+    """Command line with --header, --netlist, --dir (defaults SIGNOFF_HEADER, ...)."""
+    found = argparse.ArgumentParser(prog=f"python3 -m {module}", description=description)
+    for name in ("header", "netlist", "dir"):
+        found.add_argument(f"--{name}", default=os.environ.get(f"SIGNOFF_{name.upper()}"))
+    return found
+
+
+def paths(args):
+    """Absolute (header, netlist, folder) of parsed arguments; all three are needed."""
+    for name in ("header", "netlist", "dir"):
+        if not getattr(args, name):
+            raise TrimError(f"no {name}: give --{name} or SIGNOFF_{name.upper()}")
+    return Path(args.header).resolve(), Path(args.netlist).resolve(), Path(args.dir).resolve()
+
+
+def report(name, value):
+    print(f"{name} = {value:.10g}")
+
+
+def main(argv=None):
+    try:
+        args = parser("meisa.trim", "Trim the section.").parse_args(argv)
+        header, netlist, folder = paths(args)
+        codes = trim(header, netlist, folder)
+        swept = measure_sweep(header, netlist, folder, codes["string"], codes["dac"])
+    except (TrimError, spice.SpiceError, ValueError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    error_pct = 100 * (swept["f0_hz"] / F_TONE - 1)
+    report("string_code", codes["string"])
+    report("dac_code", codes["dac"])
+    report("probes", codes["probes"])
+    report("f0_hz", swept["f0_hz"])
+    report("f0_error_pct", error_pct)
+    report("peak_gain_db", swept["peak_gain_db"])
+    report("mismatch_pass", int(abs(error_pct) <= 3 and abs(swept["peak_gain_db"]) <= 1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+* divider test header: supply value
+.param vsupply=2

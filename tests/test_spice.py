@@ -1,0 +1,107 @@
+import os
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meisa import spice
+from meisa.spice import SpiceError
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def fake_ngspice(folder, monkeypatch, body):
+    """An executable named ngspice first on PATH."""
+    folder.mkdir(exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body)
+    script.chmod(script.stat().st_mode | stat.S_IXUSR)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_parse_figures():
+    text = ("Circuit: * bench\ngain_db = -0.312\nx = 1.2e-05\n"
+            "g                   =  -6.429376e+00\nNo. of Data Rows : 1\n"
+            "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\nlabel = word\n")
+    assert spice.parse_figures(text) == {"gain_db": -0.312, "x": 1.2e-05, "g": -6.429376}
+
+
+def test_run_parses_stdout_and_writes_log(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch,
+                 'echo "gain_db = -0.312"\necho "phase_deg = 4.5e+00"\necho "note" >&2\n')
+    figures = spice.run("* deck\n.end\n", tmp_path / "run", "probe_3_14",
+                        expect=("gain_db", "phase_deg"))
+    assert figures == {"gain_db": -0.312, "phase_deg": 4.5}
+    assert (tmp_path / "run" / "probe_3_14.sp").read_text() == "* deck\n.end\n"
+    log = (tmp_path / "run" / "probe_3_14.log").read_text()
+    assert "gain_db = -0.312" in log and "note" in log
+
+
+def test_run_nonzero_exit_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, 'echo "gain_db = 1"\nexit 3\n')
+    with pytest.raises(SpiceError, match="exit 3"):
+        spice.run("* deck\n.end\n", tmp_path, "bad", expect=("gain_db",))
+
+
+def test_run_missing_figure_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, 'echo "gain_db = 1"\n')
+    with pytest.raises(SpiceError, match="phase_deg missing"):
+        spice.run("* deck\n.end\n", tmp_path, "short", expect=("gain_db", "phase_deg"))
+
+
+def test_run_nan_figure_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, 'echo "gain_db = nan"\n')
+    with pytest.raises(SpiceError, match="not finite"):
+        spice.run("* deck\n.end\n", tmp_path, "nan", expect=("gain_db",))
+
+
+def test_read_columns_pairs():
+    scale, (a, b) = spice.read_columns(CASES / "wrdata_good.txt")
+    assert np.array_equal(scale, [1e3, 2e3, 3e3])
+    assert np.array_equal(a, [0.25, 0.26, 0.27])
+    assert np.array_equal(b, [0.5, 0.4, 0.3])
+
+
+@pytest.mark.parametrize("name, message", [
+    ("wrdata_garbled.txt", "not numeric"),
+    ("wrdata_ragged.txt", "columns"),
+    ("wrdata_nan.txt", "not finite"),
+    ("wrdata_scales.txt", "scale column 3"),
+    ("wrdata_odd.txt", "pairs"),
+    ("wrdata_empty.txt", "empty"),
+    ("wrdata_absent.txt", "no such file"),
+])
+def test_read_columns_bad_input_raises(name, message):
+    with pytest.raises(SpiceError, match=message):
+        spice.read_columns(CASES / name)
+
+
+def test_compose():
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {"rtop": 3000, "va": 0.5})
+    lines = deck.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1] == f'.include "{CASES.resolve() / "divider_header.sp"}"'
+    assert lines[2] == f'.include "{CASES.resolve() / "divider_netlist.sp"}"'
+    assert lines[3] == ".param rtop=3000 va=0.5"
+    assert lines[4] == f"* divider test bench: echoes the divided voltage; root {ROOT}"
+    assert "$ROOT" not in deck
+    assert deck.endswith((CASES / "divider_bench.sp").read_text().splitlines()[-1] + "\n")
+
+
+def test_compose_missing_or_bad_input_raises():
+    with pytest.raises(SpiceError, match="no such file"):
+        spice.compose(CASES / "divider_bench.sp", CASES / "absent.sp",
+                      CASES / "divider_netlist.sp", ROOT, {})
+    with pytest.raises(SpiceError, match="not finite"):
+        spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                      CASES / "divider_netlist.sp", ROOT, {"rtop": float("nan")})
+
+
+def test_real_ngspice_divider(tmp_path):
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {"rtop": 3000})
+    figures = spice.run(deck, tmp_path, "divider", expect=("vmid",))
+    assert figures["vmid"] == pytest.approx(0.5)
