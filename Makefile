@@ -3,7 +3,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test sim blocks lock
+.PHONY: trim test sim blocks reach toneprobe lock
 
 # trim the section at typical from its pins
 trim:
@@ -20,11 +20,22 @@ sim:
 
 # block benches at every corner
 blocks:
-	for bench in ota_hi bias idac; do \
+	for bench in ota_hi ota_lo bias idac; do \
 		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic | head -1 || exit 1; \
 		done; \
 	done
+
+# trim range at every code, recorded in doc/trim_range.rst
+reach:
+	for corner in ss_hot ff_cold; do \
+		signoff sim $(CONFIG) reach --corner $$corner --samples 0 || exit 1; \
+		cat build/signoff/meisa_band.sim.reach/spec/reach/$$corner/command.log; \
+	done
+
+# phase at 52 kHz from a 20 mV transient tone against the AC probe, at the trimmed codes
+toneprobe:
+	signoff sim $(CONFIG) toneprobe --corner tt --samples 0
 
 # refresh the copy of the locked limits
 lock:

@@ -34,10 +34,21 @@ echo "pm_v1 = $&pm1"
 echo "pm_v2 = $&pm2"
 echo "fc_v1_hz = $&f1"
 echo "fc_v2_hz = $&f2"
+
+* An unsettled operating point gives a loop gain that is small or inverted at 10 kHz, where
+* every CM loop must be strong. No margin is printed then, so the row fails.
+meas ac low1 find m1 at=10k
+meas ac low2 find m2 at=10k
+echo "loop_gain_v1_10khz = $&low1"
+echo "loop_gain_v2_10khz = $&low2"
 let pm = pm1
 if pm2 < pm1
 let pm = pm2
 end
+if low1 > 10
+if low2 > 10
 echo "phase_margin_deg = $&pm"
+end
+end
 .endc
 .end

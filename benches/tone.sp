@@ -1,4 +1,4 @@
-* MEISA-BAND tone from power-up: 100 mV peak differential at 52 kHz
+* MEISA-BAND tone from power-up at 52 kHz, tone_peak differential
 .include $ROOT/benches/section.sp
 
 * SUPPLY AND REFERENCE RAMP
@@ -7,8 +7,8 @@ vref ref_supply 0 pwl(0 0 10u {vdd})
 iiref ref_supply iref pwl(0 0 10u 1u)
 
 * TONE
-vinp inp_drv 0 sin(0.9 0.05 52k)
-vinn inn_drv 0 sin(0.9 -0.05 52k)
+vinp inp_drv 0 sin(0.9 {tone_peak/2} 52k)
+vinn inn_drv 0 sin(0.9 {-tone_peak/2} 52k)
 
 .control
 set num_threads=1

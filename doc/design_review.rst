@@ -20,11 +20,11 @@ the covering run is not built yet and the item stands in signoff/pending.
        back, so the search railed. The fine LSB at ss, 85 C was up to 1.15%.
      - serious
      - The DAC feeds the vg and source-node replicas as well as IB, so a DAC step lowers R1
-       while it raises IB. Measured fine span 24.6%, LSB 0.71%, largest coarse step 16.6%,
-       reach 0.43 to 2.05 of 52 kHz before parasitics (ota_hi block scan at the five corners).
-     - f0_trimmed at five corners (met); unit tests of the search on synthetic parts
-       (tests/test_trim.py). The recorded sweep of both codes at ss, 85 C and ff, -40 C
-       is open.
+       while it raises IB. The section spans at least 22.0% on the DAC with an LSB of 0.77% or
+       less, every coarse step is at most 0.84 of its string's fine span, and the reach is at
+       least 0.77 to 1.22 of 52 kHz at every corner.
+     - f0_trimmed at every corner (met); `make reach`, recorded in doc/trim_range.rst; unit
+       tests of the search on synthetic parts (tests/test_trim.py).
    * - R2
      - A bit of 1 bypasses its segment, so f0 rises with the code, while the first search
        assumed it falls and railed at tt.
@@ -45,8 +45,10 @@ the covering run is not built yet and the item stands in signoff/pending.
      - After trim Gm = w0 C, so noise is worst at ss, 85 C with cap low, which the first
        budget missed.
      - serious
-     - OTA noise factor budget F of 6 at most. The ota_hi pair measured F = 3.0 at 52 kHz.
-     - noise_slow_hot row. The recorded run at ss, 85 C, cap low is open.
+     - Long NMOS mirror units keep the current sinks' noise low (doc/failures.rst). The
+       crossing is a corner of the sign-off configuration with a noise row of its own.
+     - noise_slow_hot and noise_slow_hot_cap_low rows (251 and 305 uVrms); every
+       all-corner row also holds at the crossing.
    * - R5
      - IB = 1 uA with R1 = 200 kOhm gives Gm 15% high, and the body effect was left out.
      - serious
@@ -79,15 +81,16 @@ the covering run is not built yet and the item stands in signoff/pending.
    * - R10
      - Harmonic weights sum to 0.575, so -40 dBc OTAs miss the -45 dBc stretch row.
      - minor
-     - T above 4 after trim gives OTA HD3 well under -50 dBc.
-     - thd and thd_typical_stretch rows.
+     - T above 4 gives OTA HD3 well under -50 dBc.
+     - thd and thd_typical_stretch rows (-66 dBc or better at every corner).
    * - S1
      - The trim tone had no amplitude. At 100 mV the OTAs compress by three times their
        HD3, and a tester trimming with that tone would set f0 high.
      - serious
      - The tester tone is 20 mV peak differential, where compression is under 0.1% of Gm.
        Simulated trims use AC analysis, the small-signal limit of that tone.
-     - A transient probe at 20 mV on one trimmed corner is open.
+     - `make toneprobe`: at tt and the trimmed codes the 20 mV transient tone reads -3.45
+       degrees against -3.22 degrees from the AC probe, 0.02% of f0.
    * - S2
      - V1 was not on a pin, so a second section could only be fed from the buffer outputs,
        one Vgs below vcm.
@@ -98,5 +101,6 @@ the covering run is not built yet and the item stands in signoff/pending.
      - The HD3 budget ignored compression, and the neighbour rule could keep a low-T code.
      - serious
      - When both string neighbours reach 52 kHz the trim keeps the lower string code, which
-       has the higher T. T is above 4 at the nominal codes at every corner.
-     - tests/test_trim.py (neighbour rule); function and thd rows at five corners.
+       has the higher T. T is above 4 at the nominal codes at every corner, so the OTA HD3 is
+       far inside the -45 dBc that the case asks for.
+     - tests/test_trim.py (neighbour rule); function and thd rows at every corner.

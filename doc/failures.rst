@@ -35,9 +35,9 @@ so its string held about 6 pF of gate capacitance on 2 MOhm and Gm led by 11 deg
 
 Fix: the string unit is W=0.42 L=0.38, the smallest gate area with the same resistance, in
 both OTAs and in the vg replica. The ratio N L/W of the replica stack is unchanged, so its
-overdrive is too. The ota_lo lead is now 0.6 degrees at tt and 0.8 degrees at ss, 85 C,
-which is still over the 0.5 degree budget of the architecture (about 0.07% of f0 on the
-probe). It is listed in doc/design_review.rst.
+overdrive is too. The ota_lo lead is now 0.61 degrees at tt and 0.86 degrees at ss, 85 C
+(ota_lo bench), which is still over the 0.5 degree budget of the architecture. That biases
+the probe by about 0.07% of f0, and the item stands in signoff/pending.
 
 Mirror ratios from device width
 -------------------------------
@@ -72,3 +72,29 @@ state at ss, -40 C.
 Fix: every AC and noise bench of the section sets `optran 0 0 0 1u 200u 0`, so the operating
 point is a 200 us transient from rest. At ss, -40 C it agrees with a solution found from
 nodesets within 0.1 mV on V1.
+
+Output noise at 379 uVrms
+-------------------------
+
+The first full noise run read 379 uVrms at tt against the 400 uVrms limit. A breakdown at
+52 kHz put 93% of it in g2 and gf2, and there 40% in the sinks under the pair sources and
+36% in the output-branch sinks, about half of it flicker. With a separate sink under each
+source, a sink's noise current flows almost wholly through its own input device, so the
+degeneration does not reduce it.
+
+Fix: the NMOS mirror units of both OTAs went from L=4 to L=12. That raises their overdrive
+to about 0.2 V, which lowers gm per unit of current, and triples their area for flicker.
+The sinks keep 0.19 V or more of Vds above Vdsat at every corner (ota_hi bench). Noise is now
+272 uVrms at tt and 251 uVrms at ss, 85 C.
+
+Common-mode loop without its capacitors
+---------------------------------------
+
+With the 0.2 pF CM capacitors left out, the section's CM loops no longer settle. The 200 us
+transient that sets the operating point ran for more than 12 minutes at ff, -40 C, and at tt
+it ended in a state where the CM loop gain at 10 kHz read 0.23 with the wrong sign. The AC
+analysis around that state printed a margin of 74 degrees.
+
+Fix: the cmloop bench prints no phase margin unless the CM loop gain of V1 and of V2 is above
+10 at 10 kHz, where every loop is strong when the section works (193 at tt). The row then
+fails instead of passing on a state that is not an operating point.

@@ -5,6 +5,7 @@ from meisa.trim import (F_TONE, ROOT, TrimError, bits, fresh_output, parser, pat
                         report, trim)
 
 PERIODS = 20
+TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
 
 
 def vectors(path, count):
@@ -21,6 +22,13 @@ def tone(folder, figures):
             "thd_dbc": measure.thd_dbc(t, vout, F_TONE, PERIODS, 5)}
 
 
+def toneprobe(folder, figures):
+    t, (vin, vout) = vectors(folder / "tone.txt", 2)
+    phase = measure.fundamental(t, vout, F_TONE, PERIODS)[1] - measure.fundamental(
+        t, vin, F_TONE, PERIODS)[1]
+    return {"tone_phase_deg": (phase + 180) % 360 - 180}
+
+
 def noise(folder, figures):
     return {"output_uvrms": figures["output_uvrms"]}
 
@@ -30,25 +38,28 @@ def reference(folder, figures):
     return {"deviation_db": measure.deviation_db(freq, mag, ref, 40e3, 65e3)}
 
 
-# name -> (figures the deck must echo, file it writes, what to take from them)
+# name -> (deck, figures it must echo, file it writes, what to take from them, parameters)
 BENCHES = {
-    "tone": ((), "tone.txt", tone),
-    "noise": (("output_uvrms",), None, noise),
-    "reference": ((), "reference.txt", reference),
+    "tone": ("tone", (), "tone.txt", tone, {"tone_peak": 0.1}),
+    "toneprobe": ("tone", (), "tone.txt", toneprobe, {"tone_peak": TESTER_TONE}),
+    "noise": ("noise", ("output_uvrms",), None, noise, {}),
+    "reference": ("reference", (), "reference.txt", reference, {}),
 }
 
 
 def run_bench(name, header, netlist, folder):
     """Trim, run the bench at the codes, return its figures with the codes."""
-    expect, written, take = BENCHES[name]
+    template, expect, written, take, params = BENCHES[name]
     codes = trim(header, netlist, folder)
-    deck = spice.compose(ROOT / "benches" / f"{name}.sp", header, netlist, ROOT,
-                         bits(codes["string"], codes["dac"]))
+    deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
+                         {**bits(codes["string"], codes["dac"]), **params})
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)
-    return {"string_code": codes["string"], "dac_code": codes["dac"],
-            **take(folder, figures)}
+    found = {"string_code": codes["string"], "dac_code": codes["dac"]}
+    if name == "toneprobe":
+        found["ac_phase_deg"] = codes["phase_deg"]
+    return {**found, **take(folder, figures)}
 
 
 def main(argv=None):

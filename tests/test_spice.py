@@ -57,6 +57,21 @@ def test_run_nan_figure_raises(tmp_path, monkeypatch):
         spice.run("* deck\n.end\n", tmp_path, "nan", expect=("gain_db",))
 
 
+def test_run_error_line_raises_despite_exit_0(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch,
+                 'echo "gain_db = 1"\necho "Error: measure  fpk  when(WHEN) : out of interval"\n')
+    with pytest.raises(SpiceError, match="out of interval"):
+        spice.run("* deck\n.end\n", tmp_path, "failed_meas", expect=("gain_db",))
+
+
+def test_run_sets_root_and_spiceinit(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch,
+                 'echo "root_is_project = $(test "$ROOT" = "%s" && echo 1 || echo 0)"\n'
+                 'grep -q "ngbehavior=hsa" .spiceinit && echo "hsa = 1"\n' % ROOT)
+    figures = spice.run("* deck\n.end\n", tmp_path / "run", "env", expect=("hsa",))
+    assert figures == {"root_is_project": 1.0, "hsa": 1.0}
+
+
 def test_read_columns_pairs():
     scale, (a, b) = spice.read_columns(CASES / "wrdata_good.txt")
     assert np.array_equal(scale, [1e3, 2e3, 3e3])

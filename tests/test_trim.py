@@ -214,6 +214,14 @@ def test_bench_tone_noise_reference(fake, monkeypatch, capsys):
     assert 0 < printed(capsys.readouterr().out)["deviation_db"] < 1
 
 
+def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    assert bench.main(["toneprobe"]) == 0
+    out = printed(capsys.readouterr().out)
+    assert out["tone_phase_deg"] == pytest.approx(30, abs=0.1)
+    assert abs(out["ac_phase_deg"]) < 5
+
+
 def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_NO_NOISE", "1")

@@ -37,12 +37,13 @@ elif name.startswith("sweep_") or name == "reference":
             if name == "reference":
                 line += f" {f:.8e}  {abs(gain(f, 52e3)):.8e} "
             out.write(line + "\n")
-elif name == "tone":
+elif name in ("tone", "toneprobe"):
     with open("tone.txt", "w") as out:
         for k in range(30 * 100 + 1):
             t = k / (100 * F)
             vin = 0.1 * math.cos(2 * math.pi * F * t)
-            vout = 0.05 * math.cos(2 * math.pi * F * t) + 0.0005 * math.cos(6 * math.pi * F * t)
+            vout = (0.05 * math.cos(2 * math.pi * F * t + math.radians(30))
+                    + 0.0005 * math.cos(6 * math.pi * F * t))
             out.write(f" {t:.8e}  {vin:.8e}  {t:.8e}  {vout:.8e} \n")
 elif name == "noise":
     if "FAKE_NO_NOISE" not in os.environ:
