@@ -48,7 +48,6 @@ xrn7 rn6 vg nb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.
 xrn8 nb vg rn8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrn9 rn8 vg nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrn10 nc vg mid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 * string switches
 * minimum length, W=5 stays under 3% of one unit at ss, 85 C
 xswp2 pa s2 pb vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -85,6 +84,8 @@ xcmtopp1 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 xcmtopp2 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT BRANCHES
+* PMOS cascodes W=4 L=1 need little gate drive at 1.62 V, NMOS cascodes W=2 L=1 stay
+* under the 0.5 uA per um that vbn is made for
 xcasn outn vbp foldn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasp outp vbp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncasn outn vbn tailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -95,7 +96,8 @@ xnsinkp1 tailp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd
 xnsinkp2 tailp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMMON-MODE FEEDBACK
-* two gate-sensed pairs against vcm with diode loads; the vcm side drives the CM tops
+* Two gate-sensed LVT pairs compare the outputs with vcm, and their vcm side drives the
+* CM tops. W=2 L=1 keeps the load on the outputs small.
 xcmta1 cmta ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmta2 cmta ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmtb1 cmtb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,7 +111,7 @@ xcmlx2 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.
 xcmly1 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcmly2 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* CM compensation
+* CM COMPENSATION
 * 0.2 pF MIM per output sets the CM loop crossover below the cmy and fold poles
 xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

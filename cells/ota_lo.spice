@@ -60,7 +60,6 @@ xrn7 rn6 nb vg vss ota_lo_unit
 xrn8 nb rn8 vg vss ota_lo_unit
 xrn9 rn8 nc vg vss ota_lo_unit
 xrn10 nc mid vg vss ota_lo_unit
-
 * string switches
 * W=1 stays under 3% of a ten-unit element at ss, 85 C
 xswp2 pa s2 pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -97,6 +96,8 @@ xcmtopn foldn cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd
 xcmtopp foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT BRANCHES
+* PMOS cascodes W=4 L=1 need little gate drive at 1.62 V, NMOS cascodes W=2 L=1 stay
+* under the 0.5 uA per um that vbn is made for
 xcasn outn vbp foldn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcasp outp vbp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xncasn outn vbn tailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

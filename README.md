@@ -37,7 +37,7 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | inp, inn | input | differential input at vcm |
-| outp, outn | output | buffered band-pass output, about 0.3 V below V1, for an ADC of 2 pF per pin |
+| outp, outn | output | buffered band-pass output, one Vgs (about 0.55 V) below V1, for an ADC of 2 pF per pin |
 | v1p, v1n | output | unbuffered band-pass node V1 at vcm, for the gin of a following section |
 | vcm | input | 0.9 V common mode from the modem |
 | iref | input | 1 uA reference current into the macro |
@@ -69,10 +69,43 @@ AC analysis at 52 kHz.
 
 ## Results
 
-The table is filled from the run noted in each row. All figures are from the schematic
-(transistors with junction areas and estimated wire loads); no core has been drawn yet.
+The figures below are from `signoff run signoff/meisa_band.toml` on the schematic
+(transistors with junction areas and estimated wire loads, no layout extracted). The corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and
+cap high), ff_cold (1.98 V, -40 C, res and cap low), ff_hot (1.98 V, 85 C, res and cap low) and
+the crossing ss_hot_cap_low (ss, 1.62 V, 85 C, res high, cap low). Every trimmed figure is
+taken after the bench's own trim from the pins.
 
-RESULTS_TABLE
+| row | limit | result | bench | corners |
+|---|---|---|---|---|
+| f0_trimmed | within 1% | -0.34 to +0.27% | trim | all six |
+| reference_match | 1 dB at most | 0.48 dB | reference | tt |
+| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.39 to +0.33%, peak gain -0.83 to +0.22 dB) | trim, 40 samples | ss_cold |
+| thd | -35 dBc at most | -66.0 dBc worst (ss_hot) | tone | all six |
+| thd_typical_stretch | -45 dBc at most | -71.8 dBc | tone | tt |
+| noise_typical | 400 uVrms at most | 272 uVrms | noise | tt |
+| noise_slow_hot | 400 uVrms at most | 251 uVrms | noise | ss_hot |
+| noise_slow_hot_cap_low | 400 uVrms at most | 305 uVrms | noise | ss_hot_cap_low |
+| supply_current | 300 uA at most | 91.5 uA at DAC 31 | supply | tt |
+| function | within 1 dB | -0.38 to -0.22 dB | tone | all six |
+| function_typical | within 1 dB | -0.34 dB | tone | tt |
+| cm_stability | 45 deg at least | 57.8 deg worst (ff_cold) | cmloop | all six |
+| startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
+| model_agreement | within 1% | not built (signoff/pending) | model | all six |
+
+The trim took 9 or 10 probes at every corner and sample. Its codes at the corners were
+(string, DAC) = (4, 27) at tt, (4, 25) at ss_cold, (6, 28) at ss_hot, (1, 24) at ff_cold,
+(4, 22) at ff_hot and (5, 16) at ss_hot_cap_low. The untrimmed f0 at string 4 and DAC 14 runs
+from 0.69 (ss_hot) to 1.27 (ff_cold) of 52 kHz. The DAC step is 0.64 to 0.77% of f0 and the
+string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
+
+| block figure (block benches, schematic, string 4, DAC 14) | tt | worst over the five corners |
+|---|---|---|
+| ota_hi Gm | 3.05 uA/V | 2.55 to 3.76 uA/V |
+| ota_hi degeneration T = IB R1/(2 Ut) | 4.7 | 4.3 to 5.4 |
+| ota_hi excess phase at 52 kHz | -0.04 deg | -0.05 deg |
+| ota_lo excess phase at 52 kHz | 0.61 deg | 0.86 deg (ss_hot), over the 0.5 deg budget |
+| string overdrive vg - vs - Vt | 0.23 V | 0.17 to 0.30 V |
 
 ## Sign-off
 
@@ -98,3 +131,4 @@ block benches at every corner.
 
 - doc/design_review.rst: the review of the architecture and what covers each finding
 - doc/failures.rst: design failures met so far, with cause and fix
+- doc/trim_range.rst: the reach of both codes at every corner
