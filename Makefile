@@ -3,7 +3,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test sim blocks reach toneprobe lock
+.PHONY: trim test sim blocks reach toneprobe cascade plots lock
 
 # trim the section at typical from its pins
 trim:
@@ -36,6 +36,15 @@ reach:
 # phase at 52 kHz from a 20 mV transient tone against the AC probe, at the trimmed codes
 toneprobe:
 	signoff sim $(CONFIG) toneprobe --corner tt --samples 0
+
+# trim and reference match with the next section's gin on v1p/v1n
+cascade:
+	signoff sim $(CONFIG) cascade --corner tt --samples 0
+
+# datasheet plot from the reference bench at tt
+plots:
+	signoff sim $(CONFIG) reference --corner tt --samples 0
+	PYTHONPATH=. python3 doc/plot_response.py build/signoff/meisa_band.sim.reference/spec/reference/tt/reference.txt doc/response_tt.png
 
 # refresh the copy of the locked limits
 lock:

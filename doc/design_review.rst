@@ -96,7 +96,8 @@ the covering run is not built yet and the item stands in signoff/pending.
        one Vgs below vcm.
      - serious
      - v1p and v1n are macro pins.
-     - A trim and reference run with a second section's gin on v1p/v1n is open.
+     - `make cascade`: with a second section's gin on v1p/v1n the section trims at tt to
+       +0.23% and lies within 0.27 dB of the ideal section.
    * - S3
      - The HD3 budget ignored compression, and the neighbour rule could keep a low-T code.
      - serious

@@ -1,8 +1,8 @@
 import sys
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, TrimError, bits, fresh_output, parser, paths,
-                        report, trim)
+from meisa.trim import (F_TONE, ROOT, TrimError, bits, fresh_output, measure_sweep, parser,
+                        paths, report, trim)
 
 PERIODS = 20
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
@@ -38,27 +38,32 @@ def reference(folder, figures):
     return {"deviation_db": measure.deviation_db(freq, mag, ref, 40e3, 65e3)}
 
 
-# name -> (deck, figures it must echo, file it writes, what to take from them, parameters)
+# name -> (deck, figures it must echo, file it writes, what to take from them, parameters,
+# section fixture)
 BENCHES = {
-    "tone": ("tone", (), "tone.txt", tone, {"tone_peak": 0.1}),
-    "toneprobe": ("tone", (), "tone.txt", toneprobe, {"tone_peak": TESTER_TONE}),
-    "noise": ("noise", ("output_uvrms",), None, noise, {}),
-    "reference": ("reference", (), "reference.txt", reference, {}),
+    "tone": ("tone", (), "tone.txt", tone, {"tone_peak": 0.1}, "section"),
+    "toneprobe": ("tone", (), "tone.txt", toneprobe, {"tone_peak": TESTER_TONE}, "section"),
+    "noise": ("noise", ("output_uvrms",), None, noise, {}, "section"),
+    "reference": ("reference", (), "reference.txt", reference, {}, "section"),
+    "cascade": ("reference", (), "reference.txt", reference, {}, "cascade"),
 }
 
 
 def run_bench(name, header, netlist, folder):
     """Trim, run the bench at the codes, return its figures with the codes."""
-    template, expect, written, take, params = BENCHES[name]
-    codes = trim(header, netlist, folder)
+    template, expect, written, take, params, fixture = BENCHES[name]
+    codes = trim(header, netlist, folder, fixture)
     deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
-                         {**bits(codes["string"], codes["dac"]), **params})
+                         {**bits(codes["string"], codes["dac"]), **params}, fixture)
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)
     found = {"string_code": codes["string"], "dac_code": codes["dac"]}
     if name == "toneprobe":
         found["ac_phase_deg"] = codes["phase_deg"]
+    if name == "cascade":
+        swept = measure_sweep(header, netlist, folder, codes["string"], codes["dac"], fixture)
+        found["f0_error_pct"] = 100 * (swept["f0_hz"] / F_TONE - 1)
     return {**found, **take(folder, figures)}
 
 

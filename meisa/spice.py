@@ -93,8 +93,12 @@ def read_columns(path):
     return scale, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
-def compose(template_path, header, netlist, root, params):
-    """Deck text: title, includes, one .param line, then the template with $ROOT set."""
+FIXTURE = "$ROOT/benches/section.sp"
+
+
+def compose(template_path, header, netlist, root, params, fixture="section"):
+    """Deck text: title, includes, one .param line, then the template with $ROOT set and
+    its section fixture replaced by benches/<fixture>.sp."""
     template_path = Path(template_path)
     for path in (template_path, Path(header), Path(netlist)):
         if not path.is_file():
@@ -107,5 +111,10 @@ def compose(template_path, header, netlist, root, params):
             raise SpiceError(f"parameter {key} = {value} is not finite")
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()))
-    body = template_path.read_text().replace("$ROOT", str(Path(root).resolve()))
+    body = template_path.read_text()
+    if fixture != "section":
+        if FIXTURE not in body:
+            raise SpiceError(f"{template_path}: no {FIXTURE} to replace with {fixture}")
+        body = body.replace(FIXTURE, f"$ROOT/benches/{fixture}.sp")
+    body = body.replace("$ROOT", str(Path(root).resolve()))
     return "\n".join(lines) + "\n" + body

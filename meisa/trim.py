@@ -91,9 +91,10 @@ def bits(s, d):
     return params
 
 
-def run_probe(header, netlist, folder, s, d):
+def run_probe(header, netlist, folder, s, d, fixture="section"):
     """One AC run at 52 kHz: returns gain_db and phase_deg."""
-    deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d))
+    deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d),
+                         fixture)
     return spice.run(deck, folder, f"probe_{s}_{d}", expect=("gain_db", "phase_deg"))
 
 
@@ -104,9 +105,10 @@ def fresh_output(folder, name):
     return path
 
 
-def measure_sweep(header, netlist, folder, s, d):
+def measure_sweep(header, netlist, folder, s, d, fixture="section"):
     """f0_hz and peak_gain_db from the AC sweep at the codes."""
-    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d))
+    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d),
+                         fixture)
     out = fresh_output(folder, "sweep.txt")
     spice.run(deck, folder, f"sweep_{s}_{d}")
     freq, values = spice.read_columns(out)
@@ -116,9 +118,9 @@ def measure_sweep(header, netlist, folder, s, d):
     return {"f0_hz": f0, "peak_gain_db": 20 * math.log10(gain)}
 
 
-def trim(header, netlist, folder):
+def trim(header, netlist, folder, fixture="section"):
     """Trim the section in ngspice: the search result with the codes."""
-    return search(lambda s, d: run_probe(header, netlist, folder, s, d)["phase_deg"])
+    return search(lambda s, d: run_probe(header, netlist, folder, s, d, fixture)["phase_deg"])
 
 
 def parser(module, description):

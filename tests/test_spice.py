@@ -115,6 +115,22 @@ def test_compose_missing_or_bad_input_raises():
                       CASES / "divider_netlist.sp", ROOT, {"rtop": float("nan")})
 
 
+def test_compose_replaces_the_fixture():
+    deck = spice.compose(CASES / "fixture_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {}, "cascade")
+    assert f".include {ROOT}/benches/cascade.sp" in deck.splitlines()
+    assert "section.sp" not in deck
+    plain = spice.compose(CASES / "fixture_bench.sp", CASES / "divider_header.sp",
+                          CASES / "divider_netlist.sp", ROOT, {})
+    assert f".include {ROOT}/benches/section.sp" in plain.splitlines()
+
+
+def test_compose_fixture_without_marker_raises():
+    with pytest.raises(SpiceError, match="no .*section.sp to replace"):
+        spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                      CASES / "divider_netlist.sp", ROOT, {}, "cascade")
+
+
 def test_real_ngspice_divider(tmp_path):
     deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
                          CASES / "divider_netlist.sp", ROOT, {"rtop": 3000})

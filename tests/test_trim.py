@@ -222,6 +222,17 @@ def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
     assert abs(out["ac_phase_deg"]) < 5
 
 
+def test_bench_cascade_reports_f0_and_deviation(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    for name in ("probe", "sweep", "reference"):
+        (fake / "benches" / f"{name}.sp").write_text(
+            f"* {name} bench\n.include $ROOT/benches/section.sp\n.end\n")
+    assert bench.main(["cascade"]) == 0
+    out = printed(capsys.readouterr().out)
+    assert abs(out["f0_error_pct"]) < 0.5 and 0 < out["deviation_db"] < 1
+    assert "benches/cascade.sp" in (fake / "run" / "cascade.sp").read_text()
+
+
 def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_NO_NOISE", "1")

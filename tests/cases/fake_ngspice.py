@@ -1,8 +1,5 @@
-"""Stand-in for `ngspice -b NAME.sp` in the glue tests: a synthetic section.
-
-f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6, Q = 10, unit peak gain.
-The deck name says what to write: probe_*, sweep_*, tone, noise, reference.
-"""
+# A synthetic section with f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6,
+# Q = 10 and unit peak gain. The deck name says what to write.
 
 import math
 import os
@@ -29,12 +26,12 @@ if name.startswith("probe_"):
     h = gain(F, f0)
     print(f"gain_db = {20 * math.log10(abs(h)):.6e}")
     print(f"phase_deg = {math.degrees(math.atan2(h.imag, h.real)):.6e}")
-elif name.startswith("sweep_") or name == "reference":
-    with open("sweep.txt" if name != "reference" else "reference.txt", "w") as out:
+elif name.startswith("sweep_") or name in ("reference", "cascade"):
+    with open("sweep.txt" if name.startswith("sweep_") else "reference.txt", "w") as out:
         for k in range(261):
             f = 10e3 * 10 ** (k / 200)
             line = f" {f:.8e}  {abs(gain(f, f0)):.8e} "
-            if name == "reference":
+            if not name.startswith("sweep_"):
                 line += f" {f:.8e}  {abs(gain(f, 52e3)):.8e} "
             out.write(line + "\n")
 elif name in ("tone", "toneprobe"):

@@ -1,0 +1,3 @@
+* bench with the section fixture
+.include $ROOT/benches/section.sp
+.end

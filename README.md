@@ -125,10 +125,13 @@ configuration in signoff/:
     make test
 
 `make sim BENCH=tone CORNER=ss_hot` runs one bench at one corner, and `make blocks` runs the
-block benches at every corner.
+block benches at every corner. The records outside CI are `make reach` (trim range),
+`make toneprobe` (the 20 mV tester tone against the AC probe) and `make cascade` (trim and
+reference match with the next section's gin on v1p/v1n, +0.23% and 0.27 dB at tt).
 
 ## Documents
 
 - doc/design_review.rst: the review of the architecture and what covers each finding
 - doc/failures.rst: design failures met so far, with cause and fix
 - doc/trim_range.rst: the reach of both codes at every corner
+- doc/datasheet.md: operating conditions, characteristics after trim and the trim steps
