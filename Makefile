@@ -3,7 +3,7 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test sim blocks reach toneprobe cascade plots lock
+.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock
 
 # trim the section at typical from its pins
 trim:
@@ -40,6 +40,17 @@ toneprobe:
 # trim and reference match with the next section's gin on v1p/v1n
 cascade:
 	signoff sim $(CONFIG) cascade --corner tt --samples 0
+
+# shortest benches at the crossings of records/meisa_band.toml, recorded in doc/crossings.rst
+crossings:
+	for corner in ff_hot_low_supply ff_cold_cap_high; do \
+		for bench in trim tone cmloop powerup; do \
+			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 | head -1 || exit 1; \
+		done; \
+		for bench in ota_hi ota_lo bias idac; do \
+			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 --schematic | head -1 || exit 1; \
+		done; \
+	done
 
 # datasheet plot from the reference bench at tt
 plots:

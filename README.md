@@ -135,3 +135,4 @@ reference match with the next section's gin on v1p/v1n, +0.23% and 0.27 dB at tt
 - doc/failures.rst: design failures met so far, with cause and fix
 - doc/trim_range.rst: the reach of both codes at every corner
 - doc/datasheet.md: operating conditions, characteristics after trim and the trim steps
+- doc/crossings.rst: the crossings of the specification's ranges, run once outside CI
