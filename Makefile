@@ -22,7 +22,7 @@ sim:
 blocks:
 	for bench in ota_hi ota_lo bias idac; do \
 		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic | head -1 || exit 1; \
+			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
 	done
 
@@ -45,10 +45,10 @@ cascade:
 crossings:
 	for corner in ff_hot_low_supply ff_cold_cap_high; do \
 		for bench in trim tone cmloop powerup; do \
-			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 | head -1 || exit 1; \
+			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
 		for bench in ota_hi ota_lo bias idac; do \
-			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 --schematic | head -1 || exit 1; \
+			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
 	done
 

@@ -14,7 +14,7 @@ xcore vdd vss v1p v1n v2p v2n vcm vg vbn vbp ib_g2 ib_gf2 str2 str1 str0 meisa_c
 xbuf vdd vss v1p v1n outp outn vbuf buffer
 
 * WIRE LOADS
-* estimates from the floorplan: 30 fF on the filter nodes, 20 fF on bias and code nets
+* estimated routes: about 300 um at 0.1 fF/um on each filter node, 200 um on bias and code nets
 cwv1p v1p vss 30f
 cwv1n v1n vss 30f
 cwv2p v2p vss 30f

@@ -23,19 +23,20 @@ With IB equal to the DAC current, the arithmetic of the trim put ss, 85 C on str
 low DAC code, where 1 + T = IB/(2 n Ut Gm) gave T of about 1.7. That is a third-order
 distortion of about -35 dBc in every OTA.
 
-Fix: the input sinks of both OTAs carry 4/3 of their DAC current. T after trim is now above 4
-at every corner (ota_hi bench), at a cost of about 1.6 uA per ota_hi.
+Fix: the input sinks of both OTAs carry 4/3 of their DAC current, at a cost of about 1.6 uA
+per ota_hi. T at string 4, DAC 14 is now 4.3 to 5.4 over the corners (ota_hi bench), and after
+trim the THD is -66 dBc or better at every corner (tone bench).
 
 Excess phase of ota_lo from the string
 --------------------------------------
 
 The first string unit was nfet_01v8 W=2 L=1.8. Each ota_lo element is ten units in series,
-so its string held about 6 pF of gate capacitance on 2 MOhm and Gm led by 11 degrees at
+so its string held about 6 pF of gate capacitance on 2 MOhm and Gm had +11 degrees of phase at
 52 kHz. Through gin that phase biases the trim probe by about 1% of f0.
 
-Fix: the string unit is W=0.42 L=0.38, the smallest gate area with the same resistance, in
+Fix: the string unit is W=0.42 L=0.38, the smallest gate area at about the same resistance, in
 both OTAs and in the vg replica. The ratio N L/W of the replica stack is unchanged, so its
-overdrive is too. The ota_lo lead is now 0.61 degrees at tt and 0.86 degrees at ss, 85 C
+overdrive is too. The excess phase of ota_lo is now +0.61 degrees at tt and +0.86 degrees at ss, 85 C
 (ota_lo bench), which is still over the 0.5 degree budget of the architecture. That biases
 the probe by about 0.07% of f0, and the item stands in signoff/pending.
 
