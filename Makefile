@@ -20,7 +20,7 @@ sim:
 
 # block benches at every corner
 blocks:
-	for bench in ota_hi ota_lo bias idac; do \
+	for bench in ota bias idac; do \
 		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
@@ -47,7 +47,7 @@ crossings:
 		for bench in trim tone cmloop powerup; do \
 			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
-		for bench in ota_hi ota_lo bias idac; do \
+		for bench in ota bias idac; do \
 			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
 	done

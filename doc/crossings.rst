@@ -41,16 +41,16 @@ applies to all corners holds at both.
      - output CM error
      - 2.7 mV
      - 4.7 mV
-   * - ota_hi
-     - Gm, T at string 4, DAC 14
+   * - ota
+     - ota_hi Gm, T at string 4, DAC 14
      - 2.77 uA/V, 4.4
      - 3.82 uA/V, 4.8
-   * - ota_hi
-     - Vds - Vdsat of the source sinks, branch sinks, folding sources
+   * - ota
+     - ota_hi Vds - Vdsat of the source sinks, branch sinks, folding sources
      - 0.24, 0.12, 0.10 V
      - 0.23, 0.24, 0.21 V
-   * - ota_lo
-     - excess phase at 52 kHz
+   * - ota
+     - ota_lo excess phase at 52 kHz
      - 0.59 deg
      - 0.40 deg
    * - bias
@@ -63,5 +63,5 @@ applies to all corners holds at both.
      - yes, 0.003 LSB, 15.0 uA
 
 The thinnest margin is on the ota_hi folding sources at ff, 85 C and 1.62 V, where vbp leaves
-0.10 V above Vdsat against 0.2 V or more at the other corners. It is positive, so no case is
-added as a row.
+0.10 V of Vsd above Vdsat. That is close to ff_hot (0.11 V) and below the 0.13 to 0.20 V of the
+other sign-off corners (ota bench). It is positive, so no case is added as a row.

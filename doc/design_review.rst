@@ -39,7 +39,7 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - The replica is a stack of seven string units, diode connected, fed from a DAC branch
        and standing on a copy of the input device.
-     - ota_hi and bias benches record vg overdrive (0.17 to 0.30 V) and R1 (166 to
+     - ota and bias benches record vg overdrive (0.17 to 0.30 V) and R1 (166 to
        256 kOhm at string 4, DAC 14) at the five corners.
    * - R4
      - After trim Gm = w0 C, so noise is worst at ss, 85 C with cap low, which the first
@@ -54,7 +54,7 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - Design point recomputed with n of about 1.35. ota_hi reads 3.05 uA/V at tt at
        string 4, DAC 14.
-     - ota_hi block bench (Gm at the nominal codes, five corners).
+     - ota bench (Gm at the nominal codes, five corners).
    * - R6
      - Three CMFB loops on V1: a strong ota_lo CMFB fights gf2's and can starve a 0.1 uA
        branch.
@@ -67,12 +67,12 @@ the covering run is not built yet and the item stands in signoff/pending.
      - minor
      - Each ota_lo element is ten ota_hi units in series. A single device ten units long
        was measured at 0.80 to 0.93 of ten units over the corners, so the rule stands.
-     - hi to lo Gm ratio 9.84 to 10.0 over the corners; reference_match at tt.
+     - hi to lo Gm ratio 9.74 to 9.99 over the corners (ota bench); reference_match at tt.
    * - R8
      - With IB fixed from iref, T after trim ran from 1.7 to 6.6 over the corners.
      - minor
      - Joint DAC scaling of IB and R1 (R1), and IB at 4/3 of the DAC current.
-     - ota_hi bench T of 4.3 to 5.4 at the nominal codes.
+     - ota bench T of 4.3 to 5.4 at the nominal codes.
    * - R9
      - The supply table mixed DAC codes.
      - minor

@@ -12,9 +12,9 @@ needed 0.70 V of gate drive, so the fold node sat 0.15 V below vdd and the foldi
 left saturation. The signal current then split into the sources and Gm fell from 3.4 to
 2.1 uA/V at string 4 and DAC 16.
 
-Fix: vbp is made in bias from a cascode replica standing on a poly resistor, which leaves
-about 0.3 V across every PMOS source at every corner, and the output cascodes are
-pfet_01v8_lvt W=4 L=1 so that they need less gate drive.
+Fix: vbp is made in bias from a cascode replica standing on a poly resistor, and the output
+cascodes are pfet_01v8_lvt W=4 L=1 so that they need less gate drive. The folding sources now
+keep 0.11 to 0.20 V of Vsd above Vdsat at every corner (ota bench).
 
 Degeneration dropping below T = 2 at ss, 85 C
 ---------------------------------------------
@@ -24,7 +24,7 @@ low DAC code, where 1 + T = IB/(2 n Ut Gm) gave T of about 1.7. That is a third-
 distortion of about -35 dBc in every OTA.
 
 Fix: the input sinks of both OTAs carry 4/3 of their DAC current, at a cost of about 1.6 uA
-per ota_hi. T at string 4, DAC 14 is now 4.3 to 5.4 over the corners (ota_hi bench), and after
+per ota_hi. T at string 4, DAC 14 is now 4.3 to 5.4 over the corners (ota bench), and after
 trim the THD is -66 dBc or better at every corner (tone bench).
 
 Excess phase of ota_lo from the string
@@ -37,7 +37,7 @@ so its string held about 6 pF of gate capacitance on 2 MOhm and Gm had +11 degre
 Fix: the string unit is W=0.42 L=0.38, the smallest gate area at about the same resistance, in
 both OTAs and in the vg replica. The ratio N L/W of the replica stack is unchanged, so its
 overdrive is too. The excess phase of ota_lo is now +0.61 degrees at tt and +0.86 degrees at ss, 85 C
-(ota_lo bench), which is still over the 0.5 degree budget of the architecture. That biases
+(ota bench), which is still over the 0.5 degree budget of the architecture. That biases
 the probe by about 0.07% of f0, and the item stands in signoff/pending.
 
 Mirror ratios from device width
@@ -48,8 +48,8 @@ the kit's narrow-width terms make a W=4 nfet_01v8 carry 1.29 to 1.47 times the c
 micron of a W=1 one, and a W=4 pfet_01v8_lvt 0.65 to 0.80 times. The ota_lo balance of
 fixed and CMFB currents was off by up to 20%, and the hi to lo Gm ratio was 9.3.
 
-Fix: every ratioed device is a repeated W=1 L=4 unit. The hi to lo Gm ratio is now 9.84 to
-10.0 over the corners. The ota_lo CMFB range became one unit, a quarter of IB, instead of
+Fix: every ratioed device is a repeated W=1 unit. The hi to lo Gm ratio is now 9.74 to 9.99
+over the corners (ota bench). The ota_lo CMFB range became one unit, a quarter of IB, instead of
 the 20% of the architecture.
 
 Common-mode loop on V1 at 40 degrees
@@ -85,7 +85,7 @@ degeneration does not reduce it.
 
 Fix: the NMOS mirror units of both OTAs went from L=4 to L=12. That raises their overdrive
 to about 0.2 V, which lowers gm per unit of current, and triples their area for flicker.
-The sinks keep 0.19 V or more of Vds above Vdsat at every corner (ota_hi bench). Noise is now
+The sinks keep 0.19 V or more of Vds above Vdsat at every corner (ota bench). Noise is now
 272 uVrms at tt and 251 uVrms at ss, 85 C.
 
 Common-mode loop without its capacitors

@@ -16,26 +16,31 @@ def vectors(path, count):
     return scale, values
 
 
-def tone(folder, figures):
+def tone(folder, figures, codes, sweep):
     t, (vin, vout) = vectors(folder / "tone.txt", 2)
     return {"gain_db": measure.gain_db(t, vin, vout, F_TONE, PERIODS),
             "thd_dbc": measure.thd_dbc(t, vout, F_TONE, PERIODS, 5)}
 
 
-def toneprobe(folder, figures):
+def toneprobe(folder, figures, codes, sweep):
     t, (vin, vout) = vectors(folder / "tone.txt", 2)
     phase = measure.fundamental(t, vout, F_TONE, PERIODS)[1] - measure.fundamental(
         t, vin, F_TONE, PERIODS)[1]
-    return {"tone_phase_deg": (phase + 180) % 360 - 180}
+    return {"ac_phase_deg": codes["phase_deg"], "tone_phase_deg": (phase + 180) % 360 - 180}
 
 
-def noise(folder, figures):
+def noise(folder, figures, codes, sweep):
     return {"output_uvrms": figures["output_uvrms"]}
 
 
-def reference(folder, figures):
+def reference(folder, figures, codes, sweep):
     freq, (mag, ref) = vectors(folder / "reference.txt", 2)
     return {"deviation_db": measure.deviation_db(freq, mag, ref, 40e3, 65e3)}
+
+
+def cascade(folder, figures, codes, sweep):
+    return {"f0_error_pct": 100 * (sweep()["f0_hz"] / F_TONE - 1),
+            **reference(folder, figures, codes, sweep)}
 
 
 # name -> (deck, figures it must echo, file it writes, what to take from them, parameters,
@@ -45,7 +50,7 @@ BENCHES = {
     "toneprobe": ("tone", (), "tone.txt", toneprobe, {"tone_peak": TESTER_TONE}, "section"),
     "noise": ("noise", ("output_uvrms",), None, noise, {}, "section"),
     "reference": ("reference", (), "reference.txt", reference, {}, "section"),
-    "cascade": ("reference", (), "reference.txt", reference, {}, "cascade"),
+    "cascade": ("reference", (), "reference.txt", cascade, {}, "cascade"),
 }
 
 
@@ -58,13 +63,12 @@ def run_bench(name, header, netlist, folder):
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)
-    found = {"string_code": codes["string"], "dac_code": codes["dac"]}
-    if name == "toneprobe":
-        found["ac_phase_deg"] = codes["phase_deg"]
-    if name == "cascade":
-        swept = measure_sweep(header, netlist, folder, codes["string"], codes["dac"], fixture)
-        found["f0_error_pct"] = 100 * (swept["f0_hz"] / F_TONE - 1)
-    return {**found, **take(folder, figures)}
+
+    def sweep():
+        return measure_sweep(header, netlist, folder, codes["string"], codes["dac"], fixture)
+
+    return {"string_code": codes["string"], "dac_code": codes["dac"],
+            **take(folder, figures, codes, sweep)}
 
 
 def main(argv=None):

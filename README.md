@@ -99,13 +99,15 @@ The trim took 9 or 10 probes at every corner and sample. Its codes at the corner
 from 0.69 (ss_hot) to 1.27 (ff_cold) of 52 kHz. The DAC step is 0.64 to 0.77% of f0 and the
 string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
 
-| block figure (block benches, schematic, string 4, DAC 14) | tt | over the five corners |
+| block figure (ota bench, schematic, string 4, DAC 14) | tt | over the five corners |
 |---|---|---|
 | ota_hi Gm | 3.05 uA/V | 2.55 to 3.76 uA/V |
 | ota_hi degeneration T = IB R1/(2 Ut) | 4.7 | 4.3 to 5.4 |
 | ota_hi excess phase at 52 kHz | -0.04 deg | -0.03 to -0.05 deg |
 | ota_lo excess phase at 52 kHz | 0.61 deg | up to 0.86 deg (ss_hot), over the 0.5 deg budget |
+| ota_hi to ota_lo Gm ratio | 9.87 | 9.74 to 9.99 |
 | string overdrive vg - vs - Vt | 0.23 V | 0.17 to 0.30 V |
+| ota_hi folding sources, Vsd above Vdsat | 0.16 V | 0.11 to 0.20 V |
 
 ## Sign-off
 
