@@ -3,14 +3,14 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock
+.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png
 
 # trim the section at typical from its pins
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# unit tests, then every sign-off configuration
-test:
+# unit tests, then every sign-off configuration on the drawn core
+test: layout
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -20,7 +20,7 @@ sim:
 
 # block benches at every corner
 blocks:
-	for bench in ota bias idac; do \
+	for bench in ota bias idac buffer; do \
 		for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
@@ -47,7 +47,7 @@ crossings:
 		for bench in trim tone cmloop powerup; do \
 			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 || exit 1; \
 		done; \
-		for bench in ota bias idac; do \
+		for bench in ota bias idac buffer; do \
 			signoff sim records/meisa_band.toml $$bench --corner $$corner --samples 0 --schematic || exit 1; \
 		done; \
 	done
@@ -60,3 +60,13 @@ plots:
 # refresh the copy of the locked limits
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
+
+# meisa_core drawn from its script into build/gds/meisa_core.gds
+layout:
+	rm -f build/gds/meisa_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/meisa_core.tcl </dev/null
+	test -s build/gds/meisa_core.gds
+
+# picture of the meisa_core layout
+layout-png: layout
+	$(PYTHON_EXE) layout/meisa_core_png.py build/gds/meisa_core.gds doc/meisa_core_layout.png

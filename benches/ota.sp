@@ -1,4 +1,5 @@
 * ota_hi and ota_lo block bench: Gm, R1, T, excess phase and headroom at the nominal codes
+.include $ROOT/cells/ota_hi.spice
 .param str2=1 str1=0 str0=0 dac4=0 dac3=1 dac2=1 dac1=1 dac0=0
 
 vdd vdd 0 {vdd}
@@ -93,5 +94,23 @@ echo "r1_hi_kohm = $&r1_hi_kohm"
 echo "r1_lo_kohm = $&r1_lo_kohm"
 echo "degeneration_t_hi = $&t_hi"
 echo "degeneration_t_lo = $&t_lo"
+
+* differential output resistance: inputs quiet, 1 V across the held outputs, below the
+* output poles
+alter vinp acmag=0
+alter vinn acmag=0
+alter vhip acmag=0.5
+alter vhin acmag=0.5
+alter vhin acphase=180
+alter vlop acmag=0.5
+alter vlon acmag=0.5
+alter vlon acphase=180
+ac lin 1 10 10
+let rout_hi = -1/real((i(vhip)-i(vhin))/2)
+let rout_lo = -1/real((i(vlop)-i(vlon))/2)
+let rout_hi_gohm = rout_hi/1e9
+let rout_lo_gohm = rout_lo/1e9
+echo "rout_diff_hi_gohm = $&rout_hi_gohm"
+echo "rout_diff_lo_gohm = $&rout_lo_gohm"
 .endc
 .end

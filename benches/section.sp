@@ -1,5 +1,4 @@
 * MEISA-BAND section fixture: one macro with its modem-side loads and sources
-.include $ROOT/cells/meisa_core.spice
 .include $ROOT/cells/meisa_band.spice
 
 * MODEM REFERENCES

@@ -14,11 +14,10 @@ xcore vdd vss v1p v1n v2p v2n vcm vg vbn vbp ib_g2 ib_gf2 str2 str1 str0 meisa_c
 xbuf vdd vss v1p v1n outp outn vbuf buffer
 
 * WIRE LOADS
-* estimated routes: about 300 um at 0.1 fF/um on each filter node, 200 um on bias and code nets
+* estimated routes outside the drawn core: about 300 um at 0.1 fF/um on V1, 200 um on bias
+* and code nets. V2 lies wholly inside the core, whose extraction carries its wiring.
 cwv1p v1p vss 30f
 cwv1n v1n vss 30f
-cwv2p v2p vss 30f
-cwv2n v2n vss 30f
 cwoutp outp vss 20f
 cwoutn outn vss 20f
 cwvg vg vss 20f

@@ -9,9 +9,12 @@ xbias2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2
 xbias3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* LVT W=8 L=2 keeps the sources above 0.32 V at ss, -40 C
-xin1 foldn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xin2 foldp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* LVT W=8 L=2 keeps the sources above 0.32 V at ss, -40 C. Each device is two halves of
+* W=4 in a common-centroid quad (A B B A), listed as drawn.
+xin1a foldn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin1b foldn inp sp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2a foldp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xin2b foldp inn sn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * source sinks, IB = 4/3 ibias
 xsinkp1 sp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58

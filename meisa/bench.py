@@ -1,8 +1,8 @@
 import sys
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, TrimError, bits, fresh_output, measure_sweep, parser,
-                        paths, report, trim)
+from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, fresh_output, measure_sweep,
+                        parser, paths, report, trim)
 
 PERIODS = 20
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
@@ -59,7 +59,7 @@ def run_bench(name, header, netlist, folder):
     template, expect, written, take, params, fixture = BENCHES[name]
     codes = trim(header, netlist, folder, fixture)
     deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
-                         {**bits(codes["string"], codes["dac"]), **params}, fixture)
+                         {**bits(codes["string"], codes["dac"]), **params}, fixture, SECTION)
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)

@@ -93,12 +93,87 @@ def read_columns(path):
     return scale, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
+def read_state(path):
+    """Node voltages of an operating point that a deck printed with `print all > file`;
+    branch currents are dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such file")
+    state = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = FIGURE.match(line)
+        if not match:
+            raise SpiceError(f"{path}:{number}: not a node value: {line.strip()[:60]}")
+        name, value = match.group(1), float(match.group(2))
+        if not math.isfinite(value):
+            raise SpiceError(f"{path}:{number}: {name} = {value} is not finite")
+        if "#" not in name:
+            state[name] = value
+    if not state:
+        raise SpiceError(f"{path}: no node voltages")
+    return state
+
+
+def write_nodeset(state, path):
+    """One .nodeset line a node, for the next deck on the same netlist."""
+    Path(path).write_text("".join(f".nodeset v({name})={value:.9g}\n"
+                                  for name, value in state.items()))
+
+
 FIXTURE = "$ROOT/benches/section.sp"
 
 
-def compose(template_path, header, netlist, root, params, fixture="section"):
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """(defined, instantiated) subcircuit names of a netlist."""
+    defined, used = set(), set()
+    for line in logical_lines(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            defined.add(words[1])
+        elif words[0].startswith("x"):
+            used.add([word for word in words if "=" not in word][-1])
+    return defined, used
+
+
+def missing_cells(netlist, top, cells=ROOT / "cells"):
+    """Schematics of the cells below `top` that the netlist does not define, leaves last.
+    A listed cell comes from the netlist (drawn and extracted, or signoff's copy), so its
+    schematic must not be included a second time."""
+    defined, _ = subcircuits(Path(netlist).read_text())
+    found, queue = [], [top]
+    while queue:
+        name = queue.pop(0)
+        path = Path(cells) / f"{name}.spice"
+        if not path.is_file():
+            raise SpiceError(f"{name}: neither in {netlist} nor in {cells}")
+        inner, used = subcircuits(path.read_text())
+        for child in sorted(used - inner - defined):
+            if not child.startswith("sky130_") and child not in found:
+                found.append(child)
+                queue.append(child)
+    return [Path(cells) / f"{name}.spice" for name in found]
+
+
+def compose(template_path, header, netlist, root, params, fixture="section", top=None,
+            cells=ROOT / "cells", nodeset=None):
     """Deck text: title, includes, one .param line, then the template with $ROOT set and
-    its section fixture replaced by benches/<fixture>.sp."""
+    its section fixture replaced by benches/<fixture>.sp. With a top cell, the schematics
+    below it that the netlist lacks are included too, and a nodeset file comes after the
+    parameters."""
     template_path = Path(template_path)
     for path in (template_path, Path(header), Path(netlist)):
         if not path.is_file():
@@ -106,11 +181,17 @@ def compose(template_path, header, netlist, root, params, fixture="section"):
     lines = [f"* meisa bench {template_path.stem}",
              f'.include "{Path(header).resolve()}"',
              f'.include "{Path(netlist).resolve()}"']
+    if top:
+        lines += [f'.include "{path.resolve()}"' for path in missing_cells(netlist, top, cells)]
     for key, value in params.items():
         if not math.isfinite(value):
             raise SpiceError(f"parameter {key} = {value} is not finite")
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()))
+    if nodeset:
+        if not Path(nodeset).is_file():
+            raise SpiceError(f"{nodeset}: no such file")
+        lines.append(f'.include "{Path(nodeset).resolve()}"')
     body = template_path.read_text()
     if fixture != "section":
         if FIXTURE not in body:

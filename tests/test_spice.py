@@ -136,3 +136,76 @@ def test_real_ngspice_divider(tmp_path):
                          CASES / "divider_netlist.sp", ROOT, {"rtop": 3000})
     figures = spice.run(deck, tmp_path, "divider", expect=("vmid",))
     assert figures["vmid"] == pytest.approx(0.5)
+
+
+def test_subcircuits_joins_continuations_and_skips_comments():
+    defined, used = spice.subcircuits((CASES / "cells" / "top.spice").read_text())
+    assert defined == {"top"}
+    assert used == {"leaf_a", "leaf_b", "sky130_fd_pr__nfet_01v8"}
+
+
+def test_missing_cells_leaves_out_what_the_netlist_defines():
+    cells = CASES / "cells"
+    found = spice.missing_cells(CASES / "cells_netlist.sp", "top", cells)
+    assert found == [cells / "leaf_a.spice", cells / "leaf_c.spice"]
+    everything = spice.missing_cells(CASES / "divider_netlist.sp", "top", cells)
+    assert everything == [cells / "leaf_a.spice", cells / "leaf_b.spice", cells / "leaf_c.spice"]
+
+
+def test_missing_cells_without_schematic_raises():
+    with pytest.raises(SpiceError, match="nowhere: neither in"):
+        spice.missing_cells(CASES / "divider_netlist.sp", "cells_orphan", CASES)
+    with pytest.raises(SpiceError, match="absent: neither in"):
+        spice.missing_cells(CASES / "divider_netlist.sp", "absent", CASES / "cells")
+
+
+def test_compose_includes_missing_cells_once():
+    cells = CASES / "cells"
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "cells_netlist.sp", ROOT, {}, top="top", cells=cells)
+    includes = [line for line in deck.splitlines() if line.startswith(".include")]
+    assert includes[2:] == [f'.include "{(cells / name).resolve()}"'
+                            for name in ("leaf_a.spice", "leaf_c.spice")]
+
+
+def test_read_state_drops_branches(tmp_path):
+    path = tmp_path / "state.txt"
+    path.write_text("a = 1.000000e+00\nxsection.v2p = 9.0e-01\nv1#branch = -5.00000e-04\n\n")
+    assert spice.read_state(path) == {"a": 1.0, "xsection.v2p": 0.9}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1.0\nb = nan\n", "not finite"),
+    ("a = 1.0\nDoing analysis\n", "not a node value"),
+    ("v1#branch = 1.0\n", "no node voltages"),
+    ("", "no node voltages"),
+])
+def test_read_state_bad_input_raises(tmp_path, text, message):
+    path = tmp_path / "state.txt"
+    path.write_text(text)
+    with pytest.raises(SpiceError, match=message):
+        spice.read_state(path)
+    with pytest.raises(SpiceError, match="no such file"):
+        spice.read_state(tmp_path / "absent.txt")
+
+
+def test_nodeset_round_trip_into_a_deck(tmp_path):
+    nodeset = tmp_path / "nodeset.sp"
+    spice.write_nodeset({"a": 1.0, "x1.b": 0.25}, nodeset)
+    assert nodeset.read_text() == ".nodeset v(a)=1\n.nodeset v(x1.b)=0.25\n"
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {"rtop": 1000}, nodeset=nodeset)
+    lines = deck.splitlines()
+    assert lines[3] == ".param rtop=1000"
+    assert lines[4] == f'.include "{nodeset.resolve()}"'
+    with pytest.raises(SpiceError, match="no such file"):
+        spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                      CASES / "divider_netlist.sp", ROOT, {}, nodeset=tmp_path / "absent.sp")
+
+
+def test_real_ngspice_divider_from_nodesets(tmp_path):
+    nodeset = tmp_path / "nodeset.sp"
+    spice.write_nodeset({"top": 2.0, "mid": 0.5}, nodeset)
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {"rtop": 3000}, nodeset=nodeset)
+    assert spice.run(deck, tmp_path, "divider", expect=("vmid",))["vmid"] == pytest.approx(0.5)

@@ -1,0 +1,3 @@
+.subckt orphan a b
+x1 a b nowhere
+.ends orphan
