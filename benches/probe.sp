@@ -9,11 +9,10 @@ vinn inn_drv 0 dc 0.9 ac -0.5
 
 .control
 set num_threads=1
-* Newton starts from the nodesets of the last operating point. Where it fails, ngspice
-* notes a transient op, and the trim settles the section from rest (benches/settle.sp).
-optran 1 0 0 1u 1u 0
-op
-print all > state.txt
+* Newton, gmin and source stepping fail on the section's nested high-gain loops, so the
+* operating point comes from a 200 us transient from rest (Design failures, Section
+* operating point).
+optran 0 0 0 1u 200u 0
 ac lin 1 52k 52k
 let h = (v(outp)-v(outn))/(v(inp)-v(inn))
 let gain = db(h)

@@ -9,11 +9,7 @@ vinn inn_drv 0 dc 0.9 ac -0.5
 
 .control
 set num_threads=1
-* Newton starts from the nodesets of the last operating point. Where it fails, ngspice
-* notes a transient op, and the trim settles the section from rest (benches/settle.sp).
-optran 1 0 0 1u 1u 0
-op
-print all > state.txt
+optran 0 0 0 1u 200u 0
 ac dec 400 15k 150k
 let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
 wrdata sweep.txt gain

@@ -2,7 +2,8 @@ Design review
 =============
 
 The architecture was reviewed before design by reading, with concrete failing cases worked
-through it. A second reading added three cases (S1 to S3). Each row gives the case, its
+through it. A second reading added three cases (S1 to S3), and a review of the first landing
+on transistors added L1 to L4. Each row gives the case, its
 severity, the fix or the reason for none, and the run or test that covers it. "Open" means
 the covering run is not built yet and the item stands in signoff/pending.
 
@@ -105,3 +106,42 @@ the covering run is not built yet and the item stands in signoff/pending.
        has the higher T. T is above 4 at the nominal codes at every corner, so the OTA HD3 is
        far inside the -45 dBc that the case asks for.
      - tests/test_trim.py (neighbour rule); function and thd rows at every corner.
+   * - L1
+     - The OTAs need an output resistance near 1 GOhm, and nothing measured it. A low value
+       damps both integrators, so Q and the peak gain fall.
+     - minor
+     - The ota bench prints the differential output resistance at string 4, DAC 14. ota_hi
+       reads 0.31 to 0.41 GOhm and ota_lo 2.7 to 5.5 GOhm over the five corners (schematic),
+       below the 0.5 GOhm mark for ota_hi. We keep the cascodes, because the loss is small and
+       systematic: it adds about 1.6 to 2.1% to w0/Q and lowers the peak gain by 0.14 to
+       0.18 dB (datasheet, Output resistance). The trim takes f0 from the phase, which the loss
+       does not move.
+     - ota bench at five corners (rout_diff_hi_gohm, rout_diff_lo_gohm); mismatch_yield.
+   * - L2
+     - Once meisa_core is drawn, a command bench that composes its own deck could define the
+       core twice, the schematic beside the extracted netlist, and simulate the schematic
+       while the report says extracted.
+     - serious
+     - No deck includes the schematic of a listed cell. The section fixture includes only
+       meisa_band, and the composed decks add the schematic of each cell below it that the
+       netlist does not define (meisa/spice.py, missing_cells). ota_hi now lives only inside
+       the core, so the ota block deck includes it itself.
+     - tests/test_spice.py (missing cells, both orders of definition); one deck of each bench
+       was read after a run on the extracted core.
+   * - L3
+     - At ss_cold two draws of 40 samples put the worst peak gain at -0.83 and -0.85 dB
+       against 1 dB, with a mean of -0.31 dB and a sigma of 0.21 dB.
+     - minor
+     - The mean is accounted for by the buffer (-0.17 dB at ss_cold, buffer bench) and by the
+       output resistance of the OTAs (-0.15 dB, L1). The spread comes from the gin to gf1
+       ratio under mismatch. The datasheet states the margin.
+     - buffer bench at five corners; mismatch_yield with the peak gain of each sample.
+   * - L4
+     - Leaving out the CM capacitors, the planned circuit fault, leaves the section with no
+       operating point, so the fault hangs the bench instead of failing a figure.
+     - serious
+     - The circuit fault is a CMFB sign slip instead: the CM folding tops of ota_hi take their
+       gate from the sense side (cmx) in the schematic and in the layout alike. LVS still
+       matches, the section settles with V1 and V2 at a rail, and startup fails at every
+       corner in about 20 s a corner.
+     - the cmfb_sign fault of the section's sign-off configuration (startup).

@@ -74,28 +74,38 @@ Fix: every AC and noise bench of the section sets `optran 0 0 0 1u 200u 0`, so t
 point is a 200 us transient from rest. At ss, -40 C it agrees with a solution found from
 nodesets within 0.1 mV on V1.
 
-Output noise at 379 uVrms
+Trim probes from nodesets
 -------------------------
 
-The first full noise run read 379 uVrms at tt against the 400 uVrms limit. A breakdown at
-52 kHz put 93% of it in g2 and gf2, and there 40% in the sinks under the pair sources and
-36% in the output-branch sinks, about half of it flicker. With a separate sink under each
-source, a sink's noise current flows almost wholly through its own input device, so the
-degeneration does not reduce it.
+Each trim probe runs that 200 us transient again, which is about 2,000 of its 2,600 Newton
+iterations. We tried to start each probe's Newton from the nodesets of the state found at the
+nearest code instead. Where Newton converged it took 10 to 40 iterations and read the same
+phase within 0.05 degrees, but it failed from about one start in four, even four DAC codes
+away. At ss, -40 C it diverged to NaN from DAC 14 to DAC 22, and ngspice's transient op then
+ran for ten minutes from that state before it gave up. With any optran settings the transient
+after a failed Newton starts from the failed iterate, not from rest, and from a poor start it
+also settled on a wrong state (-88 degrees against -41).
 
-Fix: the NMOS mirror units of both OTAs went from L=4 to L=12. That raises their overdrive
-to about 0.2 V, which lowers gm per unit of current, and triples their area for flicker.
-The sinks keep 0.19 V or more of Vds above Vdsat at every corner (ota bench). Noise is now
-272 uVrms at tt and 251 uVrms at ss, 85 C.
+Fix: none kept. Every probe settles from rest as before, so a sign-off run of the section
+costs more than the 150 CPU minutes planned for CI (README, Sign-off).
 
-Common-mode loop without its capacitors
----------------------------------------
+Substrate ties too far from the core's NMOS
+-------------------------------------------
 
-With the 0.2 pF CM capacitors left out, the section's CM loops no longer settle. The 200 us
-transient that sets the operating point ran for more than 12 minutes at ff, -40 C, and at tt
-it ended in a state where the CM loop gain at 10 kHz read 0.23 with the wrong sign. The AC
-analysis around that state printed a margin of 74 degrees.
+The first drawing of meisa_core had p-taps only in the guard ring of each OTA. Magic's full
+rules found 156 NMOS diffusions farther than 15 um from a p-tap (LU.2).
 
-Fix: the cmloop bench prints no phase margin unless the CM loop gain of V1 and of V2 is above
-10 at 10 kHz, where every loop is strong when the section works (193 at tt). The row then
-fails instead of passing on a state that is not an operating point.
+Fix: p-tap stripes run between the rows of the NMOS mirror array and below the n-well, so
+every NMOS lies within 15 um of a tap. Both DRC decks are clean.
+
+Unequal bottom plates on C2
+---------------------------
+
+In the first extraction V2 carried 86.9 fF to vss on v2p and 77.7 fF on v2n, although each
+net holds four bottom plates. The outer metal3 bus of C2's row has a free edge to the
+substrate worth about 9 fF over its 230 um, and that bus was always v2p. C1's outer bus lies
+next to the channel tracks, which shield it.
+
+Fix: C2's two buses trade tracks one gap right of the middle of the row, so each net runs
+outermost for about half its length. The extraction now gives 82.6 and 82.0 fF on v2p and v2n,
+and 79.9 and 79.0 fF on v1p and v1n.

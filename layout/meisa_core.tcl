@@ -56,6 +56,22 @@ proc bbox_um {} {
 }
 proc g2 {v} { expr {round($v * 100) / 100.0} }
 
+# Left-edge packing of {net x0 x1} intervals onto tracks, keeping space between neighbours
+# on a track. Sets the variable named by slotsvar to a dict net -> track, returns the count.
+proc pack {intervals space slotsvar} {
+    upvar $slotsvar slots
+    set slots [dict create]
+    set ends {}
+    foreach i [lsort -real -index 1 $intervals] {
+        lassign $i n x0 x1
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $space > $x0} { incr t }
+        if {$t == [llength $ends]} { lappend ends $x1 } else { lset ends $t $x1 }
+        dict set slots $n $t
+    }
+    llength $ends
+}
+
 # Generate one device of each kind and measure it about its origin.
 proc devtype {key gen w l space} {
     global dev
@@ -261,15 +277,11 @@ foreach c $chans {
         set xs [lsort -real $xs]
         lappend iv [list $n [expr {[lindex $xs 0] - 0.3}] [expr {[lindex $xs end] + 0.3}]]
     }
-    set ends {}
-    foreach i [lsort -real -index 1 $iv] {
+    set ntracks($c) [pack $iv 0.4 slots]
+    foreach i $iv {
         lassign $i n x0 x1
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + 0.4 > $x0} { incr t }
-        if {$t == [llength $ends]} { lappend ends $x1 } else { lset ends $t $x1 }
-        set track($c,$n) [list $t $x0 $x1]
+        set track($c,$n) [list [dict get $slots $n] $x0 $x1]
     }
-    set ntracks($c) [llength $ends]
 }
 
 # Vertical placement, from the guard ring's outer bottom edge at y = 0.
@@ -461,17 +473,14 @@ foreach n [lsort -unique [lmap c $conns { lindex $c 0 }]] {
     set xs [lsort -real [lmap c $conns { expr {[lindex $c 0] eq $n ? [lindex $c 1] : [continue]} }]]
     lappend iv [list $n [expr {[lindex $xs 0] - 0.6}] [expr {[lindex $xs end] + 0.6}]]
 }
-set ends {}
-foreach i [lsort -real -index 1 $iv] {
+set nchannel [pack $iv 0.6 slots]
+foreach i $iv {
     lassign $i n x0 x1
-    set t 0
-    while {$t < [llength $ends] && [lindex $ends $t] + 0.6 > $x0} { incr t }
-    if {$t == [llength $ends]} { lappend ends $x1 } else { lset ends $t $x1 }
-    set toptrack($n) [list [expr {-1.2 - $t * 0.8}] $x0 $x1]
+    set toptrack($n) [list [expr {-1.2 - [dict get $slots $n] * 0.8}] $x0 $x1]
 }
 
 # capacitor rows and buses below the channel
-set busy(v1p) [g2 [expr {-1.2 - [llength $ends] * 0.8 - 1.0}]]
+set busy(v1p) [g2 [expr {-1.2 - $nchannel * 0.8 - 1.0}]]
 set busy(v1n) [expr {$busy(v1p) - 1.0}]
 set rowy(c1) [g2 [expr {$busy(v1n) - $BH - 1.6 - [cp cu mimcap 3]}]]
 set rowy(c2) [g2 [expr {$rowy(c1) + [cp cu metal3 1] - 2.0 - [cp cu metal3 3]}]]

@@ -93,35 +93,6 @@ def read_columns(path):
     return scale, [table[:, column] for column in range(1, table.shape[1], 2)]
 
 
-def read_state(path):
-    """Node voltages of an operating point that a deck printed with `print all > file`;
-    branch currents are dropped."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path}: no such file")
-    state = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line)
-        if not match:
-            raise SpiceError(f"{path}:{number}: not a node value: {line.strip()[:60]}")
-        name, value = match.group(1), float(match.group(2))
-        if not math.isfinite(value):
-            raise SpiceError(f"{path}:{number}: {name} = {value} is not finite")
-        if "#" not in name:
-            state[name] = value
-    if not state:
-        raise SpiceError(f"{path}: no node voltages")
-    return state
-
-
-def write_nodeset(state, path):
-    """One .nodeset line a node, for the next deck on the same netlist."""
-    Path(path).write_text("".join(f".nodeset v({name})={value:.9g}\n"
-                                  for name, value in state.items()))
-
-
 FIXTURE = "$ROOT/benches/section.sp"
 
 
@@ -169,11 +140,10 @@ def missing_cells(netlist, top, cells=ROOT / "cells"):
 
 
 def compose(template_path, header, netlist, root, params, fixture="section", top=None,
-            cells=ROOT / "cells", nodeset=None):
+            cells=ROOT / "cells"):
     """Deck text: title, includes, one .param line, then the template with $ROOT set and
     its section fixture replaced by benches/<fixture>.sp. With a top cell, the schematics
-    below it that the netlist lacks are included too, and a nodeset file comes after the
-    parameters."""
+    below it that the netlist lacks are included too."""
     template_path = Path(template_path)
     for path in (template_path, Path(header), Path(netlist)):
         if not path.is_file():
@@ -188,10 +158,6 @@ def compose(template_path, header, netlist, root, params, fixture="section", top
             raise SpiceError(f"parameter {key} = {value} is not finite")
     if params:
         lines.append(".param " + " ".join(f"{key}={value:.12g}" for key, value in params.items()))
-    if nodeset:
-        if not Path(nodeset).is_file():
-            raise SpiceError(f"{nodeset}: no such file")
-        lines.append(f'.include "{Path(nodeset).resolve()}"')
     body = template_path.read_text()
     if fixture != "section":
         if FIXTURE not in body:

@@ -99,100 +99,19 @@ def fresh_output(folder, name):
     return path
 
 
-# OPERATING POINT
-# A transient from rest costs about 2,000 Newton iterations, while Newton from the operating
-# point of the last codes converges in 10 to 40. Each AC deck therefore starts from the
-# nodesets of the last accepted state and prints its own for the next one.
-STATE = "state.txt"
-NEWTON_FAILED = ("Transient op started", "gmin stepping", "source stepping")
-CM_TOLERANCE = 0.02
-CM_PAIRS = (("v1p", "v1n"), ("xsection.v2p", "xsection.v2n"))
-
-
-def nodeset_path(folder, fixture, s, d):
-    return Path(folder) / f"nodeset_{fixture}_{s}_{d}.sp"
-
-
-def nearest_state(folder, fixture, s, d):
-    """Nodesets of the kept state nearest to the codes, the DAC code first because it moves
-    every bias current, or None."""
-    kept = []
-    for path in Path(folder).glob(f"nodeset_{fixture}_*_*.sp"):
-        t, e = (int(word) for word in path.stem.split("_")[-2:])
-        kept.append((abs(e - d), abs(t - s), path.name, path))
-    return min(kept)[-1] if kept else None
-
-
-def forget_states(folder, fixture):
-    for path in Path(folder).glob(f"nodeset_{fixture}_*_*.sp"):
-        path.unlink()
-
-
-def check_state(state):
-    """A working section holds V1 and V2 at vcm. A latched or unbiased state does not."""
-    for pair in CM_PAIRS:
-        for name in pair + ("vcm",):
-            if name not in state:
-                raise spice.SpiceError(f"operating point has no node {name}")
-        error = (state[pair[0]] + state[pair[1]]) / 2 - state["vcm"]
-        if abs(error) > CM_TOLERANCE:
-            raise spice.SpiceError(f"operating point holds {pair[0]}/{pair[1]} "
-                                   f"{1000 * error:.1f} mV off vcm")
-
-
-def keep_state(folder, fixture, s, d):
-    """Check the state the last deck printed at the codes and keep it as nodesets."""
-    state = spice.read_state(Path(folder) / STATE)
-    check_state(state)
-    spice.write_nodeset(state, nodeset_path(folder, fixture, s, d))
-
-
-def settle(header, netlist, folder, s, d, fixture):
-    """Operating point from rest at the codes, kept as nodesets."""
-    deck = spice.compose(ROOT / "benches" / "settle.sp", header, netlist, ROOT, bits(s, d),
-                         fixture, SECTION)
-    fresh_output(folder, STATE)
-    spice.run(deck, folder, f"settle_{s}_{d}")
-    keep_state(folder, fixture, s, d)
-
-
-def run_ac(template, header, netlist, folder, s, d, fixture, name, expect=(), written=()):
-    """Run an AC deck at the codes, Newton starting from the nearest kept state. Where Newton
-    does not converge from it directly, the section settles from rest at these codes and the
-    deck runs once more."""
-    folder = Path(folder)
-    nodeset = nearest_state(folder, fixture, s, d)
-    for attempt in range(2):
-        if attempt or nodeset is None:
-            settle(header, netlist, folder, s, d, fixture)
-            nodeset = nodeset_path(folder, fixture, s, d)
-        deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
-                             bits(s, d), fixture, SECTION, nodeset=nodeset)
-        for output in (STATE,) + tuple(written):
-            fresh_output(folder, output)
-        figures = spice.run(deck, folder, name, expect=expect)
-        if any(note in (folder / f"{name}.log").read_text() for note in NEWTON_FAILED):
-            continue
-        try:
-            keep_state(folder, fixture, s, d)
-        except spice.SpiceError:
-            continue
-        return figures
-    raise spice.SpiceError(f"{name}: no operating point by Newton even after settling, "
-                           f"see {folder / name}.log")
-
-
 def run_probe(header, netlist, folder, s, d, fixture="section"):
     """One AC run at 52 kHz: returns gain_db and phase_deg."""
-    return run_ac("probe", header, netlist, folder, s, d, fixture, f"probe_{s}_{d}",
-                  expect=("gain_db", "phase_deg"))
+    deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d),
+                         fixture, SECTION)
+    return spice.run(deck, folder, f"probe_{s}_{d}", expect=("gain_db", "phase_deg"))
 
 
 def measure_sweep(header, netlist, folder, s, d, fixture="section"):
     """f0_hz and peak_gain_db from the AC sweep at the codes."""
-    run_ac("sweep", header, netlist, folder, s, d, fixture, f"sweep_{s}_{d}",
-           written=("sweep.txt",))
-    out = Path(folder) / "sweep.txt"
+    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d),
+                         fixture, SECTION)
+    out = fresh_output(folder, "sweep.txt")
+    spice.run(deck, folder, f"sweep_{s}_{d}")
     freq, values = spice.read_columns(out)
     if len(values) != 1:
         raise spice.SpiceError(f"{out}: {len(values)} vectors, the sweep writes one")
@@ -201,9 +120,7 @@ def measure_sweep(header, netlist, folder, s, d, fixture="section"):
 
 
 def trim(header, netlist, folder, fixture="section"):
-    """Trim the section in ngspice: the search result with the codes. The first probe
-    settles from rest, because an old state may belong to another corner."""
-    forget_states(folder, fixture)
+    """Trim the section in ngspice: the search result with the codes."""
     return search(lambda s, d: run_probe(header, netlist, folder, s, d, fixture)["phase_deg"])
 
 

@@ -147,7 +147,7 @@ def fake(tmp_path, monkeypatch):
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "benches").mkdir()
-    for name in ("settle", "probe", "sweep", "tone", "noise", "reference"):
+    for name in ("probe", "sweep", "tone", "noise", "reference"):
         (tmp_path / "benches" / f"{name}.sp").write_text(f"* {name} bench\n.end\n")
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     monkeypatch.setattr(bench, "ROOT", tmp_path)
@@ -224,7 +224,7 @@ def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
 
 def test_bench_cascade_reports_f0_and_deviation(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
-    for name in ("settle", "probe", "sweep", "reference"):
+    for name in ("probe", "sweep", "reference"):
         (fake / "benches" / f"{name}.sp").write_text(
             f"* {name} bench\n.include $ROOT/benches/section.sp\n.end\n")
     assert bench.main(["cascade"]) == 0
@@ -243,14 +243,8 @@ def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
 def test_sweep_never_reads_an_old_file(fake, monkeypatch):
     (fake / "run").mkdir()
     (fake / "run" / "sweep.txt").write_text(" 1.0e4 1.0 1.0e4 1.0\n")
-    # an ngspice run that prints a good operating point but writes no sweep
-    def run(deck, folder, name, expect=()):
-        (folder / "state.txt").write_text("vcm = 0.9\nv1p = 0.9\nv1n = 0.9\n"
-                                          "xsection.v2p = 0.9\nxsection.v2n = 0.9\n")
-        (folder / f"{name}.log").write_text("")
-        return {}
-
-    monkeypatch.setattr(trim.spice, "run", run)
+    # an ngspice run that writes nothing
+    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {})
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
         trim.measure_sweep(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
 
@@ -265,61 +259,3 @@ def test_reach_table(fake, monkeypatch, capsys):
     assert figures["reach_low"] == pytest.approx(f0(0, 0) / F, rel=1e-3)
     assert figures["reach_high"] == pytest.approx(f0(7, 31) / F, rel=1e-3)
 
-
-def settled(folder):
-    return sorted(path.name for path in folder.glob("settle_*.sp"))
-
-
-def test_trim_settles_once_and_starts_each_probe_from_the_last(fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
-    assert trim.main([]) == 0
-    probes = sorted((fake / "run").glob("probe_*.sp"))
-    assert len(probes) >= 8
-    assert settled(fake / "run") == ["settle_3_14.sp"]
-    assert "nodeset_section_3_14.sp" in probes[0].read_text()
-
-
-def test_trim_settles_again_where_newton_fails(fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
-    assert trim.main([]) == 0
-    easy = printed(capsys.readouterr().out)
-    monkeypatch.setenv("FAKE_STRICT_NEWTON", "1")
-    assert trim.main(["--dir", str(fake / "strict")]) == 0
-    assert printed(capsys.readouterr().out) == easy
-    probed = sorted(path.name[len("probe_"):] for path in (fake / "strict").glob("probe_*.sp"))
-    assert settled(fake / "strict") == sorted(f"settle_{code}" for code in probed)
-
-
-def test_trim_without_newton_convergence_exits_1(fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_F_MID", str(F))
-    monkeypatch.setenv("FAKE_NEWTON_FAILS", "1")
-    assert trim.main([]) == 1
-    assert "no operating point by Newton" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("offset, works", [(0.01, True), (-0.01, True), (0.05, False),
-                                           (-0.05, False)])
-def test_state_off_vcm_is_refused(fake, monkeypatch, capsys, offset, works):
-    monkeypatch.setenv("FAKE_F_MID", str(F))
-    monkeypatch.setenv("FAKE_CM_OFFSET", str(offset))
-    assert trim.main([]) == (0 if works else 1)
-    if not works:
-        assert "mV off vcm" in capsys.readouterr().err
-
-
-def test_check_state_needs_every_node():
-    with pytest.raises(trim.spice.SpiceError, match="no node xsection.v2n"):
-        trim.check_state({"vcm": 0.9, "v1p": 0.9, "v1n": 0.9, "xsection.v2p": 0.9})
-
-
-def test_nearest_state_weighs_the_dac_code_first(tmp_path):
-    for s, d in ((4, 14), (5, 14), (4, 31), (6, 20)):
-        trim.nodeset_path(tmp_path, "section", s, d).write_text("")
-    trim.nodeset_path(tmp_path, "cascade", 5, 16).write_text("")
-    assert trim.nearest_state(tmp_path, "section", 5, 16).name == "nodeset_section_5_14.sp"
-    assert trim.nearest_state(tmp_path, "section", 4, 28).name == "nodeset_section_4_31.sp"
-    assert trim.nearest_state(tmp_path, "section", 6, 17).name == "nodeset_section_6_20.sp"
-    assert trim.nearest_state(tmp_path, "section", 3, 14).name == "nodeset_section_4_14.sp"
-    trim.forget_states(tmp_path, "section")
-    assert trim.nearest_state(tmp_path, "section", 5, 16) is None
-    assert trim.nearest_state(tmp_path, "cascade", 0, 0).name == "nodeset_cascade_5_16.sp"

@@ -1,7 +1,5 @@
 # A synthetic section with f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6,
-# Q = 10 and unit peak gain. The deck name says what to write. Its operating point holds
-# the codes as a node, so Newton can be made to fail from another code's nodesets
-# (FAKE_STRICT_NEWTON) or always (FAKE_NEWTON_FAILS), and V1 can sit off vcm (FAKE_CM_OFFSET).
+# Q = 10 and unit peak gain. The deck name says what to write.
 
 import math
 import os
@@ -23,18 +21,6 @@ s = sum(int(params[f"str{i}"]) << i for i in range(3))
 d = sum(int(params[f"dac{i}"]) << i for i in range(5))
 f0 = float(os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
 name = deck_name[:-3]
-
-if name.startswith(("settle_", "probe_", "sweep_")):
-    offset = float(os.environ.get("FAKE_CM_OFFSET", "0"))
-    with open("state.txt", "w") as out:
-        out.write(f"code = {32 * s + d}\nvcm = 0.9\nv1p = {0.9 + offset}\nv1n = {0.9 + offset}\n"
-                  "xsection.v2p = 0.9\nxsection.v2n = 0.9\nvdd#branch = -1.0e-04\n")
-if name.startswith(("probe_", "sweep_")):
-    nodeset = re.search(r'^\.include "(.*nodeset_.*)"$', deck, re.M)
-    start = re.search(r"v\(code\)=(\d+)", open(nodeset.group(1)).read()) if nodeset else None
-    if ("FAKE_NEWTON_FAILS" in os.environ
-            or "FAKE_STRICT_NEWTON" in os.environ and int(start.group(1)) != 32 * s + d):
-        print("Note: Transient op started")
 
 if name.startswith("probe_"):
     h = gain(F, f0)
