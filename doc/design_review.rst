@@ -126,8 +126,9 @@ the covering run is not built yet and the item stands in signoff/pending.
        meisa_band, and the composed decks add the schematic of each cell below it that the
        netlist does not define (meisa/spice.py, missing_cells). ota_hi now lives only inside
        the core, so the ota block deck includes it itself.
-     - tests/test_spice.py (missing cells, both orders of definition); one deck of each bench
-       was read after a run on the extracted core.
+     - tests/test_spice.py (missing cells). The trim's deck on the extracted core was read
+       and holds the extracted meisa_core and no schematic of it. The decks of the other
+       benches have not been read on the extracted core yet.
    * - L3
      - At ss_cold two draws of 40 samples put the worst peak gain at -0.83 and -0.85 dB
        against 1 dB, with a mean of -0.31 dB and a sigma of 0.21 dB.
@@ -142,6 +143,8 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - The circuit fault is a CMFB sign slip instead: the CM folding tops of ota_hi take their
        gate from the sense side (cmx) in the schematic and in the layout alike. LVS still
-       matches, the section settles with V1 and V2 at a rail, and startup fails at every
-       corner in about 20 s a corner.
-     - the cmfb_sign fault of the section's sign-off configuration (startup).
+       matches, and the section settles with V1 or V2 at a rail. On the schematic the
+       startup row failed at all five corners, 0.87 to 1.04 V off vcm, in about 20 s a
+       corner (powerup bench).
+     - the cmfb_sign fault of the section's sign-off configuration (startup), not yet run
+       through signoff.

@@ -53,7 +53,7 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 | idac | 5-bit binary current DAC, I = (72 + code) x 10 nA per OTA output, cascoded mirror tree |
 | bias | cascode gates from iref, string gate vg from the DAC-fed replicas, buffer sink gate |
 | buffer | two nfet_01v8_lvt source followers with body tied to source, 25 uA each |
-| meisa_core | g2, gf2, C1 and C2, the block to be drawn |
+| meisa_core | g2, gf2, C1 and C2, drawn by layout/meisa_core.tcl and simulated as extracted |
 | meisa_band | the section |
 
 ## Production trim
@@ -69,7 +69,9 @@ AC analysis at 52 kHz.
 
 ## Results
 
-The figures below are from `signoff run signoff/meisa_band.toml` on the schematic
+The figures below are from the last recorded `signoff run signoff/meisa_band.toml`, made
+before meisa_core was drawn, so they are all schematic figures. The sign-off now simulates the
+extracted core, and its figures are not recorded here yet. That run was on the schematic
 (transistors with junction areas and estimated wire loads, no layout extracted). The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and
 cap high), ff_cold (1.98 V, -40 C, res and cap low), ff_hot (1.98 V, 85 C, res and cap low) and
@@ -108,6 +110,43 @@ string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
 | ota_hi to ota_lo Gm ratio | 9.87 | 9.74 to 9.99 |
 | string overdrive vg - vs - Vt | 0.23 V | 0.17 to 0.30 V |
 | ota_hi folding sources, Vsd above Vdsat | 0.16 V | 0.11 to 0.20 V |
+| ota_hi differential output resistance | 0.41 GOhm | 0.31 (ff_hot) to 0.41 GOhm |
+| ota_lo differential output resistance | 4.4 GOhm | 2.7 (ss_cold) to 5.5 GOhm (ff_hot) |
+
+| buffer figure (buffer bench, schematic, 2 pF load) | tt | over the five corners |
+|---|---|---|
+| gain at 52 kHz | -0.16 dB | -0.17 to -0.15 dB |
+| level shift, V1 to output | 0.58 V | 0.52 (ff_hot) to 0.64 V (ss_cold) |
+| current per follower | 26.9 uA | 26.5 to 27.2 uA |
+
+## Layout
+
+meisa_core is drawn by one Magic script, layout/meisa_core.tcl, from the kit's device
+generators; `make layout` writes build/gds/meisa_core.gds and `make layout-png` the picture.
+The two OTAs sit side by side, each in its own p+ guard ring, with the NMOS mirror array at the
+bottom, the input quad (A B B A with end dummies) and the interleaved string above it, and the
+PMOS array in the n-well at the top. C1 and C2 are rows of eight 24.84 um MIM units below the
+OTAs, each net holding four top and four bottom plates.
+
+![meisa_core layout](doc/meisa_core_layout.png)
+
+| figure (signoff extract, capacitance only) | value |
+|---|---|
+| area | 37,100 um2 (218.7 x 170 um) |
+| wiring capacitance | 3.20 pF in all |
+| v1p, v1n to vss | 79.9, 79.0 fF |
+| v2p, v2n to vss | 82.6, 82.0 fF |
+| extra capacitance across C1, C2 | 504, 509 fF (about 5% of each, trimmed out) |
+
+signoff/meisa_core.toml signs the core off as a drawn block: zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match of 182 devices and 15 ports, and the row
+f0_trimmed_extracted on the section with the extracted core. DRC, LVS and extraction passed
+with `signoff run signoff/meisa_core.toml --only drc,lvs,pex`. Two planted faults go with the
+core. In cmfb_sign (tests/faults/cmfb_sign.patch) the CM folding tops of ota_hi take their
+gate from the sense side of the CMFB, in the schematic and the layout alike, and the startup
+row must fail. In mim_unit_missing one MIM unit of C1 is left out of the layout, and LVS must
+fail. On the schematic the CMFB slip left V1 or V2 at a rail, 0.87 to 1.04 V off vcm at
+all five corners (powerup bench).
 
 ## Sign-off
 
@@ -121,8 +160,11 @@ gain and the number of probes:
 
     make trim
 
-The tests are the unit tests of the trim and the measurements, then `signoff run` on every
-configuration in signoff/:
+The tests draw the core, run the unit tests of the trim and the measurements, then
+`signoff run` on every configuration in signoff/. .ci/run prints the wall and CPU time of the
+whole run. A sign-off of the section took about 280 CPU minutes on the schematic (38 minutes
+on 8 cores, with other jobs sharing the machine), which is over the 150 CPU minutes and 30
+minutes planned for CI; no run on the extracted core has been timed yet.
 
     make test
 

@@ -3,7 +3,8 @@
 MEISA-BAND is one fully differential second-order FLF Gm-C band-pass section on SKY130,
 centred at 52 kHz with Q = 10 and 0 dB peak gain, and trimmed from its pins to within 1% of
 52 kHz. The pins are listed in the README. Every figure here is from the schematic
-(transistors with junction areas and estimated wire loads); no layout has been extracted.
+(transistors with junction areas and estimated wire loads). meisa_core is now drawn, and the
+sign-off simulates it extracted, but no figure of that run is recorded here yet.
 
 ## Operating conditions
 
@@ -56,3 +57,26 @@ in the README and takes 9 or 10 tester probes.
 
 The reach bench is `make reach` (ss_hot and ff_cold) or `signoff sim signoff/meisa_band.toml
 reach` (every corner). Its tables are in doc/trim_range.rst.
+
+## Output resistance and peak gain
+
+The differential output resistance of ota_hi is 0.31 to 0.41 GOhm and that of ota_lo 2.7 to
+5.5 GOhm over the five corners (ota bench, schematic, string 4, DAC 14). Across C1 the
+outputs of gf2, gin and gf1 add a conductance of 1/R(ota_hi) + 2/R(ota_lo), and across C2 the
+output of g2 adds 1/R(ota_hi). With C1 = C2 both add to the damping term gf1, so w0/Q rises
+and the peak gain falls by the same fraction.
+
+| corner | added to gf1 | Q | peak gain |
+|---|---|---|---|
+| tt | 1.6% | -1.6% | -0.14 dB |
+| ss_cold | 1.7% | -1.7% | -0.15 dB |
+| ss_hot | 2.0% | -2.0% | -0.17 dB |
+| ff_cold | 2.0% | -2.0% | -0.18 dB |
+| ff_hot | 2.1% | -2.0% | -0.18 dB |
+
+The loss does not move the phase at f0, so the trim is not biased by it. The buffer adds
+-0.15 to -0.17 dB (buffer bench, schematic, 2 pF per pin). At ss_cold the two together give
+-0.32 dB, against the mean peak gain of -0.31 dB of 40 mismatch samples (trim bench,
+schematic), so the mean is accounted for. The spread of those samples, a sigma of 0.21 dB,
+comes from the gin to gf1 ratio. The worst of 80 samples was -0.85 dB, so the peak gain keeps
+0.15 dB of margin to the 1 dB limit, and the limit lies 3.3 sigma below the mean.
