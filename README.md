@@ -119,6 +119,21 @@ string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
 | level shift, V1 to output | 0.58 V | 0.52 (ff_hot) to 0.64 V (ss_cold) |
 | current per follower | 26.9 uA | 26.5 to 27.2 uA |
 
+The first figures on the extracted core come from the trim bench of a clean-clone run of
+.ci/run (meisa_core extracted, its other blocks schematic, no mismatch):
+
+| corner | codes (string, DAC) | trimmed f0 error | peak gain |
+|---|---|---|---|
+| tt | (5, 12) | -0.29% | -0.05 dB |
+| ss_cold | (4, 29) | -0.11% | -0.37 dB |
+| ss_hot | (7, 6) | -0.20% | +0.09 dB |
+| ff_cold | (1, 29) | +0.12% | -0.40 dB |
+| ff_hot | (4, 30) | +0.08% | -0.26 dB |
+| ss_hot_cap_low | (5, 22) | -0.03% | -0.24 dB |
+
+The extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
+schematic. ss_hot needs the top string code, with 6 DAC codes of reach left below it.
+
 ## Layout
 
 meisa_core is drawn by one Magic script, layout/meisa_core.tcl, from the kit's device
