@@ -132,7 +132,7 @@ The first figures on the extracted core come from the trim bench of a clean-clon
 | ss_hot_cap_low | (5, 22) | -0.03% | -0.24 dB |
 
 The extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
-schematic. ss_hot needs the top string code, with 6 DAC codes of reach left below it.
+schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 
 ## Layout
 
