@@ -121,7 +121,7 @@ def subcircuits(text):
 
 
 def missing_cells(netlist, top, cells=ROOT / "cells"):
-    """Schematics of the cells below `top` that the netlist does not define, leaves last.
+    """Schematics of the cells below `top` that the netlist does not define, parents first.
     A listed cell comes from the netlist (drawn and extracted, or signoff's copy), so its
     schematic must not be included a second time."""
     defined, _ = subcircuits(Path(netlist).read_text())

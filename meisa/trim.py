@@ -92,18 +92,18 @@ def bits(s, d):
     return params
 
 
-def fresh_output(folder, name):
-    """Path of a file a deck writes, removed first so that an old one is never read."""
-    path = Path(folder) / name
-    path.unlink(missing_ok=True)
-    return path
-
-
 def run_probe(header, netlist, folder, s, d, fixture="section"):
     """One AC run at 52 kHz: returns gain_db and phase_deg."""
     deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d),
                          fixture, SECTION)
     return spice.run(deck, folder, f"probe_{s}_{d}", expect=("gain_db", "phase_deg"))
+
+
+def fresh_output(folder, name):
+    """Path of a file a deck writes, removed first so that an old one is never read."""
+    path = Path(folder) / name
+    path.unlink(missing_ok=True)
+    return path
 
 
 def measure_sweep(header, netlist, folder, s, d, fixture="section"):
