@@ -9,7 +9,8 @@ vinn inn_drv 0 dc 0.9
 
 .control
 set num_threads=1
-optran 0 0 0 1u 200u 0
+* operating point as in the trim probe (Design failures, Trim cost)
+optran 0 0 0 200n 40u 0
 noise v(outp,outn) vinp dec 100 10k 200k
 setplot noise2
 let uvrms = onoise_total*1e6

@@ -1,4 +1,5 @@
-* MEISA-BAND trim probe: gain and phase at 52 kHz from the pins
+* MEISA-BAND trim probe: gain and phase at 52 kHz from the pins, and the magnitude sweep for
+* centre frequency and peak gain from the same operating point
 .include $ROOT/benches/section.sp
 
 vdd vdd 0 {vdd}
@@ -10,14 +11,22 @@ vinn inn_drv 0 dc 0.9 ac -0.5
 .control
 set num_threads=1
 * Newton, gmin and source stepping fail on the section's nested high-gain loops, so the
-* operating point comes from a 200 us transient from rest (Design failures, Section
-* operating point).
-optran 0 0 0 1u 200u 0
-ac lin 1 52k 52k
+* operating point comes from a transient from rest (Design failures, Section operating
+* point). The bias starts by 15 us at ss, -40 C; 40 us in steps of at most 200 ns lands
+* within 0.01 deg of a 400 us run at tt and ss_cold (Design failures, Trim cost).
+optran 0 0 0 200n 40u 0
+* Each analysis finds its operating point again, so one sweep gives both figures: 43 points
+* 200 Hz apart from 47.8 to 56.2 kHz, the 22nd at 52 kHz. A trimmed f0 beyond 52 kHz +-8%
+* leaves the peak unbracketed, which is an error.
+ac lin 43 47.8k 56.2k
 let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-let gain = db(h)
-let phase = 180/pi*ph(h)
+let tone = real(frequency[21])
+let gain = db(h[21])
+let phase = 180/pi*ph(h[21])
+echo "tone_hz = $&tone"
 echo "gain_db = $&gain"
 echo "phase_deg = $&phase"
+let mag = mag(h)
+wrdata sweep.txt mag
 .endc
 .end

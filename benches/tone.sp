@@ -12,7 +12,9 @@ vinn inn_drv 0 sin(0.9 {-tone_peak/2} 52k)
 
 .control
 set num_threads=1
-tran 50n 1.02m 0 100n uic
+* steps of at most 200 ns, 96 a period: at tt the gain moved 0.011 dB and THD 0.09 dB from
+* 100 ns steps in half the time (Design failures, Trim cost)
+tran 100n 1.02m 0 200n uic
 let vin = v(inp)-v(inn)
 let vout = v(outp)-v(outn)
 linearize vin vout

@@ -70,9 +70,10 @@ because four CMFB loops and the resonator's DC loop share its nodes. ngspice the
 to a 10 us transient, which is too short for the resonator (2Q/w0 = 61 us) and left a wrong
 state at ss, -40 C.
 
-Fix: every AC and noise bench of the section sets `optran 0 0 0 1u 200u 0`, so the operating
-point is a 200 us transient from rest. At ss, -40 C it agrees with a solution found from
-nodesets within 0.1 mV on V1.
+Fix: every AC and noise bench of the section sets its operating point by a transient from
+rest, first `optran 0 0 0 1u 200u 0`. At ss, -40 C it agrees with a solution found from
+nodesets within 0.1 mV on V1. The transient is now 40 us in steps of at most 200 ns (Trim
+cost).
 
 Trim probes from nodesets
 -------------------------
@@ -86,8 +87,61 @@ ran for ten minutes from that state before it gave up. With any optran settings 
 after a failed Newton starts from the failed iterate, not from rest, and from a poor start it
 also settled on a wrong state (-88 degrees against -41).
 
-Fix: none kept. Every probe settles from rest as before, so a sign-off run of the section
-costs more than the 150 CPU minutes planned for CI (README, Sign-off).
+Fix: none kept. Every probe settles from rest as before. The cost was cut another way (Trim
+cost).
+
+Trim cost
+---------
+
+A sign-off run of the section took about 280 CPU minutes, against the 150 planned for CI.
+Nearly all of it was trims: 61 in a run (40 mismatch samples, the corners of four trimmed
+benches and of the drawn core), each of 9 to 11 probes and a sweep, each probe about 14 s at
+tt and 20 s at ss, -40 C (one ngspice process alone on the machine). Timing one probe showed
+where the time went (tt, extracted core, codes 5 and 12, one process alone):
+
+- 2.2 s reading the kit's models and expanding the netlist;
+- 6.4 s in the first 20 us of the 200 us transient, where the bias starts at about 5 us
+  (ss, -40 C: 5 us, settled by 15 us on every bias net within 1 mV); 1,550 of the 2,100
+  Newton iterations fall there;
+- 5.6 s in the last 180 us, where no bias net moves by 1 mV;
+- and the separate sweep at the chosen codes ran a whole transient again, because every
+  ngspice analysis finds its operating point anew: a second `ac` of 2 points in the same deck
+  cost 6 s.
+
+How long and in what steps the transient runs changes the state it ends in, because the
+resonator rings down with 2Q/w0 = 61 us. Phase at 52 kHz against a 400 us run in 1 us steps
+(-3.263 deg at tt, -0.855 deg at ss_cold):
+
+=====================  ===========  ===========
+transient              tt           ss_cold
+=====================  ===========  ===========
+1 us steps, 30 us      -3.753       -0.272
+1 us steps, 50 us      -3.221       -0.948
+400 ns steps, 40 us    -0.581       -0.985
+200 ns steps, 25 us    -3.061       -0.843
+200 ns steps, 40 us    -3.255       -0.857
+=====================  ===========  ===========
+
+A DAC code moves the phase by about 8 degrees at tt.
+
+Fix:
+
+- The transient is 40 us in steps of at most 200 ns (`optran 0 0 0 200n 40u 0`), within
+  0.01 degrees of the long run at both corners. The probe costs 10.5 s at tt with its sweep, where it cost 14 s.
+- The probe's one AC sweep, 43 points 200 Hz apart from 47.8 to 56.2 kHz, gives both the phase
+  at 52 kHz (its 22nd point, checked) and the peak, so the trim needs no sweep of its own.
+- The boundary searches guess the next code where tan(phase), near linear in f0 and so in the
+  code, crosses zero, from two probed codes or from one and a nominal slope of 0.14 per DAC
+  code. A guess that does not halve the bracket is followed by a halving. On the synthetic
+  part of the unit tests the mean over 400 parts fell from 8.7 to 7.0 probes. The six corners
+  now trim in 7 to 10 probes, where they took 9 to 11, to the same codes as before and f0
+  within 0.001% of it (trim bench, extracted core).
+- The tone bench steps at most 200 ns, 96 steps a period, where it stepped 100 ns. At tt
+  (extracted core) the gain moved from -0.352 to -0.363 dB and THD from -64.36 to -64.45 dBc,
+  in 100 s where it took 184 s.
+
+Eight probes at once take 1.7 times the CPU time of one alone on this machine, so the CPU time
+of a sign-off depends on how many runs share the cores.
 
 Substrate ties too far from the core's NMOS
 -------------------------------------------

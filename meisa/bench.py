@@ -1,8 +1,8 @@
 import sys
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, fresh_output, measure_sweep,
-                        parser, paths, report, trim)
+from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, fresh_output,
+                        parser, paths, report, swept, trim)
 
 PERIODS = 20
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
@@ -65,7 +65,7 @@ def run_bench(name, header, netlist, folder):
     figures = spice.run(deck, folder, name, expect=expect)
 
     def sweep():
-        return measure_sweep(header, netlist, folder, codes["string"], codes["dac"], fixture)
+        return swept(folder, codes["string"], codes["dac"])
 
     return {"string_code": codes["string"], "dac_code": codes["dac"],
             **take(folder, figures, codes, sweep)}

@@ -11,21 +11,46 @@ F_TONE = 52e3
 STRINGS = 8
 DACS = 32
 SECTION = "meisa_band"
+# tan(phase) at 52 kHz per DAC code near f0: 2 Q times the 0.7% f0 step of a DAC code
+# (Trim range); only a first guess, so a corner's own step need not match it
+DAC_SLOPE = 0.14
 
 
 class TrimError(RuntimeError):
     pass
 
 
-def boundary(phase, lo, hi):
+def boundary(phase, lo, hi, known=lambda code: None, slope=None):
     """First code c in lo+1..hi with phase(c) >= 0, given phase(lo) < 0 and phase(hi) >= 0
-    (lo and hi may lie one step outside the codes, unprobed)."""
+    (lo and hi may lie one step outside the codes, unprobed).
+
+    Where both ends are probed (known(code) gives a probed phase, or None), the next code is
+    where tan(phase), near linear in f0 and so in the code, crosses zero; a guess that does
+    not halve the bracket is followed by a halving, so the search never takes more than
+    twice the probes of bisection. With one end probed, a nominal slope of tan(phase) per
+    code, where given, takes the place of the other end."""
+    halve = False
     while hi - lo > 1:
-        mid = (lo + hi) // 2
+        p_lo, p_hi = known(lo), known(hi)
+        u_lo, u_hi = (None if p is None else math.tan(math.radians(max(-80.0, min(80.0, p))))
+                      for p in (p_lo, p_hi))
+        if not halve and u_lo is not None and u_hi is not None:
+            zero = lo + (hi - lo) * u_lo / (u_lo - u_hi)
+        elif not halve and slope and u_lo is not None:
+            zero = lo - u_lo / slope
+        elif not halve and slope and u_hi is not None:
+            zero = hi - u_hi / slope
+        else:
+            zero = None
+        guessed = zero is not None
+        zero = (lo + hi) / 2 if zero is None else zero
+        mid = min(hi - 1, max(lo + 1, math.floor(zero + 0.5)))
+        width = hi - lo
         if phase(mid) >= 0:
             hi = mid
         else:
             lo = mid
+        halve = guessed and 2 * (hi - lo) > width
     return hi
 
 
@@ -48,7 +73,7 @@ def search(probe, dac_mid=14):
 
     # 2. string boundary b: phase < 0 below b, >= 0 from b on
     lo, hi = (-1, 3) if p3 >= 0 else (3, 4) if p4 >= 0 else (4, STRINGS)
-    b = boundary(lambda s: phase(s, dac_mid), lo, hi)
+    b = boundary(lambda s: phase(s, dac_mid), lo, hi, lambda s: seen.get((s, dac_mid)))
 
     # 3. neighbour: the lower string keeps the higher degeneration
     if b == 0:
@@ -66,7 +91,7 @@ def search(probe, dac_mid=14):
     lo, hi = max(below, default=-1), min(above, default=DACS)
     if lo >= hi:
         raise TrimError(f"phase does not rise with the DAC code at string {s}")
-    c = boundary(lambda d: phase(s, d), lo, hi)
+    c = boundary(lambda d: phase(s, d), lo, hi, lambda d: seen.get((s, d)), DAC_SLOPE)
     candidates = [d for d in (c - 1, c) if 0 <= d < DACS]
     d = min(candidates, key=lambda d: abs(phase(s, d)))
 
@@ -93,10 +118,21 @@ def bits(s, d):
 
 
 def run_probe(header, netlist, folder, s, d, fixture="section"):
-    """One AC run at 52 kHz: returns gain_db and phase_deg."""
+    """One ngspice run at the codes: gain_db and phase_deg at 52 kHz, and the magnitude sweep
+    from the same operating point kept as sweep_{s}_{d}.txt."""
     deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d),
                          fixture, SECTION)
-    return spice.run(deck, folder, f"probe_{s}_{d}", expect=("gain_db", "phase_deg"))
+    out = fresh_output(folder, "sweep.txt")
+    kept = fresh_output(folder, f"sweep_{s}_{d}.txt")
+    figures = spice.run(deck, folder, f"probe_{s}_{d}",
+                        expect=("tone_hz", "gain_db", "phase_deg"))
+    if abs(figures["tone_hz"] - F_TONE) > 1e-3:
+        raise spice.SpiceError(f"probe_{s}_{d}: gain and phase read at {figures['tone_hz']} Hz, "
+                               f"not {F_TONE:.0f} Hz")
+    if not out.is_file():
+        raise spice.SpiceError(f"{out}: no such file")
+    out.rename(kept)
+    return figures
 
 
 def fresh_output(folder, name):
@@ -106,17 +142,27 @@ def fresh_output(folder, name):
     return path
 
 
+def peak_of(path):
+    """f0_hz and peak_gain_db of a one-vector magnitude sweep."""
+    freq, values = spice.read_columns(path)
+    if len(values) != 1:
+        raise spice.SpiceError(f"{path}: {len(values)} vectors, a sweep writes one")
+    f0, gain = measure.peak(freq, values[0])
+    return {"f0_hz": f0, "peak_gain_db": 20 * math.log10(gain)}
+
+
+def swept(folder, s, d):
+    """f0_hz and peak_gain_db from the narrow sweep of the probe at the codes."""
+    return peak_of(Path(folder) / f"sweep_{s}_{d}.txt")
+
+
 def measure_sweep(header, netlist, folder, s, d, fixture="section"):
-    """f0_hz and peak_gain_db from the AC sweep at the codes."""
+    """f0_hz and peak_gain_db from a whole-decade sweep at the codes (trim range records)."""
     deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d),
                          fixture, SECTION)
     out = fresh_output(folder, "sweep.txt")
     spice.run(deck, folder, f"sweep_{s}_{d}")
-    freq, values = spice.read_columns(out)
-    if len(values) != 1:
-        raise spice.SpiceError(f"{out}: {len(values)} vectors, the sweep writes one")
-    f0, gain = measure.peak(freq, values[0])
-    return {"f0_hz": f0, "peak_gain_db": 20 * math.log10(gain)}
+    return peak_of(out)
 
 
 def trim(header, netlist, folder, fixture="section"):
@@ -149,18 +195,18 @@ def main(argv=None):
         args = parser("meisa.trim", "Trim the section.").parse_args(argv)
         header, netlist, folder = paths(args)
         codes = trim(header, netlist, folder)
-        swept = measure_sweep(header, netlist, folder, codes["string"], codes["dac"])
+        swept_at = swept(folder, codes["string"], codes["dac"])
     except (TrimError, spice.SpiceError, ValueError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    error_pct = 100 * (swept["f0_hz"] / F_TONE - 1)
+    error_pct = 100 * (swept_at["f0_hz"] / F_TONE - 1)
     report("string_code", codes["string"])
     report("dac_code", codes["dac"])
     report("probes", codes["probes"])
-    report("f0_hz", swept["f0_hz"])
+    report("f0_hz", swept_at["f0_hz"])
     report("f0_error_pct", error_pct)
-    report("peak_gain_db", swept["peak_gain_db"])
-    report("mismatch_pass", int(abs(error_pct) <= 3 and abs(swept["peak_gain_db"]) <= 1))
+    report("peak_gain_db", swept_at["peak_gain_db"])
+    report("mismatch_pass", int(abs(error_pct) <= 3 and abs(swept_at["peak_gain_db"]) <= 1))
     return 0
 
 

@@ -121,6 +121,36 @@ def test_higher_string_when_lower_cannot_reach():
     assert within_half_step(f0, 4, result["dac"])
 
 
+def counted(phase):
+    """phase with the probed codes recorded, and known() over them."""
+    seen = {}
+
+    def probe(c):
+        assert c not in seen, f"code {c} probed twice"
+        seen[c] = phase(c)
+        return seen[c]
+    return probe, seen.get, seen
+
+
+def test_boundary_lands_on_a_linear_crossing():
+    # tan(phase) linear in the code with the nominal slope, crossing zero at 12.3
+    probe, known, seen = counted(lambda c: math.degrees(math.atan(0.14 * (c - 12.3))))
+    assert trim.boundary(probe, -1, 32, known, 0.14) == 13
+    assert len(seen) <= 3 and {12, 13} <= set(seen)
+    # the same crossing with the slope reversed in sign is not found from the slope
+    probe, known, seen = counted(lambda c: math.degrees(math.atan(0.14 * (c - 19.7))))
+    assert trim.boundary(probe, -1, 32, known, 0.14) == 20
+    assert len(seen) <= 3
+
+
+def test_boundary_never_takes_more_than_twice_bisection():
+    for edge in (0, 1, 7, 30, 31, 32):
+        # a step: interpolation points at the wrong end, so halving must take over
+        probe, known, seen = counted(lambda c: 1.0 if c >= edge else -80.0)
+        assert trim.boundary(probe, -1, 32, known, 0.14) == edge
+        assert len(seen) <= 2 * 6
+
+
 def test_nan_phase_raises():
     with pytest.raises(TrimError, match="nan"):
         trim.search(lambda s, d: float("nan"))
@@ -224,7 +254,7 @@ def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
 
 def test_bench_cascade_reports_f0_and_deviation(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
-    for name in ("probe", "sweep", "reference"):
+    for name in ("probe", "reference"):
         (fake / "benches" / f"{name}.sp").write_text(
             f"* {name} bench\n.include $ROOT/benches/section.sp\n.end\n")
     assert bench.main(["cascade"]) == 0
@@ -240,13 +270,36 @@ def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
     assert "output_uvrms missing" in capsys.readouterr().err
 
 
-def test_sweep_never_reads_an_old_file(fake, monkeypatch):
+def test_probe_never_keeps_an_old_sweep(fake, monkeypatch):
     (fake / "run").mkdir()
+    for name in ("sweep.txt", "sweep_3_14.txt"):
+        (fake / "run" / name).write_text(" 1.0e4 1.0 1.0e4 1.0\n")
+    # an ngspice run that prints its figures and writes nothing
+    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {
+        "tone_hz": F, "gain_db": 0.0, "phase_deg": 0.0})
+    with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
+        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
+    with pytest.raises(trim.spice.SpiceError, match="sweep_3_14.txt: no such file"):
+        trim.swept(fake / "run", 3, 14)
     (fake / "run" / "sweep.txt").write_text(" 1.0e4 1.0 1.0e4 1.0\n")
-    # an ngspice run that writes nothing
-    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {})
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
         trim.measure_sweep(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
+
+
+def test_probe_read_off_52k_raises(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    monkeypatch.setenv("FAKE_TONE_HZ", "52200")
+    with pytest.raises(trim.spice.SpiceError, match="read at 52200"):
+        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
+
+
+def test_swept_reads_the_probe_at_the_codes(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    for s, d in ((3, 14), (4, 14)):
+        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", s, d)
+    f0 = model(F)
+    for s, d in ((4, 14), (3, 14)):
+        assert trim.swept(fake / "run", s, d)["f0_hz"] == pytest.approx(f0(s, d), rel=2e-3)
 
 
 def test_reach_table(fake, monkeypatch, capsys):

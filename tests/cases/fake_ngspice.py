@@ -24,14 +24,16 @@ name = deck_name[:-3]
 
 if name.startswith("probe_"):
     h = gain(F, f0)
+    print(f"tone_hz = {float(os.environ.get('FAKE_TONE_HZ', F)):.6e}")
     print(f"gain_db = {20 * math.log10(abs(h)):.6e}")
     print(f"phase_deg = {math.degrees(math.atan2(h.imag, h.real)):.6e}")
-elif name.startswith("sweep_") or name in ("reference", "cascade"):
-    with open("sweep.txt" if name.startswith("sweep_") else "reference.txt", "w") as out:
+sweeps = name.startswith(("probe_", "sweep_"))
+if sweeps or name in ("reference", "cascade"):
+    with open("sweep.txt" if sweeps else "reference.txt", "w") as out:
         for k in range(261):
             f = 10e3 * 10 ** (k / 200)
             line = f" {f:.8e}  {abs(gain(f, f0)):.8e} "
-            if not name.startswith("sweep_"):
+            if not sweeps:
                 line += f" {f:.8e}  {abs(gain(f, 52e3)):.8e} "
             out.write(line + "\n")
 elif name in ("tone", "toneprobe"):
