@@ -15,14 +15,15 @@ set num_threads=1
 * point). The bias starts by 15 us at ss, -40 C; 40 us in steps of at most 200 ns lands
 * within 0.01 deg of a 400 us run at tt and ss_cold (Design failures, Trim cost).
 optran 0 0 0 200n 40u 0
-* Each analysis finds its operating point again, so one sweep gives both figures: 43 points
-* 200 Hz apart from 47.8 to 56.2 kHz, the 22nd at 52 kHz. A trimmed f0 beyond 52 kHz +-8%
-* leaves the peak unbracketed, which is an error.
-ac lin 43 47.8k 56.2k
+* Each analysis finds its operating point again, so one sweep gives both figures: 22 points
+* 400 Hz apart from 47.6 to 56 kHz, the 12th at 52 kHz. Its peak reads a Q = 10 section's f0
+* within 0.002% and its gain within 0.001 dB. A trimmed f0 beyond 52 kHz -8%/+7% leaves the
+* peak unbracketed, which is an error.
+ac lin 22 47.6k 56k
 let h = (v(outp)-v(outn))/(v(inp)-v(inn))
-let tone = real(frequency[21])
-let gain = db(h[21])
-let phase = 180/pi*ph(h[21])
+let tone = real(frequency[11])
+let gain = db(h[11])
+let phase = 180/pi*ph(h[11])
 echo "tone_hz = $&tone"
 echo "gain_db = $&gain"
 echo "phase_deg = $&phase"

@@ -128,11 +128,13 @@ Fix:
 
 - The transient is 40 us in steps of at most 200 ns (`optran 0 0 0 200n 40u 0`), within
   0.01 degrees of the long run at both corners. The probe costs 10.5 s at tt with its sweep, where it cost 14 s.
-- The probe's one AC sweep, 43 points 200 Hz apart from 47.8 to 56.2 kHz, gives both the phase
-  at 52 kHz (its 22nd point, checked) and the peak, so the trim needs no sweep of its own.
+- The probe's one AC sweep, 22 points 400 Hz apart from 47.6 to 56 kHz, gives both the phase
+  at 52 kHz (its 12th point, checked) and the peak, so the trim needs no sweep of its own. On
+  a Q = 10 response the parabola through the top three points reads f0 within 0.002% and the
+  peak within 0.001 dB.
 - The boundary searches guess the next code where tan(phase), near linear in f0 and so in the
-  code, crosses zero, from two probed codes or from one and a nominal slope of 0.14 per DAC
-  code. A guess that does not halve the bracket is followed by a halving. On the synthetic
+  code, crosses zero, from two probed codes or from one and a slope: 0.14 per DAC code, and
+  for the string code the step between strings 3 and 4 at DAC 14. A guess that does not halve the bracket is followed by a halving. On the synthetic
   part of the unit tests the mean over 400 parts fell from 8.7 to 7.0 probes. The six corners
   now trim in 7 to 10 probes, where they took 9 to 11, to the same codes as before and f0
   within 0.001% of it (trim bench, extracted core).

@@ -25,15 +25,16 @@ def boundary(phase, lo, hi, known=lambda code: None, slope=None):
     (lo and hi may lie one step outside the codes, unprobed).
 
     Where both ends are probed (known(code) gives a probed phase, or None), the next code is
-    where tan(phase), near linear in f0 and so in the code, crosses zero; a guess that does
-    not halve the bracket is followed by a halving, so the search never takes more than
-    twice the probes of bisection. With one end probed, a nominal slope of tan(phase) per
-    code, where given, takes the place of the other end."""
-    halve = False
+    where tan(phase), near linear in f0 and so in the code, crosses zero. A guess misses
+    when it neither halves the bracket nor halves the smallest |tan(phase)| probed at its
+    ends; two misses in a row are followed by a halving, so the search never takes more than
+    three times the probes of bisection. With one end probed, a nominal slope of
+    tan(phase) per code, where given, takes the place of the other end."""
+    misses = 0
     while hi - lo > 1:
         p_lo, p_hi = known(lo), known(hi)
-        u_lo, u_hi = (None if p is None else math.tan(math.radians(max(-80.0, min(80.0, p))))
-                      for p in (p_lo, p_hi))
+        u_lo, u_hi = (None if p is None else slope_of(0.0, p) for p in (p_lo, p_hi))
+        halve = misses == 2
         if not halve and u_lo is not None and u_hi is not None:
             zero = lo + (hi - lo) * u_lo / (u_lo - u_hi)
         elif not halve and slope and u_lo is not None:
@@ -46,12 +47,21 @@ def boundary(phase, lo, hi, known=lambda code: None, slope=None):
         zero = (lo + hi) / 2 if zero is None else zero
         mid = min(hi - 1, max(lo + 1, math.floor(zero + 0.5)))
         width = hi - lo
-        if phase(mid) >= 0:
+        near = min(abs(u) for u in (u_lo, u_hi, math.inf) if u is not None)
+        p_mid = phase(mid)
+        if p_mid >= 0:
             hi = mid
         else:
             lo = mid
-        halve = guessed and 2 * (hi - lo) > width
+        missed = 2 * (hi - lo) > width and 2 * abs(slope_of(0.0, p_mid)) >= near
+        misses = misses + 1 if guessed and missed else 0
     return hi
+
+
+def slope_of(p_a, p_b):
+    """Step of tan(phase) from a code to the next, with phases clipped to +-80 degrees."""
+    u_a, u_b = (math.tan(math.radians(max(-80.0, min(80.0, p)))) for p in (p_a, p_b))
+    return u_b - u_a
 
 
 def search(probe, dac_mid=14):
@@ -72,8 +82,10 @@ def search(probe, dac_mid=14):
                         f"then {p4:.3g} deg at DAC {dac_mid})")
 
     # 2. string boundary b: phase < 0 below b, >= 0 from b on
+    # with the step of tan(phase) from string 3 to 4 as the slope of the first guess
     lo, hi = (-1, 3) if p3 >= 0 else (3, 4) if p4 >= 0 else (4, STRINGS)
-    b = boundary(lambda s: phase(s, dac_mid), lo, hi, lambda s: seen.get((s, dac_mid)))
+    b = boundary(lambda s: phase(s, dac_mid), lo, hi, lambda s: seen.get((s, dac_mid)),
+                 slope_of(p3, p4))
 
     # 3. neighbour: the lower string keeps the higher degeneration
     if b == 0:

@@ -143,12 +143,12 @@ def test_boundary_lands_on_a_linear_crossing():
     assert len(seen) <= 3
 
 
-def test_boundary_never_takes_more_than_twice_bisection():
+def test_boundary_never_takes_more_than_three_times_bisection():
     for edge in (0, 1, 7, 30, 31, 32):
         # a step: interpolation points at the wrong end, so halving must take over
         probe, known, seen = counted(lambda c: 1.0 if c >= edge else -80.0)
         assert trim.boundary(probe, -1, 32, known, 0.14) == edge
-        assert len(seen) <= 2 * 6
+        assert len(seen) <= 3 * 6
 
 
 def test_nan_phase_raises():

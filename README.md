@@ -60,12 +60,17 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 
 The trim reads only the pins. A tester applies a 52 kHz tone of 20 mV peak differential and
 reads the phase of outp/outn against inp/inn; a positive phase means f0 is above 52 kHz. With
-the DAC at code 14 the string code is found by bisection, after a check that the phase rises
-from string 3 to 4. When the DAC can reach 52 kHz from the lower of the two neighbouring
-string codes, that code is kept because it has the higher degeneration. The DAC code is then
-found by bisection and the closer of its two neighbours is kept. A part that cannot reach
-52 kHz stops with an error. A trim takes 9 to 10 probes in simulation, where each probe is an
-AC analysis at 52 kHz.
+the DAC at code 14 the string code is found after a check that the phase rises from string 3
+to 4. When the DAC can reach 52 kHz from the lower of the two neighbouring string codes, that
+code is kept because it has the higher degeneration. The DAC code is then found and the closer
+of its two neighbours is kept. A part that cannot reach 52 kHz stops with an error.
+
+Both searches narrow a bracket of codes. The next code is where tan(phase), which is near
+linear in f0 and so in the code, crosses zero between the two probed ends, or from one probed
+end and a nominal 0.14 per DAC code; a guess that does not halve the bracket is followed by a
+halving. In simulation each probe is one operating point and one AC sweep from 47.8 to
+56.2 kHz, which gives the phase at 52 kHz and, at the kept codes, the centre frequency and
+peak gain. A trim takes 7 to 10 probes (Design failures, Trim cost).
 
 ## Results
 
