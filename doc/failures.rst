@@ -140,7 +140,10 @@ Fix:
   within 0.001% of it (trim bench, extracted core).
 - The tone bench steps at most 200 ns, 96 steps a period, where it stepped 100 ns. At tt
   (extracted core) the gain moved from -0.352 to -0.363 dB and THD from -64.36 to -64.45 dBc,
-  in 100 s where it took 184 s.
+  in 100 s where it took 184 s. At 400 ns the gain moved by 0.058 dB, so 200 ns stays. It
+  now ends at 0.828 ms and reads the last 10 periods, where it ran to 1.02 ms and read 20;
+  both windows start at 0.635 ms, and the two readings of the 200 ns run agree within
+  0.002 dB in gain and THD.
 
 Eight probes at once take 1.7 times the CPU time of one alone on this machine, so the CPU time
 of a sign-off depends on how many runs share the cores.

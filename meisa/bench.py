@@ -4,7 +4,7 @@ from meisa import measure, spice
 from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, fresh_output,
                         parser, paths, report, swept, trim)
 
-PERIODS = 20
+PERIODS = 10  # the last 10 periods of the tone deck, from 0.635 ms after power-up
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
 
 
