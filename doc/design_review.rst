@@ -126,16 +126,21 @@ the covering run is not built yet and the item stands in signoff/pending.
        meisa_band, and the composed decks add the schematic of each cell below it that the
        netlist does not define (meisa/spice.py, missing_cells). ota_hi now lives only inside
        the core, so the ota block deck includes it itself.
-     - tests/test_spice.py (missing cells). The trim's deck on the extracted core was read
-       and holds the extracted meisa_core and no schematic of it. The decks of the other
-       benches have not been read on the extracted core yet.
+     - tests/test_spice.py (missing cells). In a clean-clone run of .ci/run the decks at tt
+       of trim, tone, noise, reference, cmloop, powerup and supply were read: each defines
+       meisa_core once, as the extracted netlist (854 capacitors), and ota_hi nowhere outside
+       it. The trim deck of signoff/meisa_core.toml holds the extracted core and includes the
+       schematics of the four other blocks. The ota, bias, idac and buffer block benches are not run by the sign-off, as no
+       row uses them; they run with `make blocks`.
    * - L3
      - At ss_cold two draws of 40 samples put the worst peak gain at -0.83 and -0.85 dB
        against 1 dB, with a mean of -0.31 dB and a sigma of 0.21 dB.
      - minor
      - The mean is accounted for by the buffer (-0.17 dB at ss_cold, buffer bench) and by the
        output resistance of the OTAs (-0.15 dB, L1). The spread comes from the gin to gf1
-       ratio under mismatch. The datasheet states the margin.
+       ratio under mismatch. The datasheet states the margin. With the extracted core the 40
+       samples of a clean-clone run gave a worst of -0.81 dB, a mean of -0.32 dB and a sigma
+       of 0.20 dB, 0.19 dB inside the limit.
      - buffer bench at five corners; mismatch_yield with the peak gain of each sample.
    * - L4
      - Leaving out the CM capacitors, the planned circuit fault, leaves the section with no
@@ -146,5 +151,6 @@ the covering run is not built yet and the item stands in signoff/pending.
        matches, and the section settles with V1 or V2 at a rail. On the schematic the
        startup row failed at all five corners, 0.87 to 1.04 V off vcm, in about 20 s a
        corner (powerup bench).
-     - the cmfb_sign fault of the section's sign-off configuration (startup), not yet run
-       through signoff.
+     - the cmfb_sign fault of the section's sign-off configuration (startup). In a
+       clean-clone run of .ci/run it was caught at all six corners, 858 to 1042 mV off vcm
+       (powerup bench, extracted core), in 41 s.

@@ -93,7 +93,8 @@ cost).
 Trim cost
 ---------
 
-A sign-off run of the section took about 280 CPU minutes, against the 150 planned for CI.
+A sign-off run of the section took about 280 CPU minutes (schematic, with other jobs on the
+machine), against the 150 planned for CI.
 Nearly all of it was trims: 61 in a run (40 mismatch samples, the corners of four trimmed
 benches and of the drawn core), each of 9 to 11 probes and a sweep, each probe about 14 s at
 tt and 20 s at ss, -40 C (one ngspice process alone on the machine). Timing one probe showed
@@ -127,17 +128,21 @@ A DAC code moves the phase by about 8 degrees at tt.
 Fix:
 
 - The transient is 40 us in steps of at most 200 ns (`optran 0 0 0 200n 40u 0`), within
-  0.01 degrees of the long run at both corners. The probe costs 10.5 s at tt with its sweep, where it cost 14 s.
+  0.01 degrees of the long run at both corners. The probe with its sweep costs about 10 s at
+  tt, where it cost 14 s. A supply ramp of 1 to 5 us inside the transient ended in wrong
+  states (-22 to +144 degrees at tt) and was dropped.
 - The probe's one AC sweep, 22 points 400 Hz apart from 47.6 to 56 kHz, gives both the phase
   at 52 kHz (its 12th point, checked) and the peak, so the trim needs no sweep of its own. On
   a Q = 10 response the parabola through the top three points reads f0 within 0.002% and the
   peak within 0.001 dB.
 - The boundary searches guess the next code where tan(phase), near linear in f0 and so in the
   code, crosses zero, from two probed codes or from one and a slope: 0.14 per DAC code, and
-  for the string code the step between strings 3 and 4 at DAC 14. A guess that does not halve the bracket is followed by a halving. On the synthetic
-  part of the unit tests the mean over 400 parts fell from 8.7 to 7.0 probes. The six corners
-  now trim in 7 to 10 probes, where they took 9 to 11, to the same codes as before and f0
-  within 0.001% of it (trim bench, extracted core).
+  for the string code the step between strings 3 and 4 at DAC 14. A guess misses when it
+  neither halves the bracket nor halves the smallest |tan(phase)| at its ends, and two misses
+  in a row are followed by a halving. On the synthetic part of the unit tests the mean over
+  400 parts fell from 8.7 to 6.4 probes. Replayed on the recorded phases of the 46 trims of a
+  sign-off run (six corners and 40 samples, extracted core), the search reached the same codes
+  in 6.0 probes on average where it had taken 7.5.
 - The tone bench steps at most 200 ns, 96 steps a period, where it stepped 100 ns. At tt
   (extracted core) the gain moved from -0.352 to -0.363 dB and THD from -64.36 to -64.45 dBc,
   in 100 s where it took 184 s. At 400 ns the gain moved by 0.058 dB, so 200 ns stays. It
@@ -147,6 +152,12 @@ Fix:
 
 Eight probes at once take 1.7 times the CPU time of one alone on this machine, so the CPU time
 of a sign-off depends on how many runs share the cores.
+
+Clean-clone runs of .ci/run on this machine (8 cores): with a first version of these changes
+(a sweep of 43 points, a halving after every guess that missed, the tone read over 20
+periods), 22.5 minutes and 160 CPU minutes; with the changes as above, 18.3 minutes and
+126 CPU minutes. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
+samples.
 
 Substrate ties too far from the core's NMOS
 -------------------------------------------

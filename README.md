@@ -66,45 +66,63 @@ code is kept because it has the higher degeneration. The DAC code is then found 
 of its two neighbours is kept. A part that cannot reach 52 kHz stops with an error.
 
 Both searches narrow a bracket of codes. The next code is where tan(phase), which is near
-linear in f0 and so in the code, crosses zero between the two probed ends, or from one probed
-end and a nominal 0.14 per DAC code; a guess that does not halve the bracket is followed by a
-halving. In simulation each probe is one operating point and one AC sweep from 47.8 to
-56.2 kHz, which gives the phase at 52 kHz and, at the kept codes, the centre frequency and
-peak gain. A trim takes 7 to 10 probes (Design failures, Trim cost).
+linear in f0 and so in the code, crosses zero: between the two probed ends, or from one probed
+end and a slope, 0.14 per DAC code and for the string code the step from string 3 to 4. A
+guess that neither halves the bracket nor halves the smallest |tan(phase)| at its ends is a
+miss, and two misses in a row are followed by a halving. In simulation each probe is one
+operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives the phase at
+52 kHz and, at the kept codes, the centre frequency and peak gain. A trim took 5 to 8 probes
+at every corner and mismatch sample of the last sign-off run (Design failures, Trim cost).
 
 ## Results
 
-The figures below are from the last recorded `signoff run signoff/meisa_band.toml`, made
-before meisa_core was drawn, so they are all schematic figures. The sign-off now simulates the
-extracted core, and its figures are not recorded here yet. That run was on the schematic
-(transistors with junction areas and estimated wire loads, no layout extracted). The corners
+The figures below are from a clean-clone run of .ci/run, which runs `signoff run
+signoff/meisa_band.toml` with meisa_core drawn and extracted (capacitance only) and ota_lo,
+idac, bias and buffer as schematics (transistors with junction areas and estimated wire
+loads). signoff's own table calls these rows "met on the schematic" because four blocks are
+not drawn; the decks at tt of every bench were read and hold the extracted core. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and
 cap high), ff_cold (1.98 V, -40 C, res and cap low), ff_hot (1.98 V, 85 C, res and cap low) and
 the crossing ss_hot_cap_low (ss, 1.62 V, 85 C, res high, cap low). Every trimmed figure is
 taken after the bench's own trim from the pins.
 
-| row | limit | result | bench | corners |
+| row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| f0_trimmed | within 1% | -0.34 to +0.27% | trim | all six |
-| reference_match | 1 dB at most | 0.48 dB | reference | tt |
-| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.39 to +0.33%, peak gain -0.83 to +0.22 dB) | trim, 40 samples | ss_cold |
-| thd | -35 dBc at most | -66.0 dBc worst (ss_hot) | tone | all six |
-| thd_typical_stretch | -45 dBc at most | -71.8 dBc | tone | tt |
-| noise_typical | 400 uVrms at most | 272 uVrms | noise | tt |
-| noise_slow_hot | 400 uVrms at most | 251 uVrms | noise | ss_hot |
-| noise_slow_hot_cap_low | 400 uVrms at most | 305 uVrms | noise | ss_hot_cap_low |
+| f0_trimmed | within 1% | -0.29 to +0.12% | trim | all six |
+| reference_match | 1 dB at most | 0.47 dB | reference | tt |
+| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.29 to +0.32%, peak gain -0.81 to +0.11 dB) | trim, 40 samples | ss_cold |
+| thd | -35 dBc at most | -59.9 dBc worst (ss_hot) | tone | all six |
+| thd_typical_stretch | -45 dBc at most | -64.4 dBc | tone | tt |
+| noise_typical | 400 uVrms at most | 247 uVrms | noise | tt |
+| noise_slow_hot | 400 uVrms at most | 224 uVrms | noise | ss_hot |
+| noise_slow_hot_cap_low | 400 uVrms at most | 297 uVrms | noise | ss_hot_cap_low |
 | supply_current | 300 uA at most | 91.5 uA at DAC 31 | supply | tt |
-| function | within 1 dB | -0.38 to -0.22 dB | tone | all six |
-| function_typical | within 1 dB | -0.34 dB | tone | tt |
-| cm_stability | 45 deg at least | 57.8 deg worst (ff_cold) | cmloop | all six |
+| function | within 1 dB | -0.53 (ss_hot) to -0.28 dB | tone | all six |
+| function_typical | within 1 dB | -0.36 dB | tone | tt |
+| cm_stability | 45 deg at least | 58.7 deg worst (ff_cold) | cmloop | all six |
 | startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
+| f0_trimmed_extracted | within 1% | -0.29 to +0.12% | trim (signoff/meisa_core.toml) | tt and the four extremes |
 | model_agreement | within 1% | not built (signoff/pending) | model | all six |
 
-The trim took 9 or 10 probes at every corner and sample. Its codes at the corners were
-(string, DAC) = (4, 27) at tt, (4, 25) at ss_cold, (6, 28) at ss_hot, (1, 24) at ff_cold,
-(4, 22) at ff_hot and (5, 16) at ss_hot_cap_low. The untrimmed f0 at string 4 and DAC 14 runs
-from 0.69 (ss_hot) to 1.27 (ff_cold) of 52 kHz. The DAC step is 0.64 to 0.77% of f0 and the
-string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
+The trimmed codes and probes in that run (trim bench, extracted core, no mismatch):
+
+| corner | codes (string, DAC) | probes | trimmed f0 error | peak gain |
+|---|---|---|---|---|
+| tt | (5, 12) | 6 | -0.29% | -0.05 dB |
+| ss_cold | (4, 29) | 6 | -0.11% | -0.37 dB |
+| ss_hot | (7, 6) | 8 | -0.22% | +0.09 dB |
+| ff_cold | (1, 29) | 7 | +0.12% | -0.40 dB |
+| ff_hot | (4, 30) | 6 | +0.08% | -0.26 dB |
+| ss_hot_cap_low | (5, 22) | 7 | -0.03% | -0.24 dB |
+
+The 40 mismatch samples at ss_cold took 5 to 7 probes (5.9 on average), on strings 4 and 5
+with DAC codes 11 to 31. Their peak gain has a mean of -0.32 dB and a sigma of 0.20 dB. The
+extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
+schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
+
+The untrimmed f0 at string 4 and DAC 14 runs from 0.69 (ss_hot) to 1.27 (ff_cold) of 52 kHz.
+The DAC step is 0.64 to 0.77% of f0 and the string steps are 8.7 to 20.1% (reach bench,
+schematic, doc/trim_range.rst).
 
 | block figure (ota bench, schematic, string 4, DAC 14) | tt | over the five corners |
 |---|---|---|
@@ -123,21 +141,6 @@ string steps are 8.7 to 20.1% (reach bench, schematic, doc/trim_range.rst).
 | gain at 52 kHz | -0.16 dB | -0.17 to -0.15 dB |
 | level shift, V1 to output | 0.58 V | 0.52 (ff_hot) to 0.64 V (ss_cold) |
 | current per follower | 26.9 uA | 26.5 to 27.2 uA |
-
-The first figures on the extracted core come from the trim bench of a clean-clone run of
-.ci/run (meisa_core extracted, its other blocks schematic, no mismatch):
-
-| corner | codes (string, DAC) | trimmed f0 error | peak gain |
-|---|---|---|---|
-| tt | (5, 12) | -0.29% | -0.05 dB |
-| ss_cold | (4, 29) | -0.11% | -0.37 dB |
-| ss_hot | (7, 6) | -0.20% | +0.09 dB |
-| ff_cold | (1, 29) | +0.12% | -0.40 dB |
-| ff_hot | (4, 30) | +0.08% | -0.26 dB |
-| ss_hot_cap_low | (5, 22) | -0.03% | -0.24 dB |
-
-The extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
-schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 
 ## Layout
 
@@ -158,15 +161,20 @@ OTAs, each net holding four top and four bottom plates.
 | v2p, v2n to vss | 82.6, 82.0 fF |
 | extra capacitance across C1, C2 | 504, 509 fF (about 5% of each, trimmed out) |
 
-signoff/meisa_core.toml signs the core off as a drawn block: zero DRC errors in the kit's
-KLayout deck and in Magic, an LVS match of 182 devices and 15 ports, and the row
-f0_trimmed_extracted on the section with the extracted core. DRC, LVS and extraction passed
-with `signoff run signoff/meisa_core.toml --only drc,lvs,pex`. Two planted faults go with the
-core. In cmfb_sign (tests/faults/cmfb_sign.patch) the CM folding tops of ota_hi take their
-gate from the sense side of the CMFB, in the schematic and the layout alike, and the startup
-row must fail. In mim_unit_missing one MIM unit of C1 is left out of the layout, and LVS must
-fail. On the schematic the CMFB slip left V1 or V2 at a rail, 0.87 to 1.04 V off vcm at
-all five corners (powerup bench).
+signoff/meisa_core.toml signs the core off as a drawn block. In the clean-clone run of .ci/run
+it ended SIGNOFF PASS: zero DRC errors in the kit's KLayout deck and in Magic, an LVS match of
+182 devices and 15 ports, and the row f0_trimmed_extracted met at tt and the four extremes
+(-0.29 to +0.12%, the section with the extracted core and its other blocks as schematics).
+
+Two planted faults go with the core, and both were caught in that run:
+
+- cmfb_sign (tests/faults/cmfb_sign.patch): the CM folding tops of ota_hi take their gate from
+  the sense side of the CMFB, in the schematic and the layout alike, so LVS still matches.
+  The startup row failed at all six corners, with V1 or V2 858 to 1042 mV off vcm (powerup
+  bench, extracted core).
+- mim_unit_missing (tests/faults/mim_unit_missing.patch): one MIM unit of C1 is left out of
+  the layout script. LVS failed on it (xc1b1 of area 2468 um2 in the schematic against
+  1851 um2 drawn).
 
 ## Sign-off
 
@@ -182,9 +190,10 @@ gain and the number of probes:
 
 The tests draw the core, run the unit tests of the trim and the measurements, then
 `signoff run` on every configuration in signoff/. .ci/run prints the wall and CPU time of the
-whole run. A sign-off of the section took about 280 CPU minutes on the schematic (38 minutes
-on 8 cores, with other jobs sharing the machine), which is over the 150 CPU minutes and 30
-minutes planned for CI; no run on the extracted core has been timed yet.
+whole run. The last clean-clone run on this machine (8 cores) took 18.3 minutes and 126 CPU
+minutes (7,322 s user, 246 s system), within the 30 minutes and 150 CPU minutes planned for
+CI. Eight ngspice runs at once take about 1.7 times the CPU time of one alone here, so a
+machine with fewer cores spends less CPU time and more wall time.
 
     make test
 
