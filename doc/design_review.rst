@@ -48,13 +48,14 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - Long NMOS mirror units keep the current sinks' noise low (doc/failures.rst). The
        crossing is a corner of the sign-off configuration with a noise row of its own.
-     - noise_slow_hot and noise_slow_hot_cap_low rows (251 and 305 uVrms); every
+     - noise_slow_hot and noise_slow_hot_cap_low rows (224 and 297 uVrms, extracted core); every
        all-corner row also holds at the crossing.
    * - R5
      - IB = 1 uA with R1 = 200 kOhm gives Gm 15% high, and the body effect was left out.
      - serious
-     - Design point recomputed with n of about 1.35. ota_hi reads 3.05 uA/V at tt at
-       string 4, DAC 14.
+     - Design point recomputed with n of about 1.35. ota_hi reads 3.11 uA/V at tt at
+       string 4, DAC 14 (ota bench, schematic, input pair as the four W=4 devices of the
+       common-centroid quad; 3.05 uA/V as one W=8 pair).
      - ota bench (Gm at the nominal codes, five corners).
    * - R6
      - Three CMFB loops on V1: a strong ota_lo CMFB fights gf2's and can starve a 0.1 uA
@@ -68,7 +69,8 @@ the covering run is not built yet and the item stands in signoff/pending.
      - minor
      - Each ota_lo element is ten ota_hi units in series. A single device ten units long
        was measured at 0.80 to 0.93 of ten units over the corners, so the rule stands.
-     - hi to lo Gm ratio 9.74 to 9.99 over the corners (ota bench); reference_match at tt.
+     - hi to lo Gm ratio 9.89 to 10.28 over the corners (ota bench, schematic, quad input
+       pair); reference_match at tt.
    * - R8
      - With IB fixed from iref, T after trim ran from 1.7 to 6.6 over the corners.
      - minor

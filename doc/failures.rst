@@ -48,8 +48,9 @@ the kit's narrow-width terms make a W=4 nfet_01v8 carry 1.29 to 1.47 times the c
 micron of a W=1 one, and a W=4 pfet_01v8_lvt 0.65 to 0.80 times. The ota_lo balance of
 fixed and CMFB currents was off by up to 20%, and the hi to lo Gm ratio was 9.3.
 
-Fix: every ratioed device is a repeated W=1 unit. The hi to lo Gm ratio is now 9.74 to 9.99
-over the corners (ota bench). The ota_lo CMFB range became one unit, a quarter of IB, instead of
+Fix: every ratioed device is a repeated W=1 unit. The hi to lo Gm ratio became 9.74 to 9.99
+over the corners (ota bench), and 9.89 to 10.28 once the input pair was split into the four
+W=4 devices of the common-centroid quad. The ota_lo CMFB range became one unit, a quarter of IB, instead of
 the 20% of the architecture.
 
 Common-mode loop on V1 at 40 degrees

@@ -126,15 +126,21 @@ schematic, doc/trim_range.rst).
 
 | block figure (ota bench, schematic, string 4, DAC 14) | tt | over the five corners |
 |---|---|---|
-| ota_hi Gm | 3.05 uA/V | 2.55 to 3.76 uA/V |
-| ota_hi degeneration T = IB R1/(2 Ut) | 4.7 | 4.3 to 5.4 |
+| ota_hi Gm | 3.11 uA/V | 2.59 (ss_hot) to 3.87 uA/V (ff_cold) |
+| ota_hi degeneration T = IB R1/(2 Ut) | 4.6 | 4.2 to 5.2 |
 | ota_hi excess phase at 52 kHz | -0.04 deg | -0.03 to -0.05 deg |
-| ota_lo excess phase at 52 kHz | 0.61 deg | up to 0.86 deg (ss_hot), over the 0.5 deg budget |
-| ota_hi to ota_lo Gm ratio | 9.87 | 9.74 to 9.99 |
+| ota_lo excess phase at 52 kHz | 0.61 deg | 0.40 to 0.86 deg (ss_hot), over the 0.5 deg budget |
+| ota_hi to ota_lo Gm ratio | 10.08 | 9.89 to 10.28 |
 | string overdrive vg - vs - Vt | 0.23 V | 0.17 to 0.30 V |
 | ota_hi folding sources, Vsd above Vdsat | 0.16 V | 0.11 to 0.20 V |
-| ota_hi differential output resistance | 0.41 GOhm | 0.31 (ff_hot) to 0.41 GOhm |
-| ota_lo differential output resistance | 4.4 GOhm | 2.7 (ss_cold) to 5.5 GOhm (ff_hot) |
+
+| differential output resistance (ota bench, schematic, string 4, DAC 14) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ota_hi | 0.41 GOhm | 0.41 GOhm | 0.35 GOhm | 0.33 GOhm | 0.31 GOhm |
+| ota_lo | 4.39 GOhm | 2.74 GOhm | 2.80 GOhm | 3.84 GOhm | 5.52 GOhm |
+
+ota_hi is below 0.5 GOhm at every corner; the datasheet (Output resistance and peak gain)
+states what that costs in Q and peak gain.
 
 | buffer figure (buffer bench, schematic, 2 pF load) | tt | over the five corners |
 |---|---|---|
