@@ -18,7 +18,7 @@ def main(source, target):
     axes.axvspan(40, 65, color="0.92", zorder=0)
     axes.set_xlabel("frequency (kHz)")
     axes.set_ylabel("gain outp/outn to inp/inn (dB)")
-    axes.set_title("Trimmed response at tt, reference bench, schematic")
+    axes.set_title("Trimmed response at tt, reference bench, extracted core")
     axes.set_xticks([40, 45, 50, 55, 60, 65])
     axes.set_xticklabels(["40", "45", "50", "55", "60", "65"])
     axes.xaxis.set_minor_formatter(NullFormatter())
