@@ -32,20 +32,16 @@ def boundary(phase, lo, hi, known=lambda code: None, slope=None):
     tan(phase) per code, where given, takes the place of the other end."""
     misses = 0
     while hi - lo > 1:
-        p_lo, p_hi = known(lo), known(hi)
-        u_lo, u_hi = (None if p is None else slope_of(0.0, p) for p in (p_lo, p_hi))
-        halve = misses == 2
-        if not halve and u_lo is not None and u_hi is not None:
+        u_lo, u_hi = (None if known(c) is None else tan_of(known(c)) for c in (lo, hi))
+        zero = None
+        if misses < 2 and u_lo is not None and u_hi is not None:
             zero = lo + (hi - lo) * u_lo / (u_lo - u_hi)
-        elif not halve and slope and u_lo is not None:
+        elif misses < 2 and slope and u_lo is not None:
             zero = lo - u_lo / slope
-        elif not halve and slope and u_hi is not None:
+        elif misses < 2 and slope and u_hi is not None:
             zero = hi - u_hi / slope
-        else:
-            zero = None
         guessed = zero is not None
-        zero = (lo + hi) / 2 if zero is None else zero
-        mid = min(hi - 1, max(lo + 1, math.floor(zero + 0.5)))
+        mid = min(hi - 1, max(lo + 1, math.floor((zero if guessed else (lo + hi) / 2) + 0.5)))
         width = hi - lo
         near = min(abs(u) for u in (u_lo, u_hi, math.inf) if u is not None)
         p_mid = phase(mid)
@@ -53,15 +49,19 @@ def boundary(phase, lo, hi, known=lambda code: None, slope=None):
             hi = mid
         else:
             lo = mid
-        missed = 2 * (hi - lo) > width and 2 * abs(slope_of(0.0, p_mid)) >= near
+        missed = 2 * (hi - lo) > width and 2 * abs(tan_of(p_mid)) >= near
         misses = misses + 1 if guessed and missed else 0
     return hi
 
 
+def tan_of(phase_deg):
+    """tan(phase), with the phase clipped to +-80 degrees where the band-pass saturates."""
+    return math.tan(math.radians(max(-80.0, min(80.0, phase_deg))))
+
+
 def slope_of(p_a, p_b):
-    """Step of tan(phase) from a code to the next, with phases clipped to +-80 degrees."""
-    u_a, u_b = (math.tan(math.radians(max(-80.0, min(80.0, p)))) for p in (p_a, p_b))
-    return u_b - u_a
+    """Step of tan(phase) from a code to the next."""
+    return tan_of(p_b) - tan_of(p_a)
 
 
 def search(probe, dac_mid=14):
