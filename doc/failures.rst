@@ -157,7 +157,8 @@ of a sign-off depends on how many runs share the cores.
 Clean-clone runs of .ci/run on this machine (8 cores): with a first version of these changes
 (a sweep of 43 points, a halving after every guess that missed, the tone read over 20
 periods), 22.5 minutes and 160 CPU minutes; with the changes as above, 18.3 minutes and
-126 CPU minutes. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
+126 CPU minutes, and in a second run of the same search with the same figures and probes,
+20.5 minutes and 141 CPU minutes. The margin to 150 CPU minutes is therefore thin. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
 samples.
 
 Substrate ties too far from the core's NMOS

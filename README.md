@@ -196,9 +196,10 @@ gain and the number of probes:
 
 The tests draw the core, run the unit tests of the trim and the measurements, then
 `signoff run` on every configuration in signoff/. .ci/run prints the wall and CPU time of the
-whole run. The last clean-clone run on this machine (8 cores) took 18.3 minutes and 126 CPU
-minutes (7,322 s user, 246 s system), within the 30 minutes and 150 CPU minutes planned for
-CI. Eight ngspice runs at once take about 1.7 times the CPU time of one alone here, so a
+whole run. Two clean-clone runs of the same search on this machine (8 cores) took 18.3 and
+20.5 minutes and 126 and 141 CPU minutes (7,322 s and 8,213 s user, 246 s and 274 s system),
+with the same figures and probes; both are within the 30 minutes and 150 CPU minutes planned
+for CI, the second by only 6%. Eight ngspice runs at once take about 1.7 times the CPU time of one alone here, so a
 machine with fewer cores spends less CPU time and more wall time.
 
     make test
