@@ -38,5 +38,7 @@ let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
 let gain_db = db(gain)
 echo "buffer_gain = $&gain"
 echo "buffer_gain_db = $&gain_db"
+let cin = imag(-i(vinp))/(pi*52e3)*1e15
+echo "buffer_cin_ff = $&cin"
 .endc
 .end

@@ -1,116 +1,4 @@
-* ota_hi and ota_lo block bench: Gm, R1, T, excess phase and headroom at the nominal codes
-.include $ROOT/cells/ota_hi.spice
+* ota_hi and ota_lo block bench at the nominal codes, string 4 and DAC 14
 .param str2=1 str1=0 str0=0 dac4=0 dac3=1 dac2=1 dac1=1 dac0=0
-
-vdd vdd 0 {vdd}
-vref ref_supply 0 {vdd}
-iiref ref_supply iref 1u
-vvcm vcm 0 0.9
-vstr2 s2 0 {vdd*str2}
-vstr1 s1 0 {vdd*str1}
-vstr0 s0 0 {vdd*str0}
-vdac4 d4 0 {vdd*dac4}
-vdac3 d3 0 {vdd*dac3}
-vdac2 d2 0 {vdd*dac2}
-vdac1 d1 0 {vdd*dac1}
-vdac0 d0 0 {vdd*dac0}
-
-* BIAS AND DAC
-xbias vdd 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
-xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi_meas ib_hi2 ib_lo_meas ib_lo2 i_vg i_vs idac
-vib_hi ib_hi_meas ib_hi 0
-vib_lo ib_lo_meas ib_lo 0
-xhi2 ib_hi2 ib_hi2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlo2 ib_lo2 ib_lo2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* OTAS WITH THEIR OUTPUTS HELD AT VCM
-vinp inp 0 dc 0.9 ac 0.5
-vinn inn 0 dc 0.9 ac -0.5
-vhip hip 0 0.9
-vhin hin 0 0.9
-vlop lop 0 0.9
-vlon lon 0 0.9
-xhi vdd 0 inp inn hip hin vcm vg vbn vbp ib_hi s2 s1 s0 ota_hi
-xlo vdd 0 inp inn lop lon vcm vg vbn vbp ib_lo s2 s1 s0 ota_lo
-
-* thermal voltage of the corner, for T
-bthermal thermal_voltage 0 v=1.380649e-23*(temper+273.15)/1.602177e-19
-
-.control
-set num_threads=1
-op
-let overdrive = v(vg) - v(xbias.vs_rep) - @m.xbias.xstring1.msky130_fd_pr__nfet_01v8[vth]
-echo "vg_v = $&v(vg)"
-echo "vg_overdrive_v = $&overdrive"
-let ut = v(thermal_voltage)
-set ut = "$&ut"
-
-* headroom: Vds above Vdsat of the source sinks, branch sinks and folding sources
-let ib_hi_ua = i(vib_hi)*1e6
-let vs_hi = v(xhi.sp)
-let sink_hi = v(xhi.sp) - @m.xhi.xsinkp1.msky130_fd_pr__nfet_01v8[vdsat]
-let branch_hi = v(xhi.tailp) - @m.xhi.xnsinkp1.msky130_fd_pr__nfet_01v8[vdsat]
-let top_hi = v(vdd) - v(xhi.foldp) - abs(@m.xhi.xtopp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_hi = i(vib_hi)*4/3
-echo "ibias_hi_ua = $&ib_hi_ua"
-echo "vs_hi_v = $&vs_hi"
-echo "sink_margin_hi_v = $&sink_hi"
-echo "branch_margin_hi_v = $&branch_hi"
-echo "top_margin_hi_v = $&top_hi"
-set tail_hi = "$&tail_hi"
-let ib_lo_ua = i(vib_lo)*1e6
-let vs_lo = v(xlo.sp)
-let sink_lo = v(xlo.sp) - @m.xlo.xsinkp1.msky130_fd_pr__nfet_01v8[vdsat]
-let branch_lo = v(xlo.tailp) - @m.xlo.xnsinkp1.msky130_fd_pr__nfet_01v8[vdsat]
-let top_lo = v(vdd) - v(xlo.foldp) - abs(@m.xlo.xtopp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_lo = i(vib_lo)*4/3
-echo "ibias_lo_ua = $&ib_lo_ua"
-echo "vs_lo_v = $&vs_lo"
-echo "sink_margin_lo_v = $&sink_lo"
-echo "branch_margin_lo_v = $&branch_lo"
-echo "top_margin_lo_v = $&top_lo"
-set tail_lo = "$&tail_lo"
-
-ac lin 1 52k 52k
-let gm_hi = i(vhip)
-let gm_lo = i(vlop)
-let gm_hi_uav = mag(gm_hi)*1e6
-let gm_lo_nav = mag(gm_lo)*1e9
-let excess_hi = 180/pi*ph(gm_hi)
-let excess_lo = 180/pi*ph(gm_lo)
-let r1_hi = mag((v(xhi.sp)-v(xhi.sn))/gm_hi)
-let r1_lo = mag((v(xlo.sp)-v(xlo.sn))/gm_lo)
-let t_hi = $tail_hi*r1_hi/(2*$ut)
-let t_lo = $tail_lo*r1_lo/(2*$ut)
-let r1_hi_kohm = r1_hi/1000
-let r1_lo_kohm = r1_lo/1000
-let ratio = mag(gm_hi/gm_lo)
-echo "gm_hi_uav = $&gm_hi_uav"
-echo "gm_lo_nav = $&gm_lo_nav"
-echo "gm_ratio_hi_lo = $&ratio"
-echo "excess_phase_hi_deg = $&excess_hi"
-echo "excess_phase_lo_deg = $&excess_lo"
-echo "r1_hi_kohm = $&r1_hi_kohm"
-echo "r1_lo_kohm = $&r1_lo_kohm"
-echo "degeneration_t_hi = $&t_hi"
-echo "degeneration_t_lo = $&t_lo"
-
-* differential output resistance: inputs quiet, 1 V across the held outputs, below the
-* output poles
-alter vinp acmag=0
-alter vinn acmag=0
-alter vhip acmag=0.5
-alter vhin acmag=0.5
-alter vhin acphase=180
-alter vlop acmag=0.5
-alter vlon acmag=0.5
-alter vlon acphase=180
-ac lin 1 10 10
-let rout_hi = -1/real((i(vhip)-i(vhin))/2)
-let rout_lo = -1/real((i(vlop)-i(vlon))/2)
-let rout_hi_gohm = rout_hi/1e9
-let rout_lo_gohm = rout_lo/1e9
-echo "rout_diff_hi_gohm = $&rout_hi_gohm"
-echo "rout_diff_lo_gohm = $&rout_lo_gohm"
-.endc
+.include $ROOT/benches/ota_block.sp
 .end

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import math
 import os
 import sys
@@ -14,6 +15,11 @@ SECTION = "meisa_band"
 # tan(phase) at 52 kHz per DAC code near f0: 2 Q times the 0.7% f0 step of a DAC code
 # (Trim range); only a first guess, so a corner's own step need not match it
 DAC_SLOPE = 0.14
+# one line per trim in its run folder; phases holds string:dac:phase_deg of each probe, in
+# probe order, and error the message of a trim that stopped
+RECORD = "trim_record.csv"
+RECORD_FIELDS = ("corner", "sample", "string_code", "dac_code", "probes", "f0_hz",
+                 "f0_error_pct", "peak_gain_db", "result", "error", "phases")
 
 
 class TrimError(RuntimeError):
@@ -202,23 +208,106 @@ def report(name, value):
     print(f"{name} = {value:.10g}")
 
 
-def main(argv=None):
+def logged(probes, measure):
+    """probe(s, d) for search(): the phase_deg of measure(s, d), whose figures are kept in
+    probes[s, d] in probe order."""
+    def probe(s, d):
+        probes[s, d] = measure(s, d)
+        return probes[s, d]["phase_deg"]
+    return probe
+
+
+def trimmed_figures(codes, swept_at):
+    """What the trim bench prints: the codes, probes, f0, its error, peak gain and pass."""
+    error_pct = 100 * (swept_at["f0_hz"] / F_TONE - 1)
+    return {"string_code": codes["string"], "dac_code": codes["dac"], "probes": codes["probes"],
+            "f0_hz": swept_at["f0_hz"], "f0_error_pct": error_pct,
+            "peak_gain_db": swept_at["peak_gain_db"],
+            "mismatch_pass": int(abs(error_pct) <= 3 and abs(swept_at["peak_gain_db"]) <= 1)}
+
+
+def write_record(folder, corner, sample, figures, probes, error=None):
+    """folder/trim_record.csv: a header and one line for the part, whether or not it trimmed."""
+    line = {name: f"{figures[name]:.10g}" for name in RECORD_FIELDS if name in figures}
+    line.update(corner=corner, sample=sample, probes=len(probes),
+                result="pass" if figures.get("mismatch_pass") else "fail",
+                error=" ".join(str(error).split()) if error else "",
+                phases=" ".join(f"{s}:{d}:{measured['phase_deg']:.10g}"
+                                for (s, d), measured in probes.items()))
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with open(Path(folder) / RECORD, "w", newline="") as out:
+        writer = csv.DictWriter(out, RECORD_FIELDS, restval="")
+        writer.writeheader()
+        writer.writerow(line)
+
+
+def answer(s, d):
+    """Print the codes to apply, read the tester's "gain_db phase_deg" at 52 kHz from stdin."""
+    print(f"apply string {s} dac {d}", flush=True)
+    line = sys.stdin.readline()
+    if not line:
+        raise TrimError(f"no answer to string {s}, DAC {d}: end of input")
+    words = line.split()
     try:
-        args = parser("meisa.trim", "Trim the section.").parse_args(argv)
-        header, netlist, folder = paths(args)
-        codes = trim(header, netlist, folder)
-        swept_at = swept(folder, codes["string"], codes["dac"])
-    except (TrimError, spice.SpiceError, ValueError, OSError) as error:
+        if len(words) != 2:
+            raise ValueError
+        gain_db, phase_deg = float(words[0]), float(words[1])
+    except ValueError:
+        raise TrimError(f"answer to string {s}, DAC {d} is not two numbers "
+                        f"'gain_db phase_deg': {line.strip()!r}") from None
+    if not (math.isfinite(gain_db) and math.isfinite(phase_deg)):
+        raise TrimError(f"answer to string {s}, DAC {d} is not finite: {line.strip()!r}")
+    return {"gain_db": gain_db, "phase_deg": phase_deg}
+
+
+def on_tester():
+    """Trim a part on a tester: the same search, each probe answered on stdin."""
+    probes = {}
+    try:
+        codes = search(logged(probes, answer))
+    except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    error_pct = 100 * (swept_at["f0_hz"] / F_TONE - 1)
+    kept = probes[codes["string"], codes["dac"]]
     report("string_code", codes["string"])
     report("dac_code", codes["dac"])
     report("probes", codes["probes"])
-    report("f0_hz", swept_at["f0_hz"])
-    report("f0_error_pct", error_pct)
-    report("peak_gain_db", swept_at["peak_gain_db"])
-    report("mismatch_pass", int(abs(error_pct) <= 3 and abs(swept_at["peak_gain_db"]) <= 1))
+    report("phase_deg", kept["phase_deg"])
+    report("gain_db", kept["gain_db"])
+    return 0
+
+
+def main(argv=None):
+    command = parser("meisa.trim", "Trim the section.")
+    command.add_argument("--tester", action="store_true",
+                         help="print the codes of each probe and read 'gain_db phase_deg' "
+                              "from a tester on stdin")
+    args = command.parse_args(argv)
+    if args.tester:
+        return on_tester()
+    probes, figures, error = {}, {}, None
+    try:
+        header, netlist, folder = paths(args)
+    except TrimError as stop:
+        print(f"trim: {stop}", file=sys.stderr)
+        return 1
+    try:
+        fresh_output(folder, RECORD)
+        codes = search(logged(probes, lambda s, d: run_probe(header, netlist, folder, s, d)))
+        figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
+    except (TrimError, spice.SpiceError, ValueError, OSError) as stop:
+        error = stop
+        print(f"trim: {error}", file=sys.stderr)
+    try:
+        write_record(folder, os.environ.get("SIGNOFF_CORNER", ""),
+                     os.environ.get("SIGNOFF_SEED", ""), figures, probes, error)
+    except OSError as failure:
+        print(f"trim: no trim record written: {failure}", file=sys.stderr)
+        return 1
+    if error:
+        return 1
+    for name, value in figures.items():
+        report(name, value)
     return 0
 
 

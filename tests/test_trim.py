@@ -1,13 +1,16 @@
+import csv
 import math
 import os
+import re
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from meisa import bench, measure, reach, trim
+from meisa import bench, measure, reach, records, trim
 from meisa.trim import TrimError
 
 F = 52e3
@@ -312,3 +315,269 @@ def test_reach_table(fake, monkeypatch, capsys):
     assert figures["reach_low"] == pytest.approx(f0(0, 0) / F, rel=1e-3)
     assert figures["reach_high"] == pytest.approx(f0(7, 31) / F, rel=1e-3)
 
+
+
+# trim record of the trim bench
+
+def record_of(folder):
+    """The one line of folder/trim_record.csv, by field."""
+    with open(folder / trim.RECORD, newline="") as source:
+        rows = list(csv.DictReader(source))
+    assert len(rows) == 1
+    return rows[0]
+
+
+def test_main_writes_the_record(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_cold")
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert trim.main([]) == 0
+    out = printed(capsys.readouterr().out)
+    line = record_of(fake / "run")
+    assert (line["corner"], line["sample"], line["result"], line["error"]) == (
+        "ss_cold", "3", "pass", "")
+    assert (int(line["string_code"]), int(line["dac_code"]), int(line["probes"])) == (
+        out["string_code"], out["dac_code"], out["probes"])
+    for name in ("f0_hz", "f0_error_pct", "peak_gain_db"):
+        assert float(line[name]) == pytest.approx(out[name])
+    phases = [word.split(":") for word in line["phases"].split()]
+    assert len(phases) == out["probes"]
+    assert [(s, d) for s, d, _ in phases[:2]] == [("3", "14"), ("4", "14")]
+    f0 = model(F * 0.7)
+    for s, d, phase in phases:
+        assert float(phase) == pytest.approx(phase_at(f0(int(s), int(d))), abs=1e-4)
+
+
+def test_failed_trim_still_writes_its_record(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 2.5))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    assert trim.main([]) == 1
+    line = record_of(fake / "run")
+    assert (line["corner"], line["sample"], line["result"]) == ("tt", "", "fail")
+    assert "out of range" in line["error"] and "out of range" in capsys.readouterr().err
+    assert line["string_code"] == line["dac_code"] == line["f0_hz"] == ""
+    assert int(line["probes"]) == len(line["phases"].split()) >= 3
+
+
+def test_spice_error_still_writes_its_record(fake, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(fake / "absent.sp"))
+    assert trim.main([]) == 1
+    line = record_of(fake / "run")
+    assert line["result"] == "fail" and "no such file" in line["error"]
+    assert (line["probes"], line["phases"]) == ("0", "")
+
+
+# records of a run gathered by meisa.records
+
+SMALL_CONFIG = """
+[[corner]]
+name = "tt"
+process = "tt"
+
+[[corner]]
+name = "slow"
+process = "ss"
+
+[[spec]]
+name = "f0"
+figure = "trim.f0_error_pct"
+
+[[spec]]
+name = "yield"
+figure = "trim.mismatch_pass"
+samples = 2
+corners = ["slow"]
+
+[[spec]]
+name = "thd"
+figure = "tone.thd_dbc"
+"""
+
+
+@pytest.fixture
+def run(tmp_path):
+    """A run folder with the trim records of SMALL_CONFIG; slow sample 2 is out of range."""
+    (tmp_path / "small.toml").write_text(SMALL_CONFIG)
+    for corner, sample in records.points(tmp_path / "small.toml"):
+        folder = tmp_path / "run" / "spec" / "trim" / records.folder_name(corner, sample)
+        probes = {(3, 14): {"phase_deg": -20.0}, (4, 14): {"phase_deg": 30.0}}
+        if sample == 2:
+            trim.write_record(folder, corner, "2", {}, probes, TrimError("out of range: f0"))
+            continue
+        codes = {"string": 3, "dac": 20, "probes": 2}
+        figures = trim.trimmed_figures(codes, {"f0_hz": 52.1e3, "peak_gain_db": -0.3})
+        trim.write_record(folder, corner, "" if sample is None else str(sample), figures, probes)
+    return tmp_path
+
+
+def gathered(run, *options):
+    """Exit code of meisa.records on the run folder, and the lines of its CSV."""
+    out = run / "trim_codes.csv"
+    code = records.main(["--run", str(run / "run"), "--config", str(run / "small.toml"),
+                         "--out", str(out), *options])
+    return code, out.read_text().splitlines() if out.is_file() else []
+
+
+def test_records_points_of_the_signoff_configuration(monkeypatch):
+    monkeypatch.chdir(trim.ROOT)
+    found = records.points("signoff/meisa_band.toml")
+    plain = [corner for corner, sample in found if sample is None]
+    assert plain == ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot", "ss_hot_cap_low"]
+    assert [point for point in found if point[1]] == [("ss_cold", n) for n in range(1, 41)]
+    assert records.folder_name("ss_cold", 40) == "ss_cold_sample_40"
+    assert records.points("signoff/meisa_band.toml", ["tt"], 0) == [("tt", None)]
+
+
+def test_records_gathers_every_corner_and_sample(run):
+    code, lines = gathered(run)
+    assert code == 0
+    assert lines[0].startswith("# generated by meisa/records.py (make trim-records)")
+    assert "python3 -m meisa.records --run" in lines[1] and str(run / "run") in lines[2]
+    rows = list(csv.DictReader(line for line in lines if not line.startswith("#")))
+    assert [(row["corner"], row["sample"]) for row in rows] == [
+        ("tt", ""), ("slow", ""), ("slow", "1"), ("slow", "2")]
+    assert [row["result"] for row in rows] == ["pass", "pass", "pass", "fail"]
+    assert "out of range" in rows[3]["error"]
+    assert rows[0]["phases"] == "3:14:-20 4:14:30"
+
+
+def test_records_of_a_sim_run_are_narrowed(run):
+    code, lines = gathered(run, "--corner", "tt", "--samples", "0")
+    assert code == 1, "the slow runs are not in a run at tt alone"
+    for name in ("slow", "slow_sample_1", "slow_sample_2"):
+        for path in (run / "run" / "spec" / "trim" / name).iterdir():
+            path.unlink()
+        (run / "run" / "spec" / "trim" / name).rmdir()
+    code, lines = gathered(run, "--corner", "tt", "--samples", "0")
+    assert code == 0 and len(lines) == 3 + 1 + 1
+
+
+def test_records_missing_one_fails(run, capsys):
+    assert gathered(run)[0] == 0
+    (run / "run" / "spec" / "trim" / "slow_sample_1" / trim.RECORD).unlink()
+    code, lines = gathered(run)
+    assert code == 1
+    assert "slow_sample_1/trim_record.csv: no trim record" in capsys.readouterr().err
+    assert len(lines) == 3 + 1 + 4, "the last good CSV is kept"
+
+
+@pytest.mark.parametrize("old, new", [
+    (",pass,,", ",pass,"),                      # a field short
+    ("3:14:-20 ", "3:14 "),                     # a probe without its phase
+    ("3:14:-20 ", "3:14:-20x "),                # a phase that is not a number
+    ("52100", "nan"),                           # a trimmed f0 that is not a number
+    (",3,20,", ",9,20,"),                       # a string code out of range
+    (",2,52100", ",3,52100"),                   # probes against the phases listed
+    ("slow,1,", "slow,2,"),                     # another sample's record
+    ("-0.3,pass", "-1.3,pass"),                 # a pass that the rule fails
+])
+def test_records_garbled_one_fails(run, capsys, old, new):
+    path = run / "run" / "spec" / "trim" / "slow_sample_1" / trim.RECORD
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    assert gathered(run)[0] == 1
+    assert "slow_sample_1/trim_record.csv: " in capsys.readouterr().err
+
+
+def test_records_unexpected_run_fails(run, capsys):
+    (run / "run" / "spec" / "trim" / "slow_sample_3").mkdir()
+    assert gathered(run)[0] == 1
+    assert "slow_sample_3: not a trim run of this configuration" in capsys.readouterr().err
+
+
+def test_records_without_a_run_folder_fails(tmp_path, capsys):
+    (tmp_path / "small.toml").write_text(SMALL_CONFIG)
+    assert gathered(tmp_path)[0] == 1
+    assert "no such folder" in capsys.readouterr().err
+
+
+# tester mode, against a synthetic part on stdin and stdout
+
+class FakeTester:
+    """A tester on a part of model f0: answers each printed "apply string S dac D" with the
+    gain and phase at 52 kHz, except at probe `at`, answered with the line `bad`."""
+
+    def __init__(self, f0, bad=None, at=3):
+        self.f0, self.bad, self.at = f0, bad, at
+        self.printed, self.asked = "", []
+
+    def write(self, text):
+        self.printed += text
+        return len(text)
+
+    def flush(self):
+        pass
+
+    def readline(self):
+        s, d = re.fullmatch(r"apply string (\d) dac (\d+)", self.printed.splitlines()[-1]).groups()
+        self.asked.append((int(s), int(d)))
+        if self.bad is not None and len(self.asked) == self.at:
+            return self.bad
+        phase = phase_at(self.f0(int(s), int(d)))
+        return f"{20 * math.log10(math.cos(math.radians(phase))):.6f} {phase:.6f}\n"
+
+
+def on_tester(monkeypatch, part):
+    monkeypatch.setattr(sys, "stdin", part)
+    monkeypatch.setattr(sys, "stdout", part)
+    return trim.main(["--tester"])
+
+
+@pytest.mark.parametrize("f_mid", [F * 0.7, F * 1.3])
+def test_tester_trims_slow_and_fast_parts(monkeypatch, f_mid):
+    f0 = model(f_mid)
+    part = FakeTester(f0)
+    assert on_tester(monkeypatch, part) == 0
+    out = printed(part.printed)
+    assert list(out) == ["string_code", "dac_code", "probes", "phase_deg", "gain_db"]
+    s, d = int(out["string_code"]), int(out["dac_code"])
+    assert within_half_step(f0, s, d)
+    simulated = trimmed(f0)
+    assert (s, d, out["probes"]) == (simulated["string"], simulated["dac"], simulated["probes"])
+    assert len(part.asked) == len(set(part.asked)) == out["probes"]
+    applied = [line for line in part.printed.splitlines() if line.startswith("apply")]
+    assert applied == [f"apply string {s} dac {d}" for s, d in part.asked]
+    assert out["phase_deg"] == pytest.approx(phase_at(f0(s, d)), abs=1e-5)
+    assert out["gain_db"] == pytest.approx(20 * math.log10(math.cos(math.radians(
+        out["phase_deg"]))), abs=1e-5)
+
+
+@pytest.mark.parametrize("f0, message", [(model(F, a=1 / 1.15), "does not rise from string 3 to 4"),
+                                         (model(F * 2.5), "out of range")])
+def test_tester_trim_errors_exit_1(monkeypatch, capsys, f0, message):
+    part = FakeTester(f0)
+    assert on_tester(monkeypatch, part) == 1
+    assert message in capsys.readouterr().err
+    assert "string_code" not in part.printed
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("", "end of input"),
+    ("\n", "not two numbers"),
+    ("-0.3\n", "not two numbers"),
+    ("-0.3 12.5x\n", "not two numbers"),
+    ("-0.3 12.5 deg\n", "not two numbers"),
+    ("nan 12.5\n", "not finite"),
+    ("-0.3 inf\n", "not finite"),
+])
+def test_tester_bad_line_exits_1(monkeypatch, capsys, bad, message):
+    part = FakeTester(model(F * 0.7), bad)
+    assert on_tester(monkeypatch, part) == 1
+    s, d = part.asked[-1]
+    assert len(part.asked) == 3
+    err = capsys.readouterr().err
+    assert message in err and f"string {s}, DAC {d}" in err
+    assert "string_code" not in part.printed
+
+
+@pytest.mark.parametrize("answers, message", [("tester_short.txt", "end of input"),
+                                              ("tester_reversed.txt", "does not rise")])
+def test_tester_from_the_command_line(answers, message):
+    with open(CASES / answers) as source:
+        done = subprocess.run([sys.executable, "-m", "meisa.trim", "--tester"], stdin=source,
+                              capture_output=True, text=True, cwd=trim.ROOT)
+    assert done.returncode == 1
+    assert message in done.stderr
+    assert done.stdout.splitlines()[:2] == ["apply string 3 dac 14", "apply string 4 dac 14"]

@@ -74,6 +74,23 @@ operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives t
 52 kHz and, at the kept codes, the centre frequency and peak gain. A trim took 5 to 8 probes
 at every corner and mismatch sample of the last sign-off run (Design failures, Trim cost).
 
+Each run of the trim bench writes trim_record.csv in its run folder: a header and one line
+with the corner, the sample (signoff's seed, empty at a plain corner), the kept codes, the
+number of probes, the trimmed f0, its error, the peak gain, pass or fail (f0 within 3% and
+peak gain within 1 dB), the error message of a trim that stopped, and the phase of each probe
+in probe order as string:dac:phase_deg. A trim that stops still writes its line and exits
+non-zero. After `signoff run signoff/meisa_band.toml`, `make trim-records` gathers the records
+under build/signoff/meisa_band/spec/trim/ (one folder per corner, such as ss_cold, and per
+mismatch sample, such as ss_cold_sample_7) into records/trim_codes.csv, failures included. A
+missing, garbled or unexpected record stops it with an error and leaves the CSV as it was.
+
+On a tester, `python3 -m meisa.trim --tester` runs the same search. For each probe it prints
+a line such as `apply string 4 dac 14`, and the tester (or the modem) applies the codes and
+answers with one line `gain_db phase_deg`, the gain and phase of outp/outn against inp/inn at
+52 kHz. It ends by printing string_code, dac_code, probes, phase_deg and gain_db as
+`name = value`. End of input, a line that is not two numbers, a value that is not finite or a
+part that cannot be trimmed stops it with a message on stderr and a non-zero exit.
+
 ## Results
 
 The figures below are from a clean-clone run of .ci/run, which runs `signoff run
