@@ -3,14 +3,14 @@ BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png
+.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png model trim-records
 
 # trim the section at typical from its pins
 trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # unit tests, then every sign-off configuration on the drawn core
-test: layout
+test: layout model
 	python3 -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
@@ -52,6 +52,10 @@ crossings:
 		done; \
 	done
 
+# codes, probes and phases of every trim in the last sign-off run, in records/trim_codes.csv
+trim-records:
+	python3 -m meisa.records --run build/signoff/meisa_band --out records/trim_codes.csv
+
 # datasheet plot from the reference bench at tt
 plots:
 	signoff sim $(CONFIG) reference --corner tt --samples 0
@@ -67,6 +71,35 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/meisa_core.tcl </dev/null
 	test -s build/gds/meisa_core.gds
 
+# the model OTA compiled for ngspice into build/ota.osdi
+model:
+	mkdir -p build
+	openvaf model/ota.va -o build/ota.osdi
+
 # picture of the meisa_core layout
 layout-png: layout
 	$(PYTHON_EXE) layout/meisa_core_png.py build/gds/meisa_core.gds doc/meisa_core_layout.png
+
+.PHONY: linearity drift
+
+# gain, THD and 1 dB compression against the tone amplitude at tt and ss_cold, the two
+# corners at once, recorded in doc/linearity.rst
+linearity:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml linearity --corner tt --samples 0 \
+		--out build/records/linearity_tt > build/records/linearity_tt.out 2>&1 & typical=$$!; \
+	signoff sim records/meisa_band.toml linearity --corner ss_cold --samples 0 \
+		--out build/records/linearity_ss_cold > build/records/linearity_ss_cold.out 2>&1 & cold=$$!; \
+	wait $$typical; typical_status=$$?; wait $$cold; cold_status=$$?; \
+	for corner in tt ss_cold; do \
+		cat build/records/linearity_$$corner.out build/records/linearity_$$corner/spec/linearity/$$corner/command.log; \
+	done; \
+	test $$typical_status = 0 && test $$cold_status = 0
+	PYTHONPATH=. python3 doc/plot_linearity.py build/records/linearity_tt/spec/linearity/tt/command.log \
+		build/records/linearity_ss_cold/spec/linearity/ss_cold/command.log doc/linearity.png
+
+# f0 and peak gain at the tt trim codes over temperature and supply, recorded in doc/drift.rst
+drift:
+	signoff sim records/meisa_band.toml drift --corner tt --samples 0 --out build/records/drift_tt; \
+	status=$$?; cat build/records/drift_tt/spec/drift/tt/command.log; test $$status = 0
+	PYTHONPATH=. python3 doc/plot_drift.py build/records/drift_tt/spec/drift/tt/command.log doc/drift.png
