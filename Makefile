@@ -2,8 +2,9 @@ CONFIG := signoff/meisa_band.toml
 BENCH ?= trim
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+comma := ,
 
-.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png model trim-records
+.PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png model trim-records supply-blocks
 
 # trim the section at typical from its pins
 trim:
@@ -56,10 +57,19 @@ crossings:
 trim-records:
 	python3 -m meisa.records --run build/signoff/meisa_band --out records/trim_codes.csv
 
-# datasheet plot from the reference bench at tt
+# datasheet plots: the trimmed response at every corner and the output noise density
+ALL_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_cap_low
 plots:
-	signoff sim $(CONFIG) reference --corner tt --samples 0
-	PYTHONPATH=. python3 doc/plot_response.py build/signoff/meisa_band.sim.reference/spec/reference/tt/reference.txt doc/response_tt.png
+	signoff sim $(CONFIG) reference --corner $(ALL_CORNERS) --samples 0 -j 6 --out build/records/response
+	signoff sim $(CONFIG) noise --corner tt,ss_hot,ss_hot_cap_low --samples 0 -j 3 --out build/records/noise
+	PYTHONPATH=. python3 doc/plot_response.py doc/response.png \
+		$(foreach corner,$(subst $(comma), ,$(ALL_CORNERS)),$(corner)=build/records/response/spec/reference/$(corner)/reference.txt)
+	PYTHONPATH=. python3 doc/plot_noise.py doc/noise.png \
+		$(foreach corner,tt ss_hot ss_hot_cap_low,$(corner)=build/records/noise/spec/noise/$(corner)/noise_density.txt)
+
+# supply current of each block at the highest DAC code
+supply-blocks:
+	signoff sim records/meisa_band.toml supply_blocks --corner tt --samples 0 --out build/records/supply_blocks
 
 # refresh the copy of the locked limits
 lock:
@@ -103,3 +113,17 @@ drift:
 	signoff sim records/meisa_band.toml drift --corner tt --samples 0 --out build/records/drift_tt; \
 	status=$$?; cat build/records/drift_tt/spec/drift/tt/command.log; test $$status = 0
 	PYTHONPATH=. python3 doc/plot_drift.py build/records/drift_tt/spec/drift/tt/command.log doc/drift.png
+
+.PHONY: calibration untrimmed
+
+# model section at every code and corner, with the trim steps, recorded in doc/calibration.rst
+calibration:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml calibration \
+		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_cap_low --samples 0 -j 3 \
+		--out build/records/calibration; \
+	status=$$?; \
+	for corner in tt ss_cold ss_hot ff_cold ff_hot ss_hot_cap_low; do \
+		cat build/records/calibration/spec/calibration/$$corner/command.log; \
+	done; \
+	test $$status = 0

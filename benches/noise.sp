@@ -12,6 +12,8 @@ set num_threads=1
 * operating point as in the trim probe (Design failures, Trim cost)
 optran 0 0 0 200n 40u 0
 noise v(outp,outn) vinp dec 100 10k 200k
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let uvrms = onoise_total*1e6
 echo "output_uvrms = $&uvrms"
