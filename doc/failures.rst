@@ -181,3 +181,20 @@ next to the channel tracks, which shield it.
 Fix: C2's two buses trade tracks one gap right of the middle of the row, so each net runs
 outermost for about half its length. The extraction now gives 82.6 and 82.0 fF on v2p and v2n,
 and 79.9 and 79.0 fF on v1p and v1n.
+
+Model f0 off at ss, -40 C
+-------------------------
+
+The first model OTA held its outputs at vcm and took Gm at an input common mode of exactly
+vcm. Its f0 agreed with the transistor section within 0.3% at five corners but was 0.95% low
+at ss_cold (model bench, extracted core), at the edge of the 1% limit.
+
+The section's CMFB loops have a low gain, so V1 settles 2.4 mV and V2 3.8 mV below vcm at
+ss_cold. The string's gate voltage vg is set against vcm, so a lower input common mode lowers
+the pair's sources and raises the string's gate drive. Gm of ota_hi rises by 0.31% per mV
+there (ota bench at string 4, DAC 29), which puts g2 and gf2 0.7% and 1.2% above the bench's
+figure.
+
+Fix: the ota bench prints the change of Gm with input common mode and the output CM level and
+CM conductance of each CMFB, and the model OTA carries all three. V1 and V2 then settle where
+the transistors put them, and the model's f0 agrees within 0.04% at all six corners.
