@@ -3,7 +3,7 @@ Design review
 
 The architecture was reviewed before design by reading, with concrete failing cases worked
 through it. A second reading added three cases (S1 to S3), and a review of the first landing
-on transistors added L1 to L4. Each row gives the case, its
+on transistors added L1 to L6. Each row gives the case, its
 severity, the fix or the reason for none, and the run or test that covers it. "Open" means
 the covering run is not built yet and the item stands in signoff/pending.
 
@@ -156,3 +156,22 @@ the covering run is not built yet and the item stands in signoff/pending.
      - the cmfb_sign fault of the section's sign-off configuration (startup). In a
        clean-clone run of .ci/run it was caught at all six corners, 858 to 1042 mV off vcm
        (powerup bench, extracted core), in 41 s.
+   * - L5
+     - At tt the gain at 52 kHz falls by 1 dB near 190 mV peak and by 3 dB at 300 mV while
+       THD stays below -53 dBc, because Gm times the input peak approaches IB of the OTAs
+       and the compressed g2 and gf2 detune f0. The THD row cannot show it.
+     - minor
+     - No change to the circuit. The 1 dB compression point is 151 mV peak at tt and 202 mV
+       at ss_cold, against 100 mV for the rows, and the datasheet states it with the dynamic
+       range of 51.7 dB at tt.
+     - `make linearity` at tt and ss_cold, 20 mV to 1 V peak (Linearity).
+   * - L6
+     - With the tt codes fixed, f0 is about 19% high at -40 C and 12% low at 85 C, so one
+       trim at test does not hold over temperature.
+     - serious
+     - The modem runs the same trim in the field with its own tone and ADC whenever the die
+       temperature has moved by about 2 K. `python3 -m meisa.trim --tester` is the same
+       search driven from a tester's or the modem's answers.
+     - `make drift` (Drift at fixed codes); tests/test_trim.py (tester mode, both directions
+       and each kind of bad answer).
+

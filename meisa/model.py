@@ -15,6 +15,7 @@ OTA_FIGURES = tuple(f"{name}_{ota}{unit}" for ota in ("hi", "lo") for name, unit
     ("gm_cm", "_pct_mv"), ("gcm", "_uas"), ("cm_offset", "_mv")))
 OTA_FIGURES += ("gm_hi_uav", "gm_lo_nav")
 BUFFER_FIGURES = ("buffer_gain", "buffer_cin_ff")
+DEGENERATION = ("degeneration_t_hi", "degeneration_t_lo")  # printed, not used by the model
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)f?$")
 
@@ -88,7 +89,7 @@ def parameters(ota, buffer, core):
 def run_blocks(header, netlist, folder, s, d):
     """Figures of the ota bench at the codes and of the buffer bench."""
     ota = spice.run(spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT,
-                                  bits(s, d)), folder, "ota", expect=OTA_FIGURES)
+                                  bits(s, d)), folder, "ota", expect=OTA_FIGURES + DEGENERATION)
     buffer = spice.run(spice.compose(ROOT / "benches" / "buffer.sp", header, netlist, ROOT, {}),
                        folder, "buffer", expect=BUFFER_FIGURES)
     return ota, buffer
@@ -120,6 +121,8 @@ def main(argv=None):
     report("dac_code", d)
     for key in OTA_FIGURES + BUFFER_FIGURES:
         report(key, {**ota, **buffer}[key])
+    for key in DEGENERATION:
+        report(key, ota[key])
     for key, value in core.items():
         report(f"{key}_ff", value * 1e15)
     report("f0_hz", section["f0_hz"])

@@ -56,6 +56,38 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 | meisa_core | g2, gf2, C1 and C2, drawn by layout/meisa_core.tcl and simulated as extracted |
 | meisa_band | the section |
 
+The section has no logic. Each code bit drives its own switches, so there is no logic bench,
+no RTL and no digital flow.
+
+## Model
+
+model/ota.va is a Verilog-A model of the OTA for OpenVAF, and `make model` compiles it into
+build/ota.osdi. Each output sources Gm times the input difference, passed through one zero or
+one pole that gives Gm its excess phase at 52 kHz. Gm follows the input common mode, because
+the string's gate voltage is set against vcm and a lower common mode raises the string's gate
+drive. The outputs carry the differential output resistance and a capacitance to ground, and
+the inputs a capacitance to ground. A conductance to the CMFB's own level holds the output
+common mode, so V1 and V2 settle a few mV off vcm as they do on transistors.
+
+| parameter | meaning | taken from (ota bench at the codes) |
+|---|---|---|
+| gm | output current per volt of input difference, each side | gm_hi_uav, gm_lo_nav |
+| tlead, tlag | zero or pole of Gm, tan(excess phase)/w at 52 kHz | excess_phase_hi_deg, excess_phase_lo_deg |
+| kcm | relative change of Gm per volt of input common mode | gm_cm_hi_pct_mv, gm_cm_lo_pct_mv |
+| rout | differential output resistance | rout_diff_hi_gohm, rout_diff_lo_gohm |
+| cout, cin | capacitance of each output and each input to ground, at 52 kHz | cout_*_ff, cin_*_ff |
+| gcm, voff | CM conductance of each output, and the level where the CMFB sinks no current | gcm_*_uas, cm_offset_*_mv |
+
+The model section (model/meisa_band.spice) is the FLF section with four model OTAs, C1 and C2
+as the same cap_mim_m3_1 units as meisa_core, the wiring capacitance of V1 and V2 read from the
+extracted core, the estimated routes of V1 outside the core, and the buffer as its gain and
+input capacitance from the buffer bench.
+
+The model bench (`python3 -m meisa.model`) trims the transistor section from its pins, runs
+the ota bench (benches/ota_block.sp) at the trimmed codes and the buffer bench, builds the
+model section from their figures and compares the model's f0 with the transistors' f0 at the
+same codes. It prints every figure that the model was given.
+
 ## Production trim
 
 The trim reads only the pins. A tester applies a 52 kHz tone of 20 mV peak differential and
@@ -90,6 +122,16 @@ answers with one line `gain_db phase_deg`, the gain and phase of outp/outn again
 52 kHz. It ends by printing string_code, dac_code, probes, phase_deg and gain_db as
 `name = value`. End of input, a line that is not two numbers, a value that is not finite or a
 part that cannot be trimmed stops it with a message on stderr and a non-zero exit.
+
+In the field the codes must follow the temperature. With the tt codes held, f0 is 19.0% high
+at -40 C and 12.3% low at 85 C, while the supply alone moves it by less than 1% (Drift at fixed
+codes). The modem therefore runs the same trim whenever the die temperature has moved by about
+2 K. Its DAC plays the 52 kHz tone of 20 mV peak differential into inp/inn, its ADC samples
+outp/outn and the tone, and the phase of the fundamental of outp/outn against the tone answers
+each probe in place of the tester's line. A probe needs the ring-down of the section, about
+10 times 2Q/w0 or 0.6 ms, and a few periods of the tone, so a trim of 5 to 8 probes takes under
+10 ms. The codes that `--tester` prints and the answers it reads are the reference for that
+firmware.
 
 ## Results
 
