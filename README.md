@@ -264,15 +264,29 @@ machine with fewer cores spends less CPU time and more wall time.
     make test
 
 `make sim BENCH=tone CORNER=ss_hot` runs one bench at one corner, and `make blocks` runs the
-block benches at every corner. The records outside CI are `make reach` (trim range),
-`make toneprobe` (the 20 mV tester tone against the AC probe), `make cascade` (trim and
-reference match with the next section's gin on v1p/v1n, +0.23% and 0.27 dB at tt) and
-`make crossings` (the shortest benches at two more crossings of the ranges).
+block benches at every corner. The records outside CI are make targets, and their results,
+failures included, are kept in doc/:
+
+| target | record | document |
+|---|---|---|
+| `make reach` | f0 at every string code and DAC 0, 14 and 31, transistors | Trim range |
+| `make calibration` | f0 at every code and the step sizes, model | Calibration |
+| `make untrimmed` | f0 and peak gain at string 4, DAC 14 at every corner and over the mismatch samples | Untrimmed spread |
+| `make linearity` | gain and THD against amplitude, 1 dB compression, at tt and ss_cold | Linearity |
+| `make drift` | f0 and peak gain at fixed codes over temperature and supply | Drift at fixed codes |
+| `make toneprobe` | the 20 mV tester tone against the AC probe at tt | Design review, S1 |
+| `make cascade` | trim and reference match with the next section's gin on v1p/v1n | Design review, S2 |
+| `make crossings` | the shortest benches at two more crossings of the ranges | Crossings |
+| `make supply-blocks` | idle supply current by block | datasheet |
+| `make plots` | the trimmed response at every corner and the noise density | datasheet |
+| `make trim-records` | records/trim_codes.csv from the last sign-off run | Production trim |
 
 ## Documents
 
+- doc/datasheet.md: pins, conditions, characteristics after trim, trim steps, drift,
+  linearity, OTA figures, model agreement, layout and supply current
 - doc/design_review.rst: the review of the architecture and what covers each finding
 - doc/failures.rst: design failures met so far, with cause and fix
-- doc/trim_range.rst: the reach of both codes at every corner
-- doc/datasheet.md: operating conditions, characteristics after trim and the trim steps
-- doc/crossings.rst: the crossings of the specification's ranges, run once outside CI
+- doc/trim_range.rst, doc/calibration.rst, doc/untrimmed.rst, doc/linearity.rst,
+  doc/drift.rst, doc/crossings.rst: the records outside CI
+- records/trim_codes.csv: the codes, probes and phases of every trim of the last sign-off run
