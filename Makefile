@@ -11,9 +11,10 @@ trim:
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # unit tests, then every sign-off configuration on the drawn core
+# Five runs at a time: eight at once took twice the CPU time here for no shorter run.
 test: layout model
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	for config in $(CONFIGS); do signoff run -j 5 $$config || exit 1; done
 
 # one bench at one corner, e.g. make sim BENCH=tone CORNER=ss_hot
 sim:
@@ -127,3 +128,18 @@ calibration:
 		cat build/records/calibration/spec/calibration/$$corner/command.log; \
 	done; \
 	test $$status = 0
+
+# f0 and peak gain at string 4, DAC 14 at every corner and over the ss_cold samples,
+# recorded in doc/untrimmed.rst
+untrimmed:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml untrimmed \
+		--corner tt,ss_cold,ss_hot,ff_cold,ff_hot,ss_hot_cap_low --samples 0 -j 3 \
+		--out build/records/untrimmed_corners; \
+	corners=$$?; \
+	signoff sim records/meisa_band.toml untrimmed --corner ss_cold --samples 40 -j 3 \
+		--out build/records/untrimmed_samples; \
+	samples=$$?; \
+	python3 -m meisa.untrimmed --summary build/records/untrimmed_corners/spec/untrimmed \
+		build/records/untrimmed_samples/spec/untrimmed --count 40 && \
+	test $$corners = 0 && test $$samples = 0
