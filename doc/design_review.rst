@@ -21,11 +21,13 @@ the covering run is not built yet and the item stands in signoff/pending.
        back, so the search railed. The fine LSB at ss, 85 C was up to 1.15%.
      - serious
      - The DAC feeds the vg and source-node replicas as well as IB, so a DAC step lowers R1
-       while it raises IB. The section spans at least 22.0% on the DAC with an LSB of 0.77% or
-       less, every coarse step is at most 0.84 of its string's fine span, and the reach is at
-       least 0.77 to 1.22 of 52 kHz at every corner.
-     - f0_trimmed at every corner (met); `make reach`, recorded in doc/trim_range.rst; unit
-       tests of the search on synthetic parts (tests/test_trim.py).
+       while it raises IB. The section spans at least 22.0% on the DAC with a mean LSB of
+       0.77% or less, every coarse step is at most 0.84 of its string's fine span, and the
+       reach is at least 0.77 to 1.22 of 52 kHz at every corner. The step of each code
+       reaches 0.94% at the lowest DAC codes, above the 0.85% budget (signoff/pending,
+       dac_lsb), which half an LSB of 0.47% still keeps inside the 1% row.
+     - f0_trimmed at every corner (met); `make reach` (Trim range) and `make calibration`
+       (Calibration); unit tests of the search on synthetic parts (tests/test_trim.py).
    * - R2
      - A bit of 1 bypasses its segment, so f0 rises with the code, while the first search
        assumed it falls and railed at tt.

@@ -5,7 +5,9 @@ The reach bench (`signoff sim signoff/meisa_band.toml reach`, schematic) sweeps 
 at every string code with the DAC at 0, 14 and 31 and takes f0 as the magnitude peak. The
 budget of the architecture asks for a fine span of at least 22%, an LSB of at most 0.85% of
 f0, every coarse step at most 0.85 of the fine span at its string, and a reach of at least
-10% past 52 kHz both ways. Every corner meets all four. The untrimmed f0 at string 4, DAC 14
+10% past 52 kHz both ways. Every corner meets all four as this bench measures them, with the LSB taken as the mean
+step over a span. The step of each code, from the model at all 256 codes (Calibration),
+reaches 0.90 to 0.94% at the lowest DAC codes of the upper strings, above the 0.85% budget. The untrimmed f0 at string 4, DAC 14
 is in the last column.
 
 .. list-table::
