@@ -139,7 +139,9 @@ The figures below are from a clean-clone run of .ci/run, which runs `signoff run
 signoff/meisa_band.toml` with meisa_core drawn and extracted (capacitance only) and ota_lo,
 idac, bias and buffer as schematics (transistors with junction areas and estimated wire
 loads). signoff's own table calls these rows "met on the schematic" because four blocks are
-not drawn; the decks at tt of every bench were read and hold the extracted core. The corners
+not drawn; the decks at tt of every bench were read and hold the extracted core. In the
+model bench the probes hold it too, the ota bench holds the ota_hi schematic, and the model
+section holds the wiring read from the extracted core. The corners
 are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, res and cap high), ss_hot (1.62 V, 85 C, res and
 cap high), ff_cold (1.98 V, -40 C, res and cap low), ff_hot (1.98 V, 85 C, res and cap low) and
 the crossing ss_hot_cap_low (ss, 1.62 V, 85 C, res high, cap low). Every trimmed figure is
@@ -161,7 +163,7 @@ taken after the bench's own trim from the pins.
 | cm_stability | 45 deg at least | 58.7 deg worst (ff_cold) | cmloop | all six |
 | startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
 | f0_trimmed_extracted | within 1% | -0.29 to +0.12% | trim (signoff/meisa_core.toml) | tt and the four extremes |
-| model_agreement | within 1% | not built (signoff/pending) | model | all six |
+| model_agreement | within 1% | -0.035 to -0.002% (model against the transistors at the trimmed codes) | model | all six |
 
 The trimmed codes and probes in that run (trim bench, extracted core, no mismatch):
 
@@ -240,6 +242,14 @@ Two planted faults go with the core, and both were caught in that run:
 - mim_unit_missing (tests/faults/mim_unit_missing.patch): one MIM unit of C1 is left out of
   the layout script. LVS failed on it (xc1b1 of area 2468 um2 in the schematic against
   1851 um2 drawn).
+
+A third fault goes with the model, and it was caught in the same run:
+
+- dac_bits_crossed (tests/faults/dac_bits_crossed.patch): dac4 and dac3 are crossed where
+  meisa_band connects the DAC, outside the blocks that the ota bench simulates. The trim
+  completes at every corner, but the model is given the ota bench's figures at the codes the
+  trim reports, so model_agreement failed at tt (-5.6%, DAC 8 reported) and at ss_hot_cap_low
+  (-5.0%, DAC 14 reported).
 
 ## Sign-off
 

@@ -8,9 +8,9 @@ and its bench:
 - "extracted core" is the section with meisa_core drawn and extracted (capacitance only) and
   ota_lo, idac, bias and buffer as schematics, with junction areas and estimated wire loads
 - "schematic" is every block as schematic
-- "model" is the model section of four Verilog-A OTAs (README, Model)
+- "model" is the model section of four Verilog-A OTAs (MEISA-BAND, Model)
 
-The sign-off figures come from the clean-clone run of .ci/run named in the README (Results),
+The sign-off figures come from the clean-clone run of .ci/run named in MEISA-BAND (Results),
 `signoff run signoff/meisa_band.toml`. "All corners" means tt, ss_cold, ss_hot, ff_cold,
 ff_hot and the crossing ss_hot_cap_low. Every trimmed figure follows its bench's own trim from
 the pins, and figures at fixed codes are marked untrimmed.
@@ -117,8 +117,8 @@ The samples are the same 40 fixed seeds as the mismatch yield row.
 ## Trim
 
 The string code changes R1 in binary segments and the DAC code changes every bias current with
-the string's gate drive, so both codes raise f0. The production trim is described in the
-README. In the sign-off run it took 6 to 8 probes at the corners and 5 to 7 (5.9 on
+the string's gate drive, so both codes raise f0. The production trim is described in
+MEISA-BAND (Production trim). In the sign-off run it took 6 to 8 probes at the corners and 5 to 7 (5.9 on
 average) on the 40 mismatch samples (trim bench, extracted core).
 
 Step sizes at every corner, from the model at all 256 codes (`make calibration`, calibration
@@ -161,7 +161,7 @@ supply moved (`make drift`, drift bench, tt, extracted core). Every figure here 
 Gm of ota_hi falls by a factor of 1.35 from -40 to 85 C at fixed codes, because R1 rises
 with temperature while the DAC current stays flat. The section must therefore be re-trimmed
 in the field at each temperature, and the modem runs the same trim with its own tone and ADC
-(README, Production trim). Drift at fixed codes explains the record.
+(MEISA-BAND, Production trim). Drift at fixed codes explains the record.
 
 ![f0 against temperature at fixed codes](drift.png)
 
@@ -307,7 +307,7 @@ Margin of the peak gain to the 1 dB limit of the mismatch yield at ss_cold:
 ![meisa_core layout](meisa_core_layout.png)
 
 meisa_core holds g2, gf2, C1 and C2 in 218.7 x 170 um (37,100 um2). Its layout, extraction and
-sign-off are described in the README (Layout).
+sign-off are described in MEISA-BAND (Layout).
 
 Idle supply current by block at DAC 31, the highest code, string 4 (`make supply-blocks`,
 supply_blocks bench, tt, extracted core; the sum equals the supply row's 91.5 uA):
