@@ -158,7 +158,9 @@ Clean-clone runs of .ci/run on this machine (8 cores): with a first version of t
 (a sweep of 43 points, a halving after every guess that missed, the tone read over 20
 periods), 22.5 minutes and 160 CPU minutes; with the changes as above, 18.3 minutes and
 126 CPU minutes, and in a second run of the same search with the same figures and probes,
-20.5 minutes and 141 CPU minutes. The margin to 150 CPU minutes is therefore thin. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
+20.5 minutes and 141 CPU minutes. The margin to 150 CPU minutes is therefore thin. Running the sign-off five runs at a time
+(`signoff run -j 5`) instead of eight removed most of that cost: a clean-clone run that added
+the model bench and its fault took 14.6 minutes and 62 CPU minutes. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
 samples.
 
 Substrate ties too far from the core's NMOS

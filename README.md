@@ -256,20 +256,22 @@ A third fault goes with the model, and it was caught in the same run:
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with
 the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is
 signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, with its
-reason. Open items, including the parts not built yet, are in signoff/pending.
+reason. signoff/pending holds two architecture budgets that no row depends on: the excess
+phase of ota_lo (ota_lo_phase) and the DAC LSB at the lowest codes (dac_lsb).
 
 The main job trims the section at typical and prints its codes, the trimmed f0, the peak
 gain and the number of probes:
 
     make trim
 
-The tests draw the core, run the unit tests of the trim and the measurements, then
-`signoff run` on every configuration in signoff/. .ci/run prints the wall and CPU time of the
-whole run. Two clean-clone runs of the same search on this machine (8 cores) took 18.3 and
-20.5 minutes and 126 and 141 CPU minutes (7,322 s and 8,213 s user, 246 s and 274 s system),
-with the same figures and probes; both are within the 30 minutes and 150 CPU minutes planned
-for CI, the second by only 6%. Eight ngspice runs at once take about 1.7 times the CPU time of one alone here, so a
-machine with fewer cores spends less CPU time and more wall time.
+The tests draw the core and compile the model, run the unit tests, then `signoff run` on
+every configuration in signoff/, five runs at a time. .ci/run prints the wall and CPU time of
+the whole run. The clean-clone run whose figures are given here (8 cores) took 14.6 minutes
+and 62 CPU minutes (3,461 s user, 277 s system), and ended SIGNOFF PASS for meisa_band and
+for meisa_core with every fault caught. Earlier runs of less work with eight runs at a time
+took 18.3 and 20.5 minutes and 126 and 141 CPU minutes, because eight ngspice runs at once
+cost about twice the CPU time each on this machine. records/trim_codes.csv holds the trims of
+that run (`make trim-records`).
 
     make test
 
