@@ -43,6 +43,9 @@ the pins, and figures at fixed codes are marked untrimmed.
 
 ## Characteristics after trim
 
+Every figure in this section is on the extracted core, from the clean-clone sign-off run with
+`signoff run signoff/meisa_band.toml`, by the bench named in its row.
+
 | figure | condition | min | tt | max | limit | bench |
 |---|---|---|---|---|---|---|
 | centre frequency error | all corners | -0.29% | -0.29% | +0.12% | within 1% | trim |
