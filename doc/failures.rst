@@ -200,3 +200,15 @@ figure.
 Fix: the ota bench prints the change of Gm with input common mode and the output CM level and
 CM conductance of each CMFB, and the model OTA carries all three. V1 and V2 then settle where
 the transistors put them, and the model's f0 agrees within 0.04% at all six corners.
+
+String bits crossed stop the trim
+---------------------------------
+
+The model's planted fault was first drawn as str1 and str0 crossed at the core's instance in
+meisa_band. The direction check still passes, since strings 3 and 4 do not move, but at tt the
+search then lands on string 5, which drives the core at string 6. The DAC cannot pull that
+string down to 52 kHz, so the trim stopped as out of range, and a bench that stops with an
+error is no catch.
+
+Fix: the fault crosses dac4 and dac3 at the DAC's instance instead. Every trim completes, and
+the model misses by -5.6% at tt and -5.0% at ss_hot_cap_low (model bench, extracted core).

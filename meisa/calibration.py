@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from meisa import model, spice
-from meisa.trim import (DACS, F_TONE, ROOT, STRINGS, TrimError, bits, parser, paths, peak_of,
+from meisa.trim import (DACS, F_TONE, ROOT, STRINGS, TrimError, parser, paths, peak_of,
                         report)
 
 CODES = tuple((s, d) for s in range(STRINGS) for d in range(DACS))
@@ -78,17 +78,6 @@ def steps(f0):
 
 
 # MODEL SECTION
-
-def ota_figures(header, netlist, folder, s, d):
-    """Figures of the ota bench at the codes, each run kept as ota/ota_{s}_{d}."""
-    deck = spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT, bits(s, d))
-    return spice.run(deck, Path(folder) / "ota", f"ota_{s}_{d}", expect=model.OTA_FIGURES)
-
-
-def buffer_figures(header, netlist, folder):
-    deck = spice.compose(ROOT / "benches" / "buffer.sp", header, netlist, ROOT, {})
-    return spice.run(deck, folder, "buffer", expect=model.BUFFER_FIGURES)
-
 
 def altered(params):
     """altermod lines that give the model OTAs the parameters.
@@ -168,9 +157,10 @@ def main(argv=None):
         args = parser("meisa.calibration", "f0 and peak gain of the model section at every "
                       "code, with the trim steps.").parse_args(argv)
         header, netlist, folder = paths(args)
-        buffer = buffer_figures(header, netlist, folder)
+        buffer = model.buffer_figures(header, netlist, folder)
         core = model.wiring(netlist)
-        blocks = {code: ota_figures(header, netlist, folder, *code) for code in CODES}
+        blocks = {code: model.ota_figures(header, netlist, folder / "ota", *code,
+                                          name=f"ota_{code[0]}_{code[1]}") for code in CODES}
         params = {code: model.parameters(blocks[code], buffer, core) for code in CODES}
         sections = sweep_codes(header, netlist, folder, params)
         agreement = [agreement_pct(sections[code],

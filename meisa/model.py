@@ -86,13 +86,16 @@ def parameters(ota, buffer, core):
     return params
 
 
-def run_blocks(header, netlist, folder, s, d):
-    """Figures of the ota bench at the codes and of the buffer bench."""
-    ota = spice.run(spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT,
-                                  bits(s, d)), folder, "ota", expect=OTA_FIGURES + DEGENERATION)
-    buffer = spice.run(spice.compose(ROOT / "benches" / "buffer.sp", header, netlist, ROOT, {}),
-                       folder, "buffer", expect=BUFFER_FIGURES)
-    return ota, buffer
+def ota_figures(header, netlist, folder, s, d, name="ota"):
+    """Figures of the ota bench at the codes."""
+    deck = spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT, bits(s, d))
+    return spice.run(deck, folder, name, expect=OTA_FIGURES + DEGENERATION)
+
+
+def buffer_figures(header, netlist, folder):
+    """Figures of the buffer bench, which the codes do not move."""
+    deck = spice.compose(ROOT / "benches" / "buffer.sp", header, netlist, ROOT, {})
+    return spice.run(deck, folder, "buffer", expect=BUFFER_FIGURES)
 
 
 def run_model(header, netlist, folder, params):
@@ -111,7 +114,8 @@ def main(argv=None):
         codes = trim(header, netlist, folder)
         s, d = codes["string"], codes["dac"]
         section = swept(folder, s, d)
-        ota, buffer = run_blocks(header, netlist, folder, s, d)
+        ota = ota_figures(header, netlist, folder, s, d)
+        buffer = buffer_figures(header, netlist, folder)
         core = wiring(netlist)
         model = run_model(header, netlist, folder, parameters(ota, buffer, core))
     except (TrimError, spice.SpiceError, ValueError, OSError) as error:
