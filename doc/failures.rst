@@ -207,8 +207,9 @@ String bits crossed stop the trim
 The model's planted fault was first drawn as str1 and str0 crossed at the core's instance in
 meisa_band. The direction check still passes, since strings 3 and 4 do not move, but at tt the
 search then lands on string 5, which drives the core at string 6. The DAC cannot pull that
-string down to 52 kHz, so the trim stopped as out of range, and a bench that stops with an
-error is no catch.
+string down to 52 kHz. The trim bench at tt on a patched copy (extracted core) stopped as out
+of range, with f0 above 52 kHz at string 5, DAC 0 (phase +51 deg), and a bench that stops with
+an error is no catch.
 
 Fix: the fault crosses dac4 and dac3 at the DAC's instance instead. Every trim completes, and
 the model misses by -5.6% at tt and -5.0% at ss_hot_cap_low (model bench, extracted core).
