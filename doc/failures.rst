@@ -160,7 +160,8 @@ periods), 22.5 minutes and 160 CPU minutes; with the changes as above, 18.3 minu
 126 CPU minutes, and in a second run of the same search with the same figures and probes,
 20.5 minutes and 141 CPU minutes. The margin to 150 CPU minutes is therefore thin. Running the sign-off five runs at a time
 (`signoff run -j 5`) instead of eight removed most of that cost: a clean-clone run that added
-the model bench and its fault took 14.6 minutes and 62 CPU minutes. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
+the model bench and its fault took 14.6 and 16.4 minutes and 62 and 70 CPU minutes in two
+runs. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
 samples.
 
 Substrate ties too far from the core's NMOS

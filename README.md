@@ -266,9 +266,10 @@ gain and the number of probes:
 
 The tests draw the core and compile the model, run the unit tests, then `signoff run` on
 every configuration in signoff/, five runs at a time. .ci/run prints the wall and CPU time of
-the whole run. The clean-clone run whose figures are given here (8 cores) took 14.6 minutes
-and 62 CPU minutes (3,461 s user, 277 s system), and ended SIGNOFF PASS for meisa_band and
-for meisa_core with every fault caught. Earlier runs of less work with eight runs at a time
+the whole run. The last clean-clone run (8 cores) took 16.4 minutes and 70 CPU minutes
+(3,906 s user, 295 s system), and ended SIGNOFF PASS for meisa_band and for meisa_core with
+every fault caught. A run of the code before its last clean-up gave the same figures and trim
+records in 14.6 minutes and 62 CPU minutes. Earlier runs of less work with eight runs at a time
 took 18.3 and 20.5 minutes and 126 and 141 CPU minutes, because eight ngspice runs at once
 cost about twice the CPU time each on this machine. records/trim_codes.csv holds the trims of
 that run (`make trim-records`).
