@@ -7,8 +7,14 @@ comma := ,
 .PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png model trim-records supply-blocks
 
 # trim the section at typical from its pins
+# signoff shows a bench's output only when the bench ends, so each probe is shown from the
+# bench's log while it runs
+TRIM_LOG := build/signoff/meisa_band.sim.trim/spec/trim/tt/command.log
 trim:
-	signoff sim $(CONFIG) trim --corner tt --samples 0
+	rm -f $(TRIM_LOG)
+	signoff sim $(CONFIG) trim --corner tt --samples 0 & sim=$$!; \
+	tail -n +1 -F -s 0.2 --pid=$$sim $(TRIM_LOG) 2>/dev/null | grep --line-buffered '^apply'; \
+	wait $$sim
 
 # unit tests, then every sign-off configuration on the drawn core
 # Five runs at a time: eight at once took twice the CPU time here for no shorter run.

@@ -164,6 +164,34 @@ the model bench and its fault took 14.6 and 16.4 minutes and 62 and 70 CPU minut
 runs. The trims then took 6 to 8 probes at the corners and 5 to 7 on the 40
 samples.
 
+A probe in a process of its own paid ngspice's netlist and parameter expansion of the kit's
+devices every time. Every probe of a trim now runs in one ngspice process, in pipe mode. The
+probe bench is loaded once, and for each probe the trim deletes the vectors of the last one,
+sets the eight code sources to 0 or to the deck's own supply source (`alter vdac0 dc =
+@vdd[dc]`) and sends the bench's analysis again, followed by an echoed mark that ends the
+read. Each `ac` still finds its operating point through `optran`, from rest, so the result
+does not depend on the probes before it. At tt (extracted core) codes (3, 14), (4, 14),
+(3, 14) and (5, 12) in one process gave -77.7174212361, -66.8421900462, -77.7174212361 and
+-3.25549242965 degrees, and separate processes gave the same phases at (3, 14) and (5, 12) to
+all 12 digits printed.
+
+Wall time of `signoff sim signoff/meisa_band.toml trim --corner NAME --samples 0` (trim
+bench, extracted core, signoff's own extraction included), in two rounds of the four runs one
+after another, with other simulations on two to three of the machine's 8 cores:
+
+=========  ========  ======  ==================  ================
+corner     codes     probes  process per probe   one process
+=========  ========  ======  ==================  ================
+tt         (5, 12)   6       46.7 and 46.9 s     35.7 and 35.2 s
+ss_cold    (4, 29)   6       49.6 and 50.7 s     36.5 and 36.8 s
+=========  ========  ======  ==================  ================
+
+The trim records of the two ways are identical at both corners: codes, probes, every phase,
+the trimmed f0 and the peak gain. The five loads saved took 11 to 14 s, 2.2 to 2.8 s each,
+which is close to the design's own record of the expansion (2.2 s) and far from the 5.5 s
+seen on a loaded host, where the saving will be larger. New rows are budgeted with 37 s a
+trim at either corner.
+
 Substrate ties too far from the core's NMOS
 -------------------------------------------
 

@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -135,22 +136,51 @@ def bits(s, d):
     return params
 
 
-def run_probe(header, netlist, folder, s, d, fixture="section"):
-    """One ngspice run at the codes: gain_db and phase_deg at 52 kHz, and the magnitude sweep
-    from the same operating point kept as sweep_{s}_{d}.txt."""
-    deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT, bits(s, d),
-                         fixture, SECTION)
-    out = fresh_output(folder, "sweep.txt")
-    kept = fresh_output(folder, f"sweep_{s}_{d}.txt")
-    figures = spice.run(deck, folder, f"probe_{s}_{d}",
-                        expect=("tone_hz", "gain_db", "phase_deg"))
-    if abs(figures["tone_hz"] - F_TONE) > 1e-3:
-        raise spice.SpiceError(f"probe_{s}_{d}: gain and phase read at {figures['tone_hz']} Hz, "
-                               f"not {F_TONE:.0f} Hz")
-    if not out.is_file():
-        raise spice.SpiceError(f"{out}: no such file")
-    out.rename(kept)
-    return figures
+class Section:
+    """The section in one ngspice process on the probe bench. Each probe sets the code
+    sources and runs the bench's own analysis again, from rest."""
+
+    def __init__(self, header, netlist, folder, fixture="section", params=None):
+        params = dict(params or {})
+        clash = sorted(set(params) & set(bits(0, 0)))
+        if clash:
+            raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
+        deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT,
+                             {**bits(0, 0), **params}, fixture, SECTION)
+        deck, self.analysis = spice.split_control(deck)
+        self.folder = Path(folder)
+        self.ngspice = spice.Interactive(deck, folder, "probe")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, traceback):
+        self.ngspice.__exit__(kind, value, traceback)
+
+    def probe(self, s, d):
+        """gain_db and phase_deg at 52 kHz, with the sweep kept as sweep_{s}_{d}.txt."""
+        # The last probe's vectors are destroyed first, so that an analysis that fails
+        # leaves no old phase behind to be echoed again.
+        levels = [f"alter v{pin} dc = {'@vdd[dc]' if bit else 0}"
+                  for pin, bit in bits(s, d).items()]
+        out = fresh_output(self.folder, "sweep.txt")
+        kept = fresh_output(self.folder, f"sweep_{s}_{d}.txt")
+        figures = self.ngspice.step(["destroy all", *levels, *self.analysis],
+                                    expect=("tone_hz", "gain_db", "phase_deg"))
+        if abs(figures["tone_hz"] - F_TONE) > 1e-3:
+            raise spice.SpiceError(f"probe at string {s}, DAC {d}: gain and phase read at "
+                                   f"{figures['tone_hz']} Hz, not {F_TONE:.0f} Hz")
+        if not out.is_file():
+            raise spice.SpiceError(f"{out}: no such file")
+        out.rename(kept)
+        return figures
+
+
+def run_probe(header, netlist, folder, s, d, fixture="section", params=None):
+    """One probe in an ngspice process of its own: gain_db and phase_deg at 52 kHz, and the
+    sweep kept as sweep_{s}_{d}.txt."""
+    with Section(header, netlist, folder, fixture, params) as section:
+        return section.probe(s, d)
 
 
 def fresh_output(folder, name):
@@ -183,9 +213,14 @@ def measure_sweep(header, netlist, folder, s, d, fixture="section"):
     return peak_of(out)
 
 
-def trim(header, netlist, folder, fixture="section"):
-    """Trim the section in ngspice: the search result with the codes."""
-    return search(lambda s, d: run_probe(header, netlist, folder, s, d, fixture)["phase_deg"])
+def trim(header, netlist, folder, fixture="section", params=None, probes=None):
+    """Trim the section in one ngspice process: the search result with the codes. params
+    are added to the .param line of the deck, and probes, where given, keeps the answer to
+    each probe in probe order."""
+    with Section(header, netlist, folder, fixture, params) as section:
+        tester = simulated(section)
+        return search(logged({} if probes is None else probes,
+                             lambda s, d: ask(tester, s, d)))
 
 
 def parser(module, description):
@@ -241,10 +276,31 @@ def write_record(folder, corner, sample, figures, probes, error=None):
         writer.writerow(line)
 
 
-def answer(s, d):
-    """Print the codes to apply, read the tester's "gain_db phase_deg" at 52 kHz from stdin."""
-    print(f"apply string {s} dac {d}", flush=True)
-    line = sys.stdin.readline()
+# TESTER LINES
+# The simulated section answers the same lines as a tester, so both trims share one path.
+APPLY = re.compile(r"apply string (\d+) dac (\d+)")
+
+
+def apply_line(s, d):
+    return f"apply string {s} dac {d}"
+
+
+def applied(line):
+    """(s, d) of an apply line."""
+    match = APPLY.fullmatch(line.strip())
+    if not match:
+        raise TrimError(f"not an apply line: {line.strip()!r}")
+    return int(match.group(1)), int(match.group(2))
+
+
+def answer_line(figures):
+    """The tester's answer 'gain_db phase_deg', each number as the shortest text that reads
+    back to the same float."""
+    return f"{float(figures['gain_db'])!r} {float(figures['phase_deg'])!r}\n"
+
+
+def read_answer(line, s, d):
+    """gain_db and phase_deg of a tester's answer to the codes."""
     if not line:
         raise TrimError(f"no answer to string {s}, DAC {d}: end of input")
     words = line.split()
@@ -258,6 +314,33 @@ def answer(s, d):
     if not (math.isfinite(gain_db) and math.isfinite(phase_deg)):
         raise TrimError(f"answer to string {s}, DAC {d} is not finite: {line.strip()!r}")
     return {"gain_db": gain_db, "phase_deg": phase_deg}
+
+
+def ask(tester, s, d):
+    """gain_db and phase_deg at the codes from a tester, given one apply line."""
+    return read_answer(tester(apply_line(s, d)), s, d)
+
+
+def on_stdin(line):
+    """A tester on stdin and stdout."""
+    print(line, flush=True)
+    return sys.stdin.readline()
+
+
+def simulated(section):
+    """A tester on the section in ngspice. It shows each probe on stderr as it runs, because
+    signoff shows a bench's output only when the bench ends."""
+    def tester(line):
+        figures = section.probe(*applied(line))
+        print(f"{line}: phase {figures['phase_deg']:.4f} deg, gain {figures['gain_db']:.3f} dB",
+              file=sys.stderr, flush=True)
+        return answer_line(figures)
+    return tester
+
+
+def answer(s, d):
+    """Print the codes to apply, read the tester's "gain_db phase_deg" at 52 kHz from stdin."""
+    return ask(on_stdin, s, d)
 
 
 def on_tester():
@@ -286,6 +369,7 @@ def main(argv=None):
     if args.tester:
         return on_tester()
     probes, figures, error = {}, {}, None
+    started = spice.started
     try:
         header, netlist, folder = paths(args)
     except TrimError as stop:
@@ -293,7 +377,7 @@ def main(argv=None):
         return 1
     try:
         fresh_output(folder, RECORD)
-        codes = search(logged(probes, lambda s, d: run_probe(header, netlist, folder, s, d)))
+        codes = trim(header, netlist, folder, probes=probes)
         figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
     except (TrimError, spice.SpiceError, ValueError, OSError) as stop:
         error = stop
@@ -308,6 +392,7 @@ def main(argv=None):
         return 1
     for name, value in figures.items():
         report(name, value)
+    report("ngspice_runs", spice.started - started)
     return 0
 
 

@@ -167,3 +167,86 @@ def test_compose_includes_missing_cells_once():
     assert includes[2:] == [f'.include "{(cells / name).resolve()}"'
                             for name in ("leaf_a.spice", "leaf_c.spice")]
 
+
+
+# ngspice driven over stdin
+
+# echoes each command after a prompt as ngspice -p does, and runs the echo commands
+PIPE = """n=0
+while IFS= read -r line; do
+  printf '%s\\n' "$line"
+  case "$line" in
+    echo*) eval "$line" ;;
+    quit) exit ${QUIT_EXIT:-0} ;;
+  esac
+  n=$((n + 1))
+  printf 'ngspice %d -> ' "$n"
+done
+"""
+
+
+def test_split_control():
+    deck, commands = spice.split_control((CASES / "divider_bench.sp").read_text())
+    assert commands == ["op", "let vmid = v(mid)", 'echo "vmid = $&vmid"']
+    lines = deck.splitlines()
+    assert lines[-4:] == [".control", "set num_threads=1", ".endc", ".end"]
+    assert "op" not in lines
+
+
+@pytest.mark.parametrize("text", ["* no control\n.end\n", "* two\n.control\n.endc\n.control\n.endc\n",
+                                  "* unended\n.control\nop\n.end\n"])
+def test_split_control_without_one_block_raises(text):
+    with pytest.raises(SpiceError, match="exactly one .control block"):
+        spice.split_control(text)
+
+
+def test_interactive_figures_of_each_step(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, PIPE)
+    started = spice.started
+    with spice.Interactive("* deck\n.end\n", tmp_path / "run", "pipe") as ngspice:
+        first = ngspice.step(['echo "gain_db = -0.312"', 'echo "phase_deg = 4.5e+00"'],
+                             expect=("gain_db", "phase_deg"))
+        second = ngspice.step(['echo "phase_deg = -7"'], expect=("phase_deg",))
+    assert first == {"gain_db": -0.312, "phase_deg": 4.5}
+    assert second == {"phase_deg": -7.0}, "a step reads only its own output"
+    assert spice.started == started + 1
+    log = (tmp_path / "run" / "pipe.log").read_text()
+    assert "end of step 2" in log and log.rstrip().endswith("quit")
+    assert (tmp_path / "run" / "pipe.sp").read_text() == "* deck\n.end\n"
+
+
+@pytest.mark.parametrize("body, commands, message", [
+    ("read line\nexit 3\n", ["op"], "ended with exit 3 before 'end of step 1'"),
+    (PIPE.replace('echo*) eval "$line" ;;', 'echo*) ;;'), ['echo "x = 1"'],
+     "never printed 'end of step 1'"),
+    (PIPE, ['echo "Error: no such vector"'], "Error: no such vector"),
+    (PIPE, ['echo "gain_db = 1.0e"'], "gain_db missing"),
+    (PIPE, ['echo "gain_db = -inf"'], "not finite"),
+    ("yes\n", ["op"], "no 'end of step 1' in 50 reads"),
+])
+def test_interactive_bad_output_raises(tmp_path, monkeypatch, body, commands, message):
+    fake_ngspice(tmp_path / "bin", monkeypatch, body)
+    monkeypatch.setattr(spice, "READS", 50)
+    with pytest.raises(SpiceError, match=message):
+        with spice.Interactive("* deck\n.end\n", tmp_path, "bad") as ngspice:
+            ngspice.step(commands, expect=("gain_db",))
+
+
+def test_interactive_quit_with_an_exit_raises(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path / "bin", monkeypatch, PIPE)
+    monkeypatch.setenv("QUIT_EXIT", "2")
+    ngspice = spice.Interactive("* deck\n.end\n", tmp_path, "quit")
+    ngspice.step(['echo "x = 1"'])
+    with pytest.raises(SpiceError, match="quit with exit 2"):
+        ngspice.close()
+
+
+def test_real_ngspice_interactive_divider(tmp_path):
+    deck = spice.compose(CASES / "divider_bench.sp", CASES / "divider_header.sp",
+                         CASES / "divider_netlist.sp", ROOT, {"rtop": 3000})
+    deck, commands = spice.split_control(deck)
+    with spice.Interactive(deck, tmp_path, "divider") as ngspice:
+        first = ngspice.step(commands, expect=("vmid",))
+        ngspice.step(["alter v1 dc = 4"])
+        second = ngspice.step(commands, expect=("vmid",))
+    assert (first["vmid"], second["vmid"]) == (pytest.approx(0.5), pytest.approx(1.0))

@@ -180,8 +180,10 @@ def fake(tmp_path, monkeypatch):
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     (tmp_path / "benches").mkdir()
-    for name in ("probe", "sweep", "tone", "noise", "reference"):
+    for name in ("sweep", "tone", "noise", "reference"):
         (tmp_path / "benches" / f"{name}.sp").write_text(f"* {name} bench\n.end\n")
+    # the probe bench's own analysis, sent to the stand-in once a probe
+    (tmp_path / "benches" / "probe.sp").write_text((trim.ROOT / "benches" / "probe.sp").read_text())
     monkeypatch.setattr(trim, "ROOT", tmp_path)
     monkeypatch.setattr(bench, "ROOT", tmp_path)
     for name in ("header", "netlist"):
@@ -202,21 +204,23 @@ def test_main_trims_and_reports(fake, monkeypatch, capsys):
     assert trim.main([]) == 0
     out = printed(capsys.readouterr().out)
     assert list(out) == ["string_code", "dac_code", "probes", "f0_hz", "f0_error_pct",
-                         "peak_gain_db", "mismatch_pass"]
+                         "peak_gain_db", "mismatch_pass", "ngspice_runs"]
+    assert out["ngspice_runs"] == 1
     f0 = model(F * 0.7)
     assert out["f0_hz"] == pytest.approx(f0(out["string_code"], out["dac_code"]), rel=1e-3)
     assert abs(out["f0_error_pct"]) < 0.5
     assert out["peak_gain_db"] == pytest.approx(0, abs=0.01)
     assert out["mismatch_pass"] == 1
     assert out["probes"] <= 15
-    assert (fake / "run" / f"probe_3_14.log").is_file()
+    log = (fake / "run" / "probe.log").read_text()
+    assert log.count("alter vdac0 dc") == out["probes"]
 
 
 def test_main_flags_win_over_environment(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("SIGNOFF_HEADER", str(fake / "absent.sp"))
     assert trim.main(["--header", str(fake / "header.sp"), "--dir", str(fake / "other")]) == 0
-    assert (fake / "other" / "probe_3_14.sp").is_file()
+    assert (fake / "other" / "probe.sp").is_file()
 
 
 def test_main_out_of_range_exits_1(fake, monkeypatch, capsys):
@@ -257,13 +261,13 @@ def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
 
 def test_bench_cascade_reports_f0_and_deviation(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F))
-    for name in ("probe", "reference"):
-        (fake / "benches" / f"{name}.sp").write_text(
-            f"* {name} bench\n.include $ROOT/benches/section.sp\n.end\n")
+    (fake / "benches" / "reference.sp").write_text(
+        "* reference bench\n.include $ROOT/benches/section.sp\n.end\n")
     assert bench.main(["cascade"]) == 0
     out = printed(capsys.readouterr().out)
     assert abs(out["f0_error_pct"]) < 0.5 and 0 < out["deviation_db"] < 1
     assert "benches/cascade.sp" in (fake / "run" / "cascade.sp").read_text()
+    assert "benches/cascade.sp" in (fake / "run" / "probe.sp").read_text()
 
 
 def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
@@ -277,13 +281,14 @@ def test_probe_never_keeps_an_old_sweep(fake, monkeypatch):
     (fake / "run").mkdir()
     for name in ("sweep.txt", "sweep_3_14.txt"):
         (fake / "run" / name).write_text(" 1.0e4 1.0 1.0e4 1.0\n")
-    # an ngspice run that prints its figures and writes nothing
-    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {
-        "tone_hz": F, "gain_db": 0.0, "phase_deg": 0.0})
+    # an ngspice that prints its figures and writes nothing
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    monkeypatch.setenv("FAKE_NO_SWEEP", "1")
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
         trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
     with pytest.raises(trim.spice.SpiceError, match="sweep_3_14.txt: no such file"):
         trim.swept(fake / "run", 3, 14)
+    monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {})
     (fake / "run" / "sweep.txt").write_text(" 1.0e4 1.0 1.0e4 1.0\n")
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
         trim.measure_sweep(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
@@ -303,6 +308,80 @@ def test_swept_reads_the_probe_at_the_codes(fake, monkeypatch):
     f0 = model(F)
     for s, d in ((4, 14), (3, 14)):
         assert trim.swept(fake / "run", s, d)["f0_hz"] == pytest.approx(f0(s, d), rel=2e-3)
+
+
+def test_one_process_probes_codes_from_rest(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    f0 = model(F * 0.7)
+    codes = ((5, 12), (4, 31), (5, 12))
+    with trim.Section(fake / "header.sp", fake / "netlist.sp", fake / "run") as section:
+        phases = [section.probe(s, d)["phase_deg"] for s, d in codes]
+    assert phases[0] == phases[2] != phases[1]
+    for (s, d), phase in zip(codes, phases):
+        assert phase == pytest.approx(phase_at(f0(s, d)), abs=1e-4)
+    log = (fake / "run" / "probe.log").read_text()
+    assert "Error" not in log, "a code pin was not driven from the deck's supply"
+    assert log.count("destroy all") == 3
+
+
+def test_trim_adds_parameters_to_the_deck(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run", params={"iref_sel": 1})
+    deck = (fake / "run" / "probe.sp").read_text().splitlines()
+    params = [line.split()[1:] for line in deck if line.startswith(".param")]
+    assert len(params) == 1 and "iref_sel=1" in params[0] and "dac0=0" in params[0]
+    with pytest.raises(TrimError, match="dac3"):
+        trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run", params={"dac3": 1})
+
+
+def test_simulated_trim_answers_the_tester_lines(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    assert trim.main([]) == 0
+    captured = capsys.readouterr()
+    out = printed(captured.out)
+    part = FakeTester(model(F * 0.7))
+    assert on_tester(monkeypatch, part) == 0
+    assert (out["string_code"], out["dac_code"], out["probes"]) == (
+        printed(part.printed)["string_code"], printed(part.printed)["dac_code"],
+        printed(part.printed)["probes"])
+    shown = captured.err.splitlines()
+    applied = [line for line in part.printed.splitlines() if line.startswith("apply")]
+    assert [line.split(":")[0] for line in shown] == applied
+    assert not any(trim.spice.FIGURE.match(line) for line in shown)
+
+
+@pytest.mark.parametrize("env, message", [
+    ("FAKE_DIE_AT=3", "ended with exit 3 before 'end of step 3'"),
+    ("FAKE_NO_MARK=1", "never printed 'end of step 2'"),
+    ("FAKE_PHASE=-12.5x", "figure phase_deg missing"),
+    ("FAKE_QUIT_EXIT=2", "quit with exit 2"),
+])
+def test_ngspice_failing_mid_trim_stops_it(fake, monkeypatch, capsys, env, message):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    monkeypatch.setenv(*env.split("="))
+    assert trim.main([]) == 1
+    assert message in capsys.readouterr().err
+    line = record_of(fake / "run")
+    assert line["result"] == "fail" and message in line["error"]
+    assert line["string_code"] == ""
+    if "DIE" in env:
+        assert line["probes"] == "2"
+
+
+def test_answer_line_round_trips_exactly():
+    figures = {"gain_db": -0.0646132, "phase_deg": -3.25549242965}
+    line = trim.answer_line(figures)
+    assert line == "-0.0646132 -3.25549242965\n"
+    assert trim.read_answer(line, 5, 12) == figures
+    assert trim.applied(trim.apply_line(5, 12)) == (5, 12)
+    assert trim.apply_line(5, 12) == "apply string 5 dac 12"
+
+
+@pytest.mark.parametrize("line", ["apply string 5", "apply dac 12 string 5",
+                                  "apply string five dac 12", "", "apply string -1 dac 3"])
+def test_garbled_apply_line_raises(line):
+    with pytest.raises(TrimError, match="not an apply line"):
+        trim.applied(line)
 
 
 def test_reach_table(fake, monkeypatch, capsys):

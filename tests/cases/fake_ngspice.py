@@ -1,5 +1,6 @@
 # A synthetic section with f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6,
-# Q = 10 and unit peak gain. The deck name says what to write.
+# Q = 10 and unit peak gain. In batch mode (-b) the deck name says what to write. In pipe
+# mode (-p) it answers commands on stdin as ngspice does, with a prompt before each.
 
 import math
 import os
@@ -14,36 +15,101 @@ def gain(f, f0):
     return 1 / complex(1, Q * (f / f0 - f0 / f))
 
 
-deck_name = sys.argv[2]
-deck = open(deck_name).read()
-params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
-s = sum(int(params[f"str{i}"]) << i for i in range(3))
-d = sum(int(params[f"dac{i}"]) << i for i in range(5))
-f0 = float(os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
-name = deck_name[:-3]
+def f0_at(pins):
+    s = sum(pins[f"str{i}"] << i for i in range(3))
+    d = sum(pins[f"dac{i}"] << i for i in range(5))
+    return float(os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
 
-if name.startswith("probe_"):
-    h = gain(F, f0)
-    print(f"tone_hz = {float(os.environ.get('FAKE_TONE_HZ', F)):.6e}")
-    print(f"gain_db = {20 * math.log10(abs(h)):.6e}")
-    print(f"phase_deg = {math.degrees(math.atan2(h.imag, h.real)):.6e}")
-sweeps = name.startswith(("probe_", "sweep_"))
-if sweeps or name in ("reference", "cascade"):
-    with open("sweep.txt" if sweeps else "reference.txt", "w") as out:
+
+def write_sweep(path, f0, reference=False):
+    with open(path, "w") as out:
         for k in range(261):
             f = 10e3 * 10 ** (k / 200)
             line = f" {f:.8e}  {abs(gain(f, f0)):.8e} "
-            if not sweeps:
+            if reference:
                 line += f" {f:.8e}  {abs(gain(f, 52e3)):.8e} "
             out.write(line + "\n")
-elif name in ("tone", "toneprobe"):
-    with open("tone.txt", "w") as out:
-        for k in range(30 * 100 + 1):
-            t = k / (100 * F)
-            vin = 0.1 * math.cos(2 * math.pi * F * t)
-            vout = (0.05 * math.cos(2 * math.pi * F * t + math.radians(30))
-                    + 0.0005 * math.cos(6 * math.pi * F * t))
-            out.write(f" {t:.8e}  {vin:.8e}  {t:.8e}  {vout:.8e} \n")
-elif name == "noise":
-    if "FAKE_NO_NOISE" not in os.environ:
-        print("output_uvrms = 123.4")
+
+
+def probe_vectors(f0):
+    h = gain(F, f0)
+    return {"tone": float(os.environ.get("FAKE_TONE_HZ", F)), "gain": 20 * math.log10(abs(h)),
+            "phase": math.degrees(math.atan2(h.imag, h.real))}
+
+
+def batch(name, pins):
+    f0 = f0_at(pins)
+    if name.startswith("probe_"):
+        vectors = probe_vectors(f0)
+        print(f"tone_hz = {vectors['tone']:.6e}")
+        print(f"gain_db = {vectors['gain']:.6e}")
+        print(f"phase_deg = {vectors['phase']:.6e}")
+    sweeps = name.startswith(("probe_", "sweep_"))
+    if sweeps or name in ("reference", "cascade"):
+        write_sweep("sweep.txt" if sweeps else "reference.txt", f0, reference=not sweeps)
+    elif name in ("tone", "toneprobe"):
+        with open("tone.txt", "w") as out:
+            for k in range(30 * 100 + 1):
+                t = k / (100 * F)
+                vin = 0.1 * math.cos(2 * math.pi * F * t)
+                vout = (0.05 * math.cos(2 * math.pi * F * t + math.radians(30))
+                        + 0.0005 * math.cos(6 * math.pi * F * t))
+                out.write(f" {t:.8e}  {vin:.8e}  {t:.8e}  {vout:.8e} \n")
+    elif name == "noise":
+        if "FAKE_NO_NOISE" not in os.environ:
+            print("output_uvrms = 123.4")
+
+
+def pipe(pins):
+    """Commands on stdin. FAKE_DIE_AT=n ends the process at the n-th ac, FAKE_NO_MARK drops
+    the echo of every step mark after the first, FAKE_PHASE prints that text as the phase,
+    FAKE_NO_SWEEP writes no sweep and FAKE_QUIT_EXIT is the exit code of quit."""
+    vectors, analyses, number = {}, 0, 0
+    while True:
+        number += 1
+        if number > 1:
+            print(f"ngspice {number} -> ", end="", flush=True)
+        line = sys.stdin.readline()
+        if not line:
+            sys.exit(0)
+        command = line.strip()
+        print(command, flush=True)
+        words = command.split()
+        if command == "quit":
+            sys.exit(int(os.environ.get("FAKE_QUIT_EXIT", "0")))
+        elif words[0] == "alter":
+            if words[4] not in ("@vdd[dc]", "0"):
+                print(f"Error: {words[1]} set to {words[4]}, not from the supply")
+            pins[words[1][1:]] = int(words[4] == "@vdd[dc]")
+        elif words[0] == "destroy":
+            vectors = {}
+        elif words[0] == "ac":
+            analyses += 1
+            if analyses == int(os.environ.get("FAKE_DIE_AT", "0")):
+                sys.exit(3)
+            vectors = probe_vectors(f0_at(pins))
+        elif words[0] == "wrdata" and "FAKE_NO_SWEEP" not in os.environ:
+            write_sweep(words[1], f0_at(pins))
+        elif words[0] == "echo":
+            text = command[4:].strip().strip('"')
+            if text.startswith("end of step") and text != "end of step 1" and (
+                    "FAKE_NO_MARK" in os.environ):
+                continue
+            if text.startswith("phase_deg") and "FAKE_PHASE" in os.environ:
+                text = f"phase_deg = {os.environ['FAKE_PHASE']}"
+            for name in re.findall(r"\$&(\w+)", text):
+                if name not in vectors:
+                    print(f"Error: &{name}: no such variable.")
+                text = text.replace(f"$&{name}", f"{vectors[name]:g}" if name in vectors else "")
+            print(text, flush=True)
+
+
+option, deck_name = sys.argv[1], sys.argv[2]
+deck = open(deck_name).read()
+params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
+codes = {name: int(params[name]) for name in [f"str{i}" for i in range(3)]
+         + [f"dac{i}" for i in range(5)]}
+if option == "-p":
+    pipe(codes)
+else:
+    batch(deck_name[:-3], codes)

@@ -106,6 +106,12 @@ operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives t
 52 kHz and, at the kept codes, the centre frequency and peak gain. A trim took 5 to 8 probes
 at every corner and mismatch sample of the last sign-off run (Design failures, Trim cost).
 
+Every probe of a trim runs in one ngspice process. The probe bench is loaded once, and each
+probe sets the code sources to 0 or to the deck's vdd and runs the bench's analysis again,
+from rest. The simulated section answers the same `apply string S dac D` lines as a tester,
+and the trim reads its `gain_db phase_deg` answers with the same code. The trim bench prints
+ngspice_runs, the number of ngspice processes it started, which is 1.
+
 Each run of the trim bench writes trim_record.csv in its run folder: a header and one line
 with the corner, the sample (signoff's seed, empty at a plain corner), the kept codes, the
 number of probes, the trimmed f0, its error, the peak gain, pass or fail (f0 within 3% and
@@ -260,7 +266,8 @@ reason. signoff/pending holds two architecture budgets that no row depends on: t
 phase of ota_lo (ota_lo_phase) and the DAC LSB at the lowest codes (dac_lsb).
 
 The main job trims the section at typical and prints its codes, the trimmed f0, the peak
-gain and the number of probes:
+gain and the number of probes. signoff shows a bench's output only when the bench ends, so
+the job also follows the bench's log and shows each probe's codes, phase and gain as it runs:
 
     make trim
 
