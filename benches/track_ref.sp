@@ -1,7 +1,7 @@
 track_ref testbench
 
 * SUPPLIES
-vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vdd vdd 0 dc {vdd} ac 1 pwl(0 0 10u {vdd})
 vcell_on vdd vdd_on 0
 vcell_off vdd vdd_off 0
 
@@ -89,6 +89,21 @@ let e_0 = abs(i_0 / i_27 / 0.902 - 1)
 let e_60 = abs(i_60 / i_27 / 1.125 - 1)
 let e_85 = abs(i_85 / i_27 / 1.224 - 1)
 let law_error = 100 * max(max(e_m40, e_0), max(e_60, e_85))
+set law_error = "$&law_error"
+
+* NOISE OF RP
+* Some poly resistor models of the kit are noiseless in ngspice, so Rp's share of the output
+* noise, 10 Hz to 100 kHz, must be seen above zero.
+delete all
+noise v(load_on) vdd dec 5 10 100k 1
+if length(onoise_total) = 0
+  set failed = 1
+end
+let rp_noise = 0
+foreach piece 1 2 3 4 5 6 7 8 9 10
+  let rp_noise = rp_noise + onoise_total_r.x1.xrp{$piece}.rbody^2
+end
+let rp_noise_share = 100 * rp_noise / onoise_total^2
 
 * FIGURES
 if $failed = 1
@@ -106,6 +121,7 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"
 echo "supply_pct = $&supply"
 echo "startup_error_pct = $&startup_error"
-echo "law_error_pct = $&law_error"
+echo "law_error_pct = $law_error"
+echo "rp_noise_share_pct = $&rp_noise_share"
 .endc
 .end

@@ -14,80 +14,64 @@ xoff_p pgate sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd
 xoff_n ngate sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CONSTANT-GM LOOP
-* Both stacks are string units, so the current follows the mobility of the string's own model
-* bin. A PTAT share over res_high_po was tried and left out, because it is flatter than this
-* loop at both ends (0.82 at -40 C and 1.15 at 85 C) and the loop alone already falls short
-* of the law at the hot end.
-* K = 9 comes from three times the current and three times the length. I*Rp is then about
-* 0.33 V, which keeps the 8.4 mV sigma of one unit to about 2% of the current.
+* The stacks are long nfet_01v8 units, not string units. One string unit's Vgs spreads by about
+* 24 mV (sigma) in the kit's mismatch model, so a string-unit loop of under 60 devices spreads
+* the current by about 6%, against 1.4% here.
+* A PTAT share over res_high_po was tried and left out. It is flatter than this loop at both
+* ends (0.82 at -40 C, 1.15 at 85 C), while the loop alone is already short at the hot end.
+* K = 9 comes from three times the current and three times the length. I*Rp is about 0.36 V.
+* The law depends on the inversion level, so Rp is set where the ss and ff laws straddle it.
 
-* diode stack, 24 units at 1.5 uA
-xdiode1 diode1 ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode2 diode2 ngate diode1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode3 diode3 ngate diode2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode4 diode4 ngate diode3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode5 diode5 ngate diode4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode6 diode6 ngate diode5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode7 diode7 ngate diode6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode8 diode8 ngate diode7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode9 diode9 ngate diode8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode10 diode10 ngate diode9 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode11 diode11 ngate diode10 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode12 diode12 ngate diode11 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode13 diode13 ngate diode12 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode14 diode14 ngate diode13 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode15 diode15 ngate diode14 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode16 diode16 ngate diode15 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode17 diode17 ngate diode16 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode18 diode18 ngate diode17 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode19 diode19 ngate diode18 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode20 diode20 ngate diode19 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode21 diode21 ngate diode20 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode22 diode22 ngate diode21 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode23 diode23 ngate diode22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode24 diode_top ngate diode23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* diode stack, 1.1 uA
+xdiode1 diode1 ngate vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; W/L sets moderate inversion, 4 um2 a unit
+xdiode2 diode2 ngate diode1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode3 diode3 ngate diode2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode4 diode4 ngate diode3 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode5 diode5 ngate diode4 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode6 diode6 ngate diode5 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode7 diode7 ngate diode6 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode8 diode8 ngate diode7 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdiode9 diode_top ngate diode8 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* degenerated stack, 8 units at 0.5 uA
-xdegen1 degen1 ngate foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen2 degen2 ngate degen1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen3 degen3 ngate degen2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen4 degen4 ngate degen3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen5 degen5 ngate degen4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen6 degen6 ngate degen5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen7 degen7 ngate degen6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdegen8 degen_top ngate degen7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.38 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* degenerated stack, 0.36 uA
+xdegen1 degen1 ngate foot vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdegen2 degen2 ngate degen1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdegen3 degen_top ngate degen2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdegen_cas pgate ngate degen_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds the stack's drain against the supply
 
-* Rp, about 650 kOhm
-xrp1 foot foot1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp2 foot1 foot2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp3 foot2 foot3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp4 foot3 foot4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp5 foot4 foot5 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp6 foot5 foot6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xrp7 foot6 vss vss sky130_fd_pr__res_high_po w=0.35 l=96 ; sets 1.00 uA at tt, 27 C
+* Rp, about 1 MOhm
+xrp1 foot foot1 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp2 foot1 foot2 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp3 foot2 foot3 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp4 foot3 foot4 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp5 foot4 foot5 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp6 foot5 foot6 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp7 foot6 foot7 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp8 foot7 foot8 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp9 foot8 foot9 vss sky130_fd_pr__res_high_po w=0.35 l=98.2
+xrp10 foot9 vss vss sky130_fd_pr__res_high_po w=0.35 l=98.2 ; 98.2 um a piece balances the ss and ff laws
 
 * GATE FOLLOWER
-* The stack's gate sits 1.2 to 1.4 V above vss. The follower lowers the diode stack's drain by
+* The stack's gate sits 0.9 to 1.35 V above vss. The follower lowers the diode stack's drain by
 * one Vsg, so that its mirror keeps a cascode at 1.62 V.
 xfollow vss diode_top ngate ngate sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; own n-well at ngate for a low Vsg
-xfollow_bias ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.25 uA, precision not needed
+xfollow_bias ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 0.18 uA, precision not needed
 
 * PMOS MIRROR
 * Each branch is a self-cascode: a long device for matching under a short wide one at the same
-* gate, which holds its drain about 0.2 V below vdd.
-xmirror_loop loop_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA, 128 um2 for the output ratio
-xmirror_loop_cas pgate pgate loop_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 8 times the W/L of the long device
+* gate, which holds the long device's drain about 0.2 V below vdd.
+xmirror_loop loop_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.36 uA, 128 um2 for the mirror ratios
+xmirror_loop_cas pgate pgate loop_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 8 times the W/L of the long device, and long against DIBL
 xmirror_diode diode_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=16 ad=6.96 as=6.96 pd=48.58 ps=48.58 ; three units, the current ratio of K
-xmirror_diode_cas diode_top pgate diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmirror_out out_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; two units, 1 uA
-xmirror_out_cas iref_out pgate out_mid vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmirror_diode_cas diode_top pgate diode_mid vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=8 ad=27.84 as=27.84 pd=192.6 ps=192.6
+xmirror_out out_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=16 ad=6.264 as=6.264 pd=43.78 ps=43.78 ; 2.7 units set 1.00 uA at tt, 27 C
+xmirror_out_cas iref_out pgate out_mid vdd sky130_fd_pr__pfet_01v8_lvt w=86.4 l=8 ad=25.06 as=25.06 pd=173.4 ps=173.4
 
 * START-UP
 * sense is low after power-up or while sel is low, and the kick pulls pgate down and ngate up.
-* Once the loop runs, its copy charges sense to vdd and the kick is off with Vgs below -1 V.
+* Once the loop runs, its copy charges sense to vdd and the kick is off with Vgs near -1 V.
 * Nothing flows in the path then.
-xsense sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.1 uA until sense is at vdd
+xsense sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.09 uA until sense is at vdd
 xsense_reset sense sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds sense low while the supply ramps
 xnor_p1 nor_mid sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
