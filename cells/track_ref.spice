@@ -6,7 +6,7 @@ xinv_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 
 * PIN CURRENT
 xpass_n iref_pin sel_b iref_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.5 mV at 1 uA into the bias diodes
-xpass_p iref_pin sel iref_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; keeps the drop low at ss, -40 C
+xpass_p iref_pin sel iref_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV at ss, -40 C, which moves no current
 xdump iref_pin sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little while the pin current passes
 
 * DISABLE
@@ -16,9 +16,10 @@ xoff_n ngate sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 
 * CONSTANT-GM LOOP
 * The stacks are long nfet_01v8 units, not string units. One string unit's Vgs spreads by about
 * 24 mV (sigma) in the kit's mismatch model, so a string-unit loop of under 60 devices spreads
-* the current by about 6%, against 1.4% here.
+* the current by about 5%, against 1.4% here.
 * A PTAT share over res_high_po was tried and left out. It is flatter than this loop at both
-* ends (0.82 at -40 C, 1.15 at 85 C), while the loop alone is already short at the hot end.
+* ends (0.82 to 0.84 at -40 C, 1.13 to 1.15 at 85 C), while the loop alone is already short
+* at the hot end.
 * K = 9 comes from three times the current and three times the length. I*Rp is about 0.36 V.
 * The law depends on the inversion level, so Rp is set where the ss and ff laws straddle it.
 
