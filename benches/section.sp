@@ -24,12 +24,18 @@ rdac2 dac2_drv dac2 1k
 rdac1 dac1_drv dac1 1k
 rdac0 dac0_drv dac0 1k
 
+* MODE PIN
+* iref_sel is 0 for the iref pin, 1 for the tracking reference
+viref_sel iref_sel_drv 0 {vdd*iref_sel}
+riref_sel iref_sel_drv iref_sel 1k
+
 * SIGNAL SOURCE IMPEDANCE
 rinp inp_drv inp 1k
 rinn inn_drv inn 1k
 
 * SECTION
-xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 meisa_band
+xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 iref_sel
++ meisa_band
 
 * ADC INPUT LOAD
 cadcp outp 0 2p

@@ -1,8 +1,12 @@
 .subckt meisa_band vdd vss inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1
-+ dac0
++ dac0 iref_sel
+
+* REFERENCE SELECT
+* iref_sel low passes the iref pin to the bias, high the tracking reference
+xref vdd vss iref_sel iref iref_bias track_ref
 
 * BIAS AND TRIM DAC
-xbias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
+xbias vdd vss iref_bias vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
 xdac vdd vss dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs idac
 
 * FILTER
@@ -31,5 +35,6 @@ cwgf2 ib_gf2 vss 20f
 cwstr2 str2 vss 20f
 cwstr1 str1 vss 20f
 cwstr0 str0 vss 20f
+cwiref iref_bias vss 20f
 
 .ends meisa_band

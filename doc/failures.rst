@@ -242,3 +242,30 @@ an error is no catch.
 
 Fix: the fault crosses dac4 and dac3 at the DAC's instance instead. Every trim completes, and
 the model misses by -5.6% at tt and -5.0% at ss_hot_cap_low (model bench, extracted core).
+
+Tracking reference at 1 uA starves the ss corners
+-------------------------------------------------
+
+The tracking reference was first aimed at 1.0 uA at tt, 27 C, the iref it replaces. Tracking
+reference study put T at 2.2 (ss_cold) and 2.4 (ss_hot) after trim for a blend of 0.4 PTAT
+and 0.6 constant-gm, because both ss corners pair the law with res high. To check the
+arithmetic we drove the iref pin of the section with the current that such a reference would
+give at each corner, an ideal source in place of the 1 uA in copies of the probe, sweep, ota
+and tone decks (a bench edit that is not kept), and ran the model and tone benches (extracted
+core):
+
+==========  ========  ========  =====  =========================
+corner      iref      codes     T      gain at 100 mV (tone)
+==========  ========  ========  =====  =========================
+ss_cold     0.622 uA  (7, 10)   2.08   -2.00 dB
+ss_hot      0.997 uA  (7, 7)    2.29   not run
+ss_cold     0.671 uA  (6, 26)   3.11   -0.86 dB
+ss_hot      1.075 uA  (6, 26)   3.53   not run
+==========  ========  ========  =====  =========================
+
+At 0.622 uA the trim lands on string 7 and IB/Gm falls to about 0.17 V, so the 100 mV tone
+is compressed and the function row fails at ss_cold. One string lower, T and the gain recover.
+
+Fix: the reference is aimed at 1.10 uA at tt, 27 C, which lands both ss corners on string 6.
+The whole bias tree follows the reference, so the tracking mode draws about 10% more than the
+default mode at 27 C.

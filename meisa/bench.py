@@ -1,7 +1,7 @@
 import sys
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, fresh_output,
+from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, deck_params, fresh_output, mode,
                         parser, paths, report, swept, trim)
 
 PERIODS = 10  # the last 10 periods of the tone deck, from 0.635 ms after power-up
@@ -54,12 +54,13 @@ BENCHES = {
 }
 
 
-def run_bench(name, header, netlist, folder):
+def run_bench(name, header, netlist, folder, tracking=False):
     """Trim, run the bench at the codes, return its figures with the codes."""
     template, expect, written, take, params, fixture = BENCHES[name]
-    codes = trim(header, netlist, folder, fixture)
+    codes = trim(header, netlist, folder, fixture, mode(tracking))
     deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
-                         {**bits(codes["string"], codes["dac"]), **params}, fixture, SECTION)
+                         deck_params(codes["string"], codes["dac"], {**params, **mode(tracking)}),
+                         fixture, SECTION)
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)
@@ -74,9 +75,10 @@ def run_bench(name, header, netlist, folder):
 def main(argv=None):
     command = parser("meisa.bench", "Run a bench at the trimmed codes.")
     command.add_argument("name", choices=sorted(BENCHES))
+    command.add_argument("--tracking", action="store_true", help="iref_sel high")
     args = command.parse_args(argv)
     try:
-        figures = run_bench(args.name, *paths(args))
+        figures = run_bench(args.name, *paths(args), args.tracking)
     except (TrimError, spice.SpiceError, ValueError, OSError) as error:
         print(f"bench {args.name}: {error}", file=sys.stderr)
         return 1

@@ -3,8 +3,8 @@ import sys
 from pathlib import Path
 
 from meisa import spice, trim
-from meisa.trim import (F_TONE, SECTION, TrimError, bits, measure_sweep, parser, paths,
-                        report)
+from meisa.trim import (F_TONE, SECTION, TrimError, deck_params, measure_sweep, mode, parser,
+                        paths, report)
 
 TEMPERATURES = (-40, 0, 27, 60, 85)  # C, at 1.8 V
 SUPPLIES = (1.62, 1.98)  # V, at 27 C
@@ -54,31 +54,44 @@ def check_temperature(log_path, temp):
         raise DriftError(f"{log_path}: analysis at {wrong[0]:g} C, {temp:g} C was set")
 
 
-def point(header, netlist, folder, codes, temp, vdd):
+def point(header, netlist, folder, codes, temp, vdd, params=None):
     """Untrimmed f0, peak gain and operating point at the codes, at temp and vdd."""
     folder = Path(folder) / label(temp, vdd)
     header = overridden(header, folder, temp, vdd)
     s, d = codes["string"], codes["dac"]
     deck = spice.compose(trim.ROOT / "benches" / "drift_point.sp", header, netlist, trim.ROOT,
-                         bits(s, d), "section", SECTION)
+                         deck_params(s, d, params), "section", SECTION)
     names = ("supply_v", "output_cm_v", "string_gate_v", "idd_ua")
     printed = spice.run(deck, folder, "drift_point", expect=names)
     operating = {name: printed[name] for name in names}
     check_temperature(folder / "drift_point.log", temp)
     if abs(operating["supply_v"] - vdd) > 1e-3:
         raise DriftError(f"{folder}: supply at {operating['supply_v']:g} V, {vdd:g} V was set")
-    swept = measure_sweep(header, netlist, folder, s, d)
+    swept = measure_sweep(header, netlist, folder, s, d, params=params)
     check_temperature(folder / f"sweep_{s}_{d}.log", temp)
     return {"f0_hz": swept["f0_hz"], "f0_error_pct": 100 * (swept["f0_hz"] / F_TONE - 1),
             "peak_gain_db": swept["peak_gain_db"], **operating}
 
 
+def largest_change(f0, reference):
+    """Largest |f0 change| in % from the reference point over the other points of f0, a
+    mapping of point label to f0."""
+    if reference not in f0 or len(f0) < 2:
+        raise DriftError(f"no f0 at {reference} or at no other point")
+    return max(abs(100 * (value / f0[reference] - 1)) for name, value in f0.items()
+               if name != reference)
+
+
 def main(argv=None):
+    command = parser("meisa.drift", "Trim at 27 C and 1.8 V, then f0 and peak gain at those "
+                                    "codes over temperature and supply.")
+    command.add_argument("--tracking", action="store_true", help="iref_sel high")
     try:
-        args = parser("meisa.drift", "f0 and peak gain at fixed codes over temperature "
-                                     "and supply.").parse_args(argv)
+        args = command.parse_args(argv)
         header, netlist, folder = paths(args)
-        codes = trim.trim(header, netlist, folder)
+        params = mode(args.tracking)
+        codes = trim.trim(overridden(header, folder / "trim", 27, 1.8), netlist, folder,
+                          params=params)
     except (TrimError, spice.SpiceError, ValueError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)
         return 1
@@ -87,19 +100,30 @@ def main(argv=None):
     print(f"untrimmed from here on: codes fixed at string {codes['string']}, "
           f"DAC {codes['dac']}")
 
-    failed = []
+    failed, f0 = [], {}
     for temp, vdd in conditions():
         try:
-            figures = point(header, netlist, folder, codes, temp, vdd)
+            figures = point(header, netlist, folder, codes, temp, vdd, params)
         except (DriftError, TrimError, spice.SpiceError, ValueError, OSError) as error:
             failed.append(label(temp, vdd))
             print(f"drift: {temp:g} C, {vdd:g} V: {error}", file=sys.stderr)
             continue
+        f0[label(temp, vdd)] = figures["f0_hz"]
         for name, value in figures.items():
             report(f"{name}_at_{label(temp, vdd)}", value)
     if failed:
         print(f"drift: {len(failed)} points failed: {', '.join(failed)}", file=sys.stderr)
         return 1
+    reference = label(27, 1.8)
+    try:
+        drift = largest_change(f0, reference)
+    except DriftError as error:
+        print(f"drift: {error}", file=sys.stderr)
+        return 1
+    for name, value in f0.items():
+        if name != reference:
+            report(f"f0_change_pct_at_{name}", 100 * (value / f0[reference] - 1))
+    report("f0_drift_pct", drift)
     return 0
 
 

@@ -4,7 +4,8 @@ import numpy as np
 
 from meisa import measure, spice, trim
 from meisa.bench import PERIODS, vectors
-from meisa.trim import F_TONE, SECTION, TrimError, bits, fresh_output, parser, paths, report
+from meisa.trim import (F_TONE, SECTION, TrimError, deck_params, fresh_output, parser, paths,
+                        report)
 
 AMPLITUDES_MV = (20, 50, 100, 150, 200, 250, 300, 400, 500, 700, 1000)  # peak differential
 DROP_DB = 1.0
@@ -43,7 +44,7 @@ def tone(header, netlist, folder, codes, amplitude_mv):
     """gain_db, phase_deg and thd_dbc at 52 kHz of one tone run at the codes, its record kept
     as tone_<amplitude>mv.txt."""
     name = f"tone_{amplitude_mv}mv"
-    params = {**bits(codes["string"], codes["dac"]), "tone_peak": amplitude_mv / 1e3}
+    params = deck_params(codes["string"], codes["dac"], {"tone_peak": amplitude_mv / 1e3})
     deck = spice.compose(trim.ROOT / "benches" / "tone.sp", header, netlist, trim.ROOT, params,
                          "section", SECTION)
     out = fresh_output(folder, "tone.txt")

@@ -4,8 +4,8 @@ import sys
 from pathlib import Path
 
 from meisa import spice
-from meisa.trim import (F_TONE, ROOT, TrimError, bits, fresh_output, parser, paths, peak_of,
-                        report, swept, trim)
+from meisa.trim import (F_TONE, ROOT, TrimError, deck_params, fresh_output, parser, paths,
+                        peak_of, report, swept, trim)
 
 W_TONE = 2 * math.pi * F_TONE
 CORE = "meisa_core"
@@ -86,10 +86,11 @@ def parameters(ota, buffer, core):
     return params
 
 
-def ota_figures(header, netlist, folder, s, d, name="ota"):
+def ota_figures(header, netlist, folder, s, d, name="ota", params=None):
     """Figures of the ota bench at the codes."""
-    deck = spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT, bits(s, d))
-    return spice.run(deck, folder, name, expect=OTA_FIGURES + DEGENERATION)
+    deck = spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT,
+                         deck_params(s, d, params))
+    return spice.run(deck, folder, name, expect=OTA_FIGURES + DEGENERATION + ("ibias_hi_ua",))
 
 
 def buffer_figures(header, netlist, folder):

@@ -136,17 +136,28 @@ def bits(s, d):
     return params
 
 
+def deck_params(s, d, params=None):
+    """Parameters of a section deck at the codes: the codes, iref_sel (0, the iref pin,
+    unless params say otherwise) and any others of params."""
+    params = dict(params or {})
+    clash = sorted(set(params) & set(bits(0, 0)))
+    if clash:
+        raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
+    return {**bits(s, d), "iref_sel": 0, **params}
+
+
+def mode(tracking):
+    """Deck parameters of the bias source: the tracking reference or the iref pin."""
+    return {"iref_sel": int(bool(tracking))}
+
+
 class Section:
     """The section in one ngspice process on the probe bench. Each probe sets the code
     sources and runs the bench's own analysis again, from rest."""
 
     def __init__(self, header, netlist, folder, fixture="section", params=None):
-        params = dict(params or {})
-        clash = sorted(set(params) & set(bits(0, 0)))
-        if clash:
-            raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
         deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT,
-                             {**bits(0, 0), **params}, fixture, SECTION)
+                             deck_params(0, 0, params), fixture, SECTION)
         deck, self.analysis = spice.split_control(deck)
         self.folder = Path(folder)
         self.ngspice = spice.Interactive(deck, folder, "probe")
@@ -204,10 +215,10 @@ def swept(folder, s, d):
     return peak_of(Path(folder) / f"sweep_{s}_{d}.txt")
 
 
-def measure_sweep(header, netlist, folder, s, d, fixture="section"):
+def measure_sweep(header, netlist, folder, s, d, fixture="section", params=None):
     """f0_hz and peak_gain_db from a whole-decade sweep at the codes (trim range records)."""
-    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT, bits(s, d),
-                         fixture, SECTION)
+    deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT,
+                         deck_params(s, d, params), fixture, SECTION)
     out = fresh_output(folder, "sweep.txt")
     spice.run(deck, folder, f"sweep_{s}_{d}")
     return peak_of(out)
@@ -221,6 +232,15 @@ def trim(header, netlist, folder, fixture="section", params=None, probes=None):
         tester = simulated(section)
         return search(logged({} if probes is None else probes,
                              lambda s, d: ask(tester, s, d)))
+
+
+def degeneration(header, netlist, folder, s, d, params=None):
+    """Smaller T of ota_hi and ota_lo, and IB/Gm of ota_hi, at the codes (ota bench)."""
+    from meisa import model  # the model bench builds on this module
+
+    ota = model.ota_figures(header, netlist, folder, s, d, params=params)
+    return {"degeneration_t": min(ota["degeneration_t_hi"], ota["degeneration_t_lo"]),
+            "ib_over_gm_v": ota["ibias_hi_ua"] / ota["gm_hi_uav"]}
 
 
 def parser(module, description):
@@ -365,6 +385,8 @@ def main(argv=None):
     command.add_argument("--tester", action="store_true",
                          help="print the codes of each probe and read 'gain_db phase_deg' "
                               "from a tester on stdin")
+    command.add_argument("--tracking", action="store_true",
+                         help="iref_sel high, and T and IB/Gm of the OTAs at the trimmed codes")
     args = command.parse_args(argv)
     if args.tester:
         return on_tester()
@@ -377,8 +399,11 @@ def main(argv=None):
         return 1
     try:
         fresh_output(folder, RECORD)
-        codes = trim(header, netlist, folder, probes=probes)
+        codes = trim(header, netlist, folder, params=mode(args.tracking), probes=probes)
         figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
+        if args.tracking:
+            figures.update(degeneration(header, netlist, folder, codes["string"], codes["dac"],
+                                        mode(True)))
     except (TrimError, spice.SpiceError, ValueError, OSError) as stop:
         error = stop
         print(f"trim: {error}", file=sys.stderr)

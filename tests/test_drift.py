@@ -73,7 +73,7 @@ def stand_in_runs(monkeypatch, temp, supply):
         return {"supply_v": supply, "output_cm_v": 0.3, "string_gate_v": 1.3, "idd_ua": 88.0,
                 "other": 1.0}
 
-    def sweep(header, netlist, folder, s, d):
+    def sweep(header, netlist, folder, s, d, params=None):
         run("", folder, f"sweep_{s}_{d}")
         return {"f0_hz": 61880.0, "peak_gain_db": -0.05}
 
@@ -100,3 +100,26 @@ def test_point_fails_when_the_override_did_nothing(stand_in, monkeypatch):
     with pytest.raises(DriftError, match="supply at 1.8 V, 1.62 V was set"):
         drift.point(stand_in / "header.sp", stand_in / "netlist.sp", stand_in / "run",
                     {"string": 5, "dac": 12}, 27, 1.62)
+
+
+# largest change from the 27 C point
+
+def test_largest_change_known_answer():
+    f0 = {"27c": 52000.0, "m40c": 53560.0, "85c": 51220.0, "1v62": 51948.0}
+    assert drift.largest_change(f0, "27c") == pytest.approx(3.0)
+    f0 = {"27c": 52000.0, "m40c": 50440.0, "85c": 52780.0}
+    assert drift.largest_change(f0, "27c") == pytest.approx(3.0)
+
+
+def test_largest_change_picks_the_worst_in_either_order():
+    low_first = {"27c": 50000.0, "m40c": 49000.0, "85c": 52000.0}
+    high_first = {"27c": 50000.0, "m40c": 52000.0, "85c": 49000.0}
+    assert drift.largest_change(low_first, "27c") == pytest.approx(4.0)
+    assert drift.largest_change(high_first, "27c") == pytest.approx(4.0)
+
+
+def test_largest_change_needs_the_reference_and_another_point():
+    with pytest.raises(DriftError, match="no f0 at 27c"):
+        drift.largest_change({"m40c": 53000.0, "85c": 51000.0}, "27c")
+    with pytest.raises(DriftError, match="no f0 at 27c"):
+        drift.largest_change({"27c": 52000.0}, "27c")

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from meisa import model as model_bench
 from meisa import bench, measure, reach, records, trim
 from meisa.trim import TrimError
 
@@ -332,6 +333,51 @@ def test_trim_adds_parameters_to_the_deck(fake, monkeypatch):
     assert len(params) == 1 and "iref_sel=1" in params[0] and "dac0=0" in params[0]
     with pytest.raises(TrimError, match="dac3"):
         trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run", params={"dac3": 1})
+
+
+def test_deck_params_take_the_iref_pin_unless_told():
+    assert trim.deck_params(5, 19) == {"str2": 1, "str1": 0, "str0": 1, "dac4": 1, "dac3": 0,
+                                       "dac2": 0, "dac1": 1, "dac0": 1, "iref_sel": 0}
+    assert trim.deck_params(0, 0, trim.mode(True))["iref_sel"] == 1
+    assert trim.deck_params(0, 0, trim.mode(False))["iref_sel"] == 0
+    assert trim.deck_params(0, 0, {"tone_peak": 0.1})["tone_peak"] == 0.1
+    with pytest.raises(TrimError, match="str2"):
+        trim.deck_params(0, 0, {"str2": 1})
+
+
+def test_default_trim_deck_takes_the_iref_pin(fake, monkeypatch):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run")
+    deck = (fake / "run" / "probe.sp").read_text().splitlines()
+    params = [line.split()[1:] for line in deck if line.startswith(".param")]
+    assert len(params) == 1 and "iref_sel=0" in params[0]
+
+
+def test_tracking_trim_sets_iref_sel_and_reports_t(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    asked = []
+
+    def degeneration(header, netlist, folder, s, d, params=None):
+        asked.append((s, d, params))
+        return {"degeneration_t": 3.1, "ib_over_gm_v": 0.21}
+
+    monkeypatch.setattr(trim, "degeneration", degeneration)
+    assert trim.main(["--tracking"]) == 0
+    out = printed(capsys.readouterr().out)
+    assert (out["degeneration_t"], out["ib_over_gm_v"]) == (3.1, 0.21)
+    assert asked == [(out["string_code"], out["dac_code"], {"iref_sel": 1})]
+    deck = (fake / "run" / "probe.sp").read_text()
+    assert "iref_sel=1" in deck
+
+
+def test_degeneration_is_the_smaller_t(monkeypatch):
+    figures = {"ibias_hi_ua": 0.9, "gm_hi_uav": 3.0}
+    for t_hi, t_lo in ((2.4, 3.6), (3.6, 2.4)):
+        monkeypatch.setattr(model_bench, "ota_figures", lambda *args, **kwargs: {
+            **figures, "degeneration_t_hi": t_hi, "degeneration_t_lo": t_lo})
+        found = trim.degeneration("h", "n", "f", 5, 12)
+        assert found["degeneration_t"] == 2.4
+        assert found["ib_over_gm_v"] == pytest.approx(0.3)
 
 
 def test_simulated_trim_answers_the_tester_lines(fake, monkeypatch, capsys):
