@@ -17,6 +17,8 @@ let idd = -i(vdd)
 meas tran idd_pin avg idd from=250u to=300u
 let supply = v(vdd)[length(v(vdd))-1]
 let idd_pin_ua = idd_pin*1e6
+* the next transient opens a new plot, so the figure is carried as a variable
+set idd_pin_ua = "$&idd_pin_ua"
 
 * TRACKING REFERENCE
 * The iref pin current is still applied, and flows to vss inside the macro, not from vdd.
@@ -25,8 +27,8 @@ tran 0.2u 300u 0 1u uic
 let idd = -i(vdd)
 meas tran idd_tracking avg idd from=250u to=300u
 let idd_tracking_ua = idd_tracking*1e6
-let added_ua = idd_tracking_ua - idd_pin_ua
-echo "idd_pin_ua = $&idd_pin_ua"
+let added_ua = idd_tracking_ua - $idd_pin_ua
+echo "idd_pin_ua = $idd_pin_ua"
 echo "idd_ua = $&idd_tracking_ua"
 echo "added_ua = $&added_ua"
 .endc

@@ -29,7 +29,7 @@ xload_off2 load_off load_off 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58
 .control
 set num_threads=1
 set failed = 0
-save i(vload_on) i(vload_off) i(vcell_on) i(vcell_off) v(pin_off) v(out_off)
+save i(vload_on) i(vload_off) i(vcell_on) i(vcell_off) v(pin_off) v(out_off) v(x1.ngate)
 
 * OPERATING POINT
 * Every meas starts from -1, so one that fails leaves a value that is caught below.
@@ -41,20 +41,28 @@ set iout = "$&iout"
 set pass = "$&pass"
 set drop = "$&drop"
 
-* START-UP
-tran 0.1u 220u uic
+* START-UP AND STABILITY
+* Steps of at most 50 ns, because a loop that oscillates at a few MHz shows only as noise in
+* coarse steps. The loop's gate must be still over the last 100 us.
+tran 0.1u 220u 0 50n uic
 let i_start = -1
 let idd_on = -1
 let idd_off = -1
+let gate_max = -1
+let gate_min = -1
 meas tran i_start find i(vload_on) at=210u
 meas tran idd_on avg i(vcell_on) from=200u to=220u
 meas tran idd_off avg i(vcell_off) from=200u to=220u
-if i_start = -1 | idd_on = -1 | idd_off = -1
+meas tran gate_max max v(x1.ngate) from=120u to=220u
+meas tran gate_min min v(x1.ngate) from=120u to=220u
+if i_start = -1 | idd_on = -1 | idd_off = -1 | gate_max = -1 | gate_min = -1
   set failed = 1
 end
 set i_start = "$&i_start"
 set idd_on = "$&idd_on"
 set idd_off = "$&idd_off"
+let ripple = 1000 * (gate_max - gate_min)
+set ripple = "$&ripple"
 
 * SUPPLY
 dc vdd 1.62 1.98 0.01
@@ -121,6 +129,7 @@ echo "idd_on_ua = $&idd_on_ua"
 echo "idd_off_na = $&idd_off_na"
 echo "supply_pct = $&supply"
 echo "startup_error_pct = $&startup_error"
+echo "loop_ripple_mv = $ripple"
 echo "law_error_pct = $law_error"
 echo "rp_noise_share_pct = $&rp_noise_share"
 .endc

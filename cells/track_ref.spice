@@ -81,6 +81,12 @@ xnor_n1 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.12
 xnor_n2 kick sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long to limit the kick
 
+* COMPENSATION
+* The diode stack closes a local loop through the gate follower, with a second pole at ngate.
+* Without this capacitor the loop oscillated at tt and ff (ngate 87 mV peak to peak at ff,
+* -40 C), so diode_top takes the dominant pole.
+xcdiode diode_top vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 ; about 1 pF
+
 * HOLD CAPACITORS
 * A supply ramp must not start the loop through the gate capacitances, or a missing start-up
 * path would go unseen in simulation.

@@ -243,16 +243,15 @@ an error is no catch.
 Fix: the fault crosses dac4 and dac3 at the DAC's instance instead. Every trim completes, and
 the model misses by -5.6% at tt and -5.0% at ss_hot_cap_low (model bench, extracted core).
 
-Tracking reference at 1 uA starves the ss corners
--------------------------------------------------
+Tracking reference low at the ss corners
+----------------------------------------
 
-The tracking reference was first aimed at 1.0 uA at tt, 27 C, the iref it replaces. Tracking
-reference study put T at 2.2 (ss_cold) and 2.4 (ss_hot) after trim for a blend of 0.4 PTAT
-and 0.6 constant-gm, because both ss corners pair the law with res high. To check the
-arithmetic we drove the iref pin of the section with the current that such a reference would
-give at each corner, an ideal source in place of the 1 uA in copies of the probe, sweep, ota
-and tone decks (a bench edit that is not kept), and ran the model and tone benches (extracted
-core):
+Tracking reference study put T at 2.2 (ss_cold) and 2.4 (ss_hot) after trim for a reference
+of 1.0 uA at tt, 27 C blended from 0.4 PTAT and 0.6 constant-gm, because both ss corners pair
+the law with res high. To check the arithmetic we drove the iref pin of the section with the
+current that such a reference would give at each corner, an ideal source in place of the
+1 uA in copies of the probe, sweep, ota and tone decks (a bench edit that is not kept), and
+ran the model and tone benches (extracted core):
 
 ==========  ========  ========  =====  =========================
 corner      iref      codes     T      gain at 100 mV (tone)
@@ -266,6 +265,49 @@ ss_hot      1.075 uA  (6, 26)   3.53   not run
 At 0.622 uA the trim lands on string 7 and IB/Gm falls to about 0.17 V, so the 100 mV tone
 is compressed and the function row fails at ss_cold. One string lower, T and the gain recover.
 
-Fix: the reference is aimed at 1.10 uA at tt, 27 C, which lands both ss corners on string 6.
-The whole bias tree follows the reference, so the tracking mode draws about 10% more than the
-default mode at 27 C.
+Fix: the reference is one constant-gm loop in moderate inversion (next entry), whose current
+moves less with the resistor corner than the blend. It gives 0.682 uA at ss_cold and
+1.069 uA at ss_hot for 1.00 uA at tt (track_ref bench, schematic), so both ss corners land on
+string 6 and the reference stays at 1 uA at 27 C, where it adds no current to the bias tree.
+
+PTAT share flatter than planned
+-------------------------------
+
+A weak-inversion Delta-Vgs share over res_high_po gave 0.82 to 0.84 of its 27 C value at
+-40 C and 1.13 to 1.15 at 85 C (track_ref bench, schematic), flatter than the 0.799 and 1.154
+of the plan's arithmetic. Every constant-gm variant was already short of the law at the hot
+end, so a blend with that share only moved it further off.
+
+Fix: one constant-gm loop, its inversion level set by the length of Rp (ten res_high_po
+pieces of 98.2 um, about 1 MOhm) where the ss and ff laws straddle the needed one. Its law
+error is 1.29% at tt and 2.08% at worst (ff), in current, or about 1.4% in f0.
+
+String units in the reference
+-----------------------------
+
+A first loop of string units (24 and 8 in series) spread the current by 5.2% (sigma, 20
+samples at tt, track_ref bench), because one string unit's Vgs spreads by about 24 mV in the
+kit's mismatch model. The string itself averages that over its many units, but a loop of
+under 60 devices cannot.
+
+Fix: the stacks are long nfet_01v8 units (W = 1 um, L = 4 um), 9 in the diode stack and 3
+over Rp. The spread is 1.35% at tt and 1.98% at ss_cold (20 samples). The loop then does not
+share the string's model bin. The ss and ff laws, within 2.1% of the needed one, show that
+it still follows the string over process.
+
+Reference loop oscillating
+--------------------------
+
+With the reference in the section, the trim at ff_cold kept DAC 30 with f0 +1.56%, because
+the phase jumped by 45 degrees from DAC 29 to 30 and fell back at 31. The probe's operating
+point, a 40 us transient, ended at a different reference current for each code
+(0.861 to 0.883 uA), and the reference current in the start-up bench wandered by 3% in 1 us
+steps. In 50 ns steps the block alone oscillated, with its gate ngate at 20 mV peak to peak at
+tt and 87 mV at ff, -40 C. The diode stack closes a local loop through its gate follower, and
+the pole at diode_top sat above the pole at ngate, which carries the stack's gates and its
+hold capacitor.
+
+Fix: about 1 pF of MIM from diode_top to vss makes that node's pole dominant. The ripple reads
+0 mV at all six corners (track_ref bench, 50 ns steps), and the block bench now prints
+it as a row (reference_stability). The trim at ff_cold then keeps (2, 24) at -0.29%, with
+steps of about 7 degrees a DAC code.
