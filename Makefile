@@ -97,7 +97,7 @@ model:
 layout-png: layout
 	$(PYTHON_EXE) layout/meisa_core_png.py build/gds/meisa_core.gds doc/meisa_core_layout.png
 
-.PHONY: linearity drift
+.PHONY: linearity drift drift-samples
 
 # gain, THD and 1 dB compression against the tone amplitude at tt and ss_cold, the two
 # corners at once, recorded in doc/linearity.rst
@@ -115,11 +115,26 @@ linearity:
 	PYTHONPATH=. python3 doc/plot_linearity.py build/records/linearity_tt/spec/linearity/tt/command.log \
 		build/records/linearity_ss_cold/spec/linearity/ss_cold/command.log doc/linearity.png
 
-# f0 and peak gain at the tt trim codes over temperature and supply, recorded in doc/drift.rst
+# f0 and peak gain at the codes of a trim at 27 C and 1.8 V, over temperature and supply, with
+# the iref pin and with the tracking reference, at tt; recorded in doc/drift.rst
 drift:
-	signoff sim records/meisa_band.toml drift --corner tt --samples 0 --out build/records/drift_tt; \
-	status=$$?; cat build/records/drift_tt/spec/drift/tt/command.log; test $$status = 0
-	PYTHONPATH=. python3 doc/plot_drift.py build/records/drift_tt/spec/drift/tt/command.log doc/drift.png
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml drift --corner tt --samples 0 --out build/records/drift_tt \
+		> build/records/drift_tt.out 2>&1 & pin=$$!; \
+	signoff sim records/meisa_band.toml track_drift --corner tt --samples 0 \
+		--out build/records/track_drift_tt > build/records/track_drift_tt.out 2>&1 & tracking=$$!; \
+	wait $$pin; pin_status=$$?; wait $$tracking; tracking_status=$$?; \
+	cat build/records/drift_tt/spec/drift/tt/command.log \
+		build/records/track_drift_tt/spec/track_drift/tt/command.log; \
+	test $$pin_status = 0 && test $$tracking_status = 0
+	PYTHONPATH=. python3 doc/plot_drift.py build/records/drift_tt/spec/drift/tt/command.log \
+		build/records/track_drift_tt/spec/track_drift/tt/command.log doc/drift.png
+
+# the tracking drift over 40 mismatch samples at tt, recorded in doc/drift.rst
+drift-samples:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml track_drift --corner tt --samples 40 -j 6 \
+		--out build/records/track_drift_samples
 
 .PHONY: calibration untrimmed
 

@@ -3,7 +3,9 @@ Design review
 
 The architecture was reviewed before design by reading, with concrete failing cases worked
 through it. A second reading added three cases (S1 to S3), and a review of the first landing
-on transistors added L1 to L6. Each row gives the case, its
+on transistors added L1 to L6. A review of the signed-off section and of the plan for the
+tracking reference, power-down and peak-gain work added M1 to M5, L7 and L8. Each row gives
+the case, its
 severity, the fix or the reason for none, and the run or test that covers it. "Open" means
 the covering run is not built yet and the item stands in signoff/pending.
 
@@ -176,4 +178,68 @@ the covering run is not built yet and the item stands in signoff/pending.
        search driven from a tester's or the modem's answers.
      - `make drift` (Drift at fixed codes); tests/test_trim.py (tester mode, both directions
        and each kind of bad answer).
-
+   * - M1
+     - A reference that follows a constant-gm law would give 0.56 uA at ss_cold for 1 uA at
+       tt. The trim would land near string 7 with T about 2.2 and IB/Gm 0.17 V, and the
+       100 mV tone would be compressed.
+     - serious
+     - The reference follows the law measured on the section (0.764 at -40 C, 1.224 at
+       85 C). Tracking reference study worked out T, IB/Gm, codes and reach per corner first.
+       It showed that a blended reference at 1 uA lands both ss corners on string 7, which a
+       copy of the benches with the iref pin driven at those currents confirmed (T 2.08 and
+       -2.0 dB at ss_cold). The built reference moves less with the resistor corner and lands
+       both on string 6: T is 3.10 or more at every corner. At ss_cold the function row holds
+       at -0.94 dB, 0.06 dB inside its limit, because IB/Gm is 0.17 V there.
+     - degeneration_tracking, function_tracking_slow_cold and thd_tracking_slow_cold (met);
+       Design failures, Tracking reference low at the ss corners.
+   * - M2
+     - With stacks of string units, a constant-gm loop spreads its current by about 9.5% at
+       ss_cold, and the top of the reach misses 52 kHz for about 3 of 40 parts.
+     - serious
+     - The loop's stacks are long nfet_01v8 units, not string units, because a loop of string
+       units spread its current by 5.2% at tt (Design failures, String units in the
+       reference). I Rp is about 0.36 V. The output spreads by 1.35% at tt and 1.98% at
+       ss_cold over 20 samples. In the tracking mode the 20 samples at ss_cold landed on
+       string 6 (16) and string 7 (4, at DAC 7 to 14), so each kept 17 DAC codes or more of
+       reach above.
+     - mismatch_yield_tracking, 20 of 20 at ss_cold; `make drift-samples` (Drift at fixed
+       codes).
+   * - M3
+     - The trimmed peak gain follows the string code (-0.40 dB at string 1, +0.09 dB at
+       string 7), the output resistance of ota_hi explains only 0.12 to 0.25 dB of it, and its
+       sigma of 0.20 dB comes from the gin to gf1 mismatch.
+     - serious
+     - Open. The code-dependent term, the output resistance and the ratio are the next work.
+     - not built; signoff/pending, peak_gain_margin.
+   * - M4
+     - Sections 2 to 8 of a cascade have no input pins of their own, so with their buffers off
+       they cannot be trimmed.
+     - serious
+     - Open. The trim of a section reads its outp/outn against those of the section before,
+       both buffers on, with buf_off for the others.
+     - not built; signoff/pending, cascade_trim.
+   * - M5
+     - The saving of one ngspice process per trim depends on the host, between about 18% and
+       45% of a trim.
+     - minor
+     - Every probe of a trim runs in one ngspice process, and the simulated section answers
+       the tester's lines. A trim took 35 to 37 s against 47 to 51 s at tt and ss_cold, with
+       the same codes and records (Design failures, Trim cost). The new rows were budgeted
+       with 37 s a trim.
+     - ngspice_runs printed by the trim bench; tests/test_trim.py (probe order A, B, A from
+       rest, a failing process mid-trim); the CI time printed by .ci/run.
+   * - L7
+     - A clean-clone run of .ci/run took 37.6 minutes and 165 CPU minutes, past CI's aim of
+       30 minutes.
+     - minor
+     - One ngspice process per trim (M5), five sign-off runs at a time, and every new row
+       budgeted. The wall and CPU time of the last clean-clone run are in MEISA-BAND
+       (Sign-off).
+     - the CI time printed by .ci/run.
+   * - L8
+     - With a bare PATH, .ci/run stopped at once, because pip refuses to install into a
+       Debian-managed Python (PEP 668).
+     - minor
+     - .ci/run installs pytest and NumPy into a virtual environment under build/ and puts it
+       first on PATH for the whole run.
+     - .ci/run on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME.

@@ -8,7 +8,7 @@ the supply.
 
 The record is `make drift`, which runs the drift bench with
 `signoff sim records/meisa_band.toml drift --corner tt --samples 0` (tt process, extracted
-core). The bench trims from the pins first and lands on string 5, DAC 12, the codes of the
+core), and the same bench with iref_sel high (track_drift, Tracking mode below). The bench trims from the pins first and lands on string 5, DAC 12, the codes of the
 trim bench at tt (MEISA-BAND, Results). Every figure below is measured at those codes, so every
 figure is untrimmed. f0 and the peak gain are read from the whole-decade magnitude sweep
 (15 to 150 kHz, 400 points a decade) and not from the trim probe, because the probe's sweep
@@ -83,7 +83,8 @@ core):
 .. image:: drift.png
    :alt: f0 error against temperature at the codes of the tt trim
 
-The plot is made by `make drift` (doc/plot_drift.py) from the same run.
+The plot is made by `make drift` (doc/plot_drift.py) from the same run and the track_drift
+run of Tracking mode.
 
 f0 falls with temperature by 0.31% of 52 kHz per kelvin from -40 to 0 C, 0.25% from 0 to 27 C,
 0.22% from 27 to 60 C and 0.19% from 60 to 85 C. The peak gain stays at -0.05 dB over the whole
@@ -154,3 +155,117 @@ The modem therefore runs the production trim (MEISA-BAND, Production trim) itsel
 52 kHz tone of 20 mV peak differential on inp/inn and its own ADC reading outp/outn. The
 search, the codes and the phase rule are the same as on the tester, and the trim is repeated
 whenever the die temperature has moved by more than about 2 K.
+
+Tracking mode
+-------------
+
+With iref_sel high the bias comes from track_ref, whose current follows the law that holds
+f0 at fixed codes. The track_drift bench trims at 27 C and 1.8 V whatever its corner (the
+header's `.temp` and `vdd` are overridden as above for the trim too), holds the codes and
+runs the same seven points. It prints f0 at each point, its change from the 27 C, 1.8 V point
+and the largest change (f0_drift_pct), which the drift_tracking row holds to 3% with a
+stretch row at 1.5%. In the sign-off it runs at tt, ss_cold and ff_cold, for the three
+processes with their res and cap corners.
+
+Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - tt, (5, 12)
+     - ss, (6, 23)
+     - ff, (2, 25)
+   * - -40 C, 1.8 V
+     - -0.57%
+     - -0.10%
+     - +0.17%
+   * - 0 C, 1.8 V
+     - -0.03%
+     - +0.16%
+     - +0.17%
+   * - 60 C, 1.8 V
+     - -0.33%
+     - -0.58%
+     - -0.43%
+   * - 85 C, 1.8 V
+     - -0.78%
+     - -1.19%
+     - -0.85%
+   * - 27 C, 1.62 V
+     - -0.73%
+     - -0.92%
+     - -0.69%
+   * - 27 C, 1.98 V
+     - +0.43%
+     - +0.53%
+     - +0.38%
+   * - largest change
+     - 0.78%
+     - 1.19%
+     - 0.85%
+
+The reference's law error is 1.3 to 2.1% in current (track_ref bench), which at 0.65% of f0
+per percent of current accounts for most of these figures. The supply moves f0 a little more
+than with iref, because the reference moves by 0.36 to 0.45% over 1.62 to 1.98 V.
+
+Over mismatch samples
+~~~~~~~~~~~~~~~~~~~~~
+
+`make drift-samples` runs track_drift at tt on 40 mismatch samples, each trimmed at 27 C
+first.
+
+Change of f0 from its value at 27 C and 1.8 V over the 40 samples (track_drift bench, tt,
+extracted core, 40 of 40 runs completed; the trims landed on strings 4 and 5):
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - min
+     - mean
+     - max
+     - sigma
+   * - -40 C, 1.8 V
+     - -2.63%
+     - -0.45%
+     - +2.13%
+     - 1.26%
+   * - 0 C, 1.8 V
+     - -0.72%
+     - +0.01%
+     - +0.88%
+     - 0.43%
+   * - 60 C, 1.8 V
+     - -1.16%
+     - -0.35%
+     - +0.39%
+     - 0.41%
+   * - 85 C, 1.8 V
+     - -2.13%
+     - -0.80%
+     - +0.39%
+     - 0.66%
+   * - 27 C, 1.62 V
+     - -0.83%
+     - -0.74%
+     - -0.67%
+     - 0.04%
+   * - 27 C, 1.98 V
+     - +0.41%
+     - +0.45%
+     - +0.49%
+     - 0.02%
+   * - largest change
+     - 0.68%
+     - 1.40%
+     - 2.63%
+     - 0.50%
+
+Every sample stays within the 3% of the drift_tracking row, and 15 of the 40 exceed the 1.5%
+of its stretch row. The spread is largest at -40 C. The loop runs in moderate inversion, and
+a threshold offset between its stacks moves the inversion level and with it the slope of the
+law, which a trim at 27 C cannot see. The supply figures hardly spread. A sample that drifts
+by 2.63% from 27 to -40 C moves by about 0.04% per kelvin, so it uses up the 0.65% that the
+trim leaves after about 17 K. The modem should therefore re-trim the section after a change
+of about 15 K in the tracking mode, not the 30 K that the nominal part allows.

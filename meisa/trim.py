@@ -401,9 +401,13 @@ def main(argv=None):
         fresh_output(folder, RECORD)
         codes = trim(header, netlist, folder, params=mode(args.tracking), probes=probes)
         figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
-        if args.tracking:
+        # The ota bench is a netlist of its own, so at a mismatch sample it would draw other
+        # devices than the section's, and its T would not be the section's.
+        if args.tracking and not os.environ.get("SIGNOFF_SEED"):
             figures.update(degeneration(header, netlist, folder, codes["string"], codes["dac"],
                                         mode(True)))
+        elif args.tracking:
+            print("trim: T not measured at a mismatch sample", file=sys.stderr)
     except (TrimError, spice.SpiceError, ValueError, OSError) as stop:
         error = stop
         print(f"trim: {error}", file=sys.stderr)

@@ -370,6 +370,16 @@ def test_tracking_trim_sets_iref_sel_and_reports_t(fake, monkeypatch, capsys):
     assert "iref_sel=1" in deck
 
 
+def test_tracking_trim_leaves_t_out_at_a_sample(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    monkeypatch.setattr(trim, "degeneration", lambda *args: pytest.fail("ota bench run"))
+    assert trim.main(["--tracking"]) == 0
+    captured = capsys.readouterr()
+    assert "degeneration_t" not in printed(captured.out)
+    assert "T not measured at a mismatch sample" in captured.err
+
+
 def test_degeneration_is_the_smaller_t(monkeypatch):
     figures = {"ibias_hi_ua": 0.9, "gm_hi_uav": 3.0}
     for t_hi, t_lo in ((2.4, 3.6), (3.6, 2.4)):

@@ -15,7 +15,9 @@ gate voltage vg. A DAC step therefore raises IB and lowers R1 together, and ever
 by the same factor, so Q and the peak gain are set by device ratios.
 
 ```
- iref ──► bias ──► vbn vbp vbuf vg
+ iref ──►┐
+         ├─ iref_sel ──► bias ──► vbn vbp vbuf vg
+ track_ref ┘ (on-chip reference, follows temperature)
  dac4..0 ──► idac ──► ib (g2, gf2, gin, gf1) and the vg replica currents
  str2..0 ──► string switches of every OTA
 
@@ -40,7 +42,8 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 | outp, outn | output | buffered band-pass output, one Vgs (about 0.55 V) below V1, for an ADC of 2 pF per pin |
 | v1p, v1n | output | unbuffered band-pass node V1 at vcm, for the gin of a following section |
 | vcm | input | 0.9 V common mode from the modem |
-| iref | input | 1 uA reference current into the macro |
+| iref | input | 1 uA reference current into the macro, used while iref_sel is low |
+| iref_sel | input | CMOS level; low takes the bias from iref, high from the on-chip tracking reference and dumps the iref current to vss |
 | str2..str0 | input | string code, CMOS levels; a higher code raises f0 |
 | dac4..dac0 | input | DAC code, CMOS levels; a higher code raises f0 |
 
@@ -51,6 +54,7 @@ w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1,
 | ota_hi | degenerated folded-cascode OTA, Gm 3.27 uA/V after trim (g2, gf2) |
 | ota_lo | ota_hi at a tenth of the current, each string element ten ota_hi units in series (gin, gf1) |
 | idac | 5-bit binary current DAC, I = (72 + code) x 10 nA per OTA output, cascoded mirror tree |
+| track_ref | constant-gm reference whose current follows the law that holds f0 over temperature, with its start-up and the iref_sel switches |
 | bias | cascode gates from iref, string gate vg from the DAC-fed replicas, buffer sink gate |
 | buffer | two nfet_01v8_lvt source followers with body tied to source, 25 uA each |
 | meisa_core | g2, gf2, C1 and C2, drawn by layout/meisa_core.tcl and simulated as extracted |
@@ -131,13 +135,31 @@ part that cannot be trimmed stops it with a message on stderr and a non-zero exi
 
 In the field the codes must follow the temperature. With the tt codes held, f0 is 19.0% high
 at -40 C and 12.3% low at 85 C, while the supply alone moves it by less than 1% (Drift at fixed
-codes). The modem therefore runs the same trim whenever the die temperature has moved by about
-2 K. Its DAC plays the 52 kHz tone of 20 mV peak differential into inp/inn, its ADC samples
+codes). With iref_sel low the modem therefore runs the same trim whenever the die temperature
+has moved by about 2 K (with iref_sel high, see Tracking mode). Its DAC plays the 52 kHz tone of 20 mV peak differential into inp/inn, its ADC samples
 outp/outn and the tone, and the phase of the fundamental of outp/outn against the tone answers
 each probe in place of the tester's line. A probe needs the ring-down of the section, about
 10 times 2Q/w0 or 0.6 ms, and a few periods of the tone, so a trim of 5 to 8 probes takes under
 10 ms. The codes that `--tester` prints and the answers it reads are the reference for that
 firmware.
+
+## Tracking mode
+
+With iref_sel high, track_ref takes the place of the iref pin. It is a constant-gm loop of
+long nfet_01v8 stacks over about 1 MOhm of res_high_po, in moderate inversion, so that its
+current follows the law that holds f0 at fixed codes (0.764, 0.902, 1, 1.125 and 1.224 of its
+27 C value at -40, 0, 27, 60 and 85 C). It gives 1.00 uA at tt, 27 C. The same current feeds
+the DAC reference as iref does, so the DAC still scales IB and R1 together. One trim at 27 C
+and 1.8 V then holds f0 within 1.19% from -40 to 85 C and from 1.62 to 1.98 V at the tt, ss
+and ff processes (drift_tracking), and within 2.63% over 40 mismatch samples at tt. The modem
+then re-trims after a change of about 15 K instead of 2 K (Drift at fixed codes). The reference
+adds 2.9 uA at DAC 31 (tt) and draws 0.04 nA (tt) to 1.4 nA (ff, 85 C) while iref_sel is
+low. Tracking reference study gives
+the arithmetic that set its level, and the datasheet gives the figures of both modes.
+
+A kick device starts the loop from its zero-current state and is off once the loop runs. It
+fires at power-up and when iref_sel rises, so a loop stopped with the supply up restarts when
+iref_sel is pulsed low.
 
 ## Results
 
@@ -170,6 +192,28 @@ taken after the bench's own trim from the pins.
 | startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
 | f0_trimmed_extracted | within 1% | -0.29 to +0.12% | trim (signoff/meisa_core.toml) | tt and the four extremes |
 | model_agreement | within 1% | -0.035 to -0.002% (model against the transistors at the trimmed codes) | model | all six |
+
+The rows of the tracking mode are the project's own, in signoff/meisa_band.toml, and run
+with iref_sel high, the track_ref schematic and the extracted core:
+
+| row | limit | result (extracted core) | bench | corners |
+|---|---|---|---|---|
+| f0_trimmed_tracking | within 1% | -0.29 to +0.11% | track_trim | all six |
+| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.32 to +0.32%, peak gain -0.57 to +0.55 dB) | track_trim, 20 samples | ss_cold |
+| degeneration_tracking | T 2.5 at least | 3.10 (ss_cold) to 6.89 | track_trim (ota bench at the trimmed codes) | all six |
+| drift_tracking | 3% at most | 0.78% (tt), 1.19% (ss), 0.85% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
+| drift_tracking_stretch | 1.5% at most | 1.19% worst | track_drift | as above |
+| function_tracking_slow_cold | within 1 dB | -0.94 dB | track_tone | ss_cold |
+| thd_tracking_slow_cold | -35 dBc at most | -58.7 dBc | track_tone | ss_cold |
+| startup_tracking | 50 mV at most | 7.7 mV worst (ff_hot) | track_powerup | all six |
+| reference_startup_tracking | 1% at most | 0.00% | track_powerup | all six |
+| reference_stability | 1 mV at most | 0 mV | track_ref (block, 50 ns steps) | all six |
+| noise_tracking | 400 uVrms at most | 247 uVrms (tt), 299 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
+| supply_added_tracking | 5 uA at most | 2.9 uA (91.5 to 94.4 uA at DAC 31) | track_supply | tt |
+
+The function row at ss_cold holds with 0.06 dB to spare. After the trim at ss_cold the
+reference gives IB/Gm of 0.17 V, against 0.35 V with iref, and the 100 mV tone sits near the
+section's compression (Tracking reference study).
 
 The trimmed codes and probes in that run (trim bench, extracted core, no mismatch):
 
@@ -257,13 +301,22 @@ A third fault goes with the model, and it was caught in the same run:
   trim reports, so model_agreement failed at tt (-5.6%, DAC 8 reported) and at ss_hot_cap_low
   (-5.0%, DAC 14 reported).
 
+A fourth fault goes with the tracking reference:
+
+- reference_startup_missing (tests/faults/reference_startup_missing.patch): the kick device
+  of track_ref is left out, so nothing lifts its loop out of the zero-current state. On a
+  patched copy the startup_tracking row failed at ss_hot with V2 697 mV off vcm and the
+  reference at 20 pA (track_powerup bench, extracted core).
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine, and ngspice with
 the sky130A PDK under `$PDK_ROOT`. Only `SIGNOFF PASS`, the last line of `signoff run`, is
 signed off. `SIGNOFF OPEN` means that every failure is listed in signoff/pending, with its
-reason. signoff/pending holds two architecture budgets that no row depends on: the excess
-phase of ota_lo (ota_lo_phase) and the DAC LSB at the lowest codes (dac_lsb).
+reason. signoff/pending holds two architecture budgets that no row depends on, the excess
+phase of ota_lo (ota_lo_phase) and the DAC LSB at the lowest codes (dac_lsb), and two parts
+not built yet, the peak-gain margin (peak_gain_margin) and the trim of a section through the
+section before it (cascade_trim).
 
 The main job trims the section at typical and prints its codes, the trimmed f0, the peak
 gain and the number of probes. signoff shows a bench's output only when the bench ends, so
@@ -293,7 +346,8 @@ failures included, are kept in doc/:
 | `make calibration` | f0 at every code and the step sizes, model | Calibration |
 | `make untrimmed` | f0 and peak gain at string 4, DAC 14 at every corner and over the mismatch samples | Untrimmed spread |
 | `make linearity` | gain and THD against amplitude, 1 dB compression, at tt and ss_cold | Linearity |
-| `make drift` | f0 and peak gain at fixed codes over temperature and supply | Drift at fixed codes |
+| `make drift` | f0 and peak gain at fixed codes over temperature and supply, in both modes, at tt | Drift at fixed codes |
+| `make drift-samples` | the tracking drift over 40 mismatch samples at tt | Drift at fixed codes |
 | `make toneprobe` | the 20 mV tester tone against the AC probe at tt | Design review, S1 |
 | `make cascade` | trim and reference match with the next section's gin on v1p/v1n | Design review, S2 |
 | `make crossings` | the shortest benches at two more crossings of the ranges | Crossings |
@@ -303,6 +357,8 @@ failures included, are kept in doc/:
 
 ## Documents
 
+- doc/tracking_study.rst: the reference level against T, IB/Gm and reach per corner, worked out
+  before the circuit
 - doc/datasheet.md: pins, conditions, characteristics after trim, trim steps, drift,
   linearity, OTA figures, model agreement, layout and supply current
 - doc/design_review.rst: the review of the architecture and what covers each finding

@@ -25,7 +25,8 @@ the pins, and figures at fixed codes are marked untrimmed.
 | outp, outn | analog output | V1 through source followers, 0.52 to 0.64 V below V1, into 2 pF per pin |
 | v1p, v1n | analog output | V1 at vcm (2.4 mV below it at ss_cold), for the gin of a following section, no resistive load |
 | vcm | analog input | 0.9 V from the modem, gates only |
-| iref | current input | 1 uA sunk into the macro |
+| iref | current input | 1 uA sunk into the macro; with iref_sel high it flows to vss inside the macro |
+| iref_sel | digital input | CMOS level through 1 kOhm; low takes the bias from iref, high from the tracking reference |
 | str2..str0 | digital input | string code, CMOS levels, higher code raises f0 |
 | dac4..dac0 | digital input | DAC code, CMOS levels, higher code raises f0 |
 
@@ -34,9 +35,9 @@ the pins, and figures at fixed codes are marked untrimmed.
 | quantity | value |
 |---|---|
 | supply vdd | 1.62 to 1.98 V |
-| temperature | -40 to 85 C, re-trimmed after every change of about 2 K (Drift at fixed codes) |
+| temperature | -40 to 85 C; with iref_sel low re-trimmed after every change of about 2 K, with iref_sel high after about 15 K (Drift at fixed codes) |
 | vcm | 0.9 V |
-| iref | 1 uA |
+| iref | 1 uA, needed only with iref_sel low |
 | source impedance | 1 kOhm per input pin |
 | load | 2 pF per output pin (ADC input) |
 | code pins | CMOS levels through 1 kOhm |
@@ -96,6 +97,44 @@ corner, extracted core, with the ideal-Gm section of tt. The reference row is he
 `make plots` (doc/plot_noise.py) draws the density from the noise bench at the three corners of
 the noise rows, extracted core. The peak at f0 is the OTAs' noise shaped by the resonator.
 
+## Tracking mode
+
+With iref_sel high the bias comes from track_ref, a constant-gm reference whose current
+follows the law that holds f0 at fixed codes. Its own figures (track_ref bench, schematic):
+
+| corner | output | law error, -40 to 85 C | 1.62 to 1.98 V | supply current |
+|---|---|---|---|---|
+| tt | 1.002 uA | 1.29% | 0.36% | 2.71 uA |
+| ss_cold | 0.682 uA | 1.97% | 0.45% | 1.84 uA |
+| ss_hot | 1.069 uA | 1.97% | 0.36% | 2.88 uA |
+| ff_cold | 0.898 uA | 2.08% | 0.41% | 2.44 uA |
+| ff_hot | 1.465 uA | 2.08% | 0.38% | 4.00 uA |
+
+The law error is the largest departure of I(T)/I(27 C) from the needed law, in current. f0
+follows the current at about 0.65% per percent. The output spreads by 1.35% (tt) and 1.98%
+(ss_cold) over 20 mismatch samples. The loop's gate is still to 0 mV at every corner in steps
+of 50 ns (reference_stability), and the reference settles within 0.01% of its final current
+200 us after a 10 us supply ramp from its zero-current state.
+
+Each corner after its own trim in the tracking mode (track_trim and track_powerup benches,
+extracted core; T and IB/Gm from the ota bench at the trimmed codes):
+
+| corner | codes (string, DAC) | f0 error | peak gain | T | IB/Gm | CM error |
+|---|---|---|---|---|---|---|
+| tt | (5, 12) | -0.11% | -0.05 dB | 3.82 | 0.24 V | 2.0 mV |
+| ss_cold | (6, 24) | -0.16% | -0.20 dB | 3.10 | 0.17 V | 5.8 mV |
+| ss_hot | (6, 27) | -0.10% | -0.17 dB | 3.49 | 0.27 V | 1.8 mV |
+| ff_cold | (2, 24) | -0.29% | -0.33 dB | 6.32 | 0.29 V | 1.8 mV |
+| ff_hot | (2, 26) | -0.16% | -0.27 dB | 6.89 | 0.47 V | 7.7 mV |
+| ss_hot_cap_low | (5, 16) | +0.11% | -0.23 dB | 4.11 | 0.30 V | 1.8 mV |
+
+At ss_cold the 100 mV tone gives -0.94 dB at 52 kHz and -58.7 dBc of THD (track_tone bench),
+inside the 1 dB of the function row by only 0.06 dB, because IB/Gm after trim is half of its
+value with iref. Output noise is 247 uVrms at tt and 299 uVrms at ss_hot_cap_low (track_noise).
+Over 20 mismatch samples at ss_cold every sample trimmed within 3% and 1 dB (track_trim bench):
+f0 -0.32 to +0.32%, peak gain -0.57 to +0.55 dB with a sigma of 0.29 dB (0.20 dB with iref),
+16 of them on string 6 and 4 on string 7.
+
 ## Untrimmed spread
 
 At the nominal codes, string 4 and DAC 14, before any trim (`make untrimmed`, untrimmed bench,
@@ -148,27 +187,40 @@ f0 is 2.5 to 4% higher because the schematic lacks the core's extracted capacita
 
 ## Drift at fixed codes, untrimmed
 
-The codes from the trim at tt (string 5, DAC 12) were held while the temperature and then the
-supply moved (`make drift`, drift bench, tt, extracted core). Every figure here is untrimmed.
+The section was trimmed at 27 C and 1.8 V, and the codes were held while the temperature and
+then the supply moved, once with iref_sel low and once high (`make drift`, drift and
+track_drift benches, tt, extracted core). Both trims landed on string 5, DAC 12. Every figure
+is untrimmed and is the change of f0 from its value at 27 C and 1.8 V.
 
-| condition | f0 | error from 52 kHz | peak gain |
-|---|---|---|---|
-| -40 C, 1.8 V | 61.88 kHz | +19.00% | -0.05 dB |
-| 0 C, 1.8 V | 55.40 kHz | +6.54% | -0.05 dB |
-| 27 C, 1.8 V | 51.85 kHz | -0.29% | -0.05 dB |
-| 60 C, 1.8 V | 48.11 kHz | -7.48% | -0.05 dB |
-| 85 C, 1.8 V | 45.62 kHz | -12.27% | -0.05 dB |
-| 27 C, 1.62 V | 51.60 kHz | -0.78% | -0.13 dB |
-| 27 C, 1.98 V | 51.99 kHz | -0.01% | 0.00 dB |
+| condition | iref pin | tracking reference |
+|---|---|---|
+| -40 C, 1.8 V | +19.34% | -0.57% |
+| 0 C, 1.8 V | +6.86% | -0.03% |
+| 60 C, 1.8 V | -7.21% | -0.33% |
+| 85 C, 1.8 V | -12.01% | -0.78% |
+| 27 C, 1.62 V | -0.48% | -0.73% |
+| 27 C, 1.98 V | +0.27% | +0.43% |
+| f0 at 27 C, 1.8 V | 51.85 kHz | 51.94 kHz |
 
-Gm of ota_hi falls by a factor of 1.35 from -40 to 85 C at fixed codes, because R1 rises
-with temperature while the DAC current stays flat. The section must therefore be re-trimmed
-in the field at each temperature, and the modem runs the same trim with its own tone and ADC
-(MEISA-BAND, Production trim). Drift at fixed codes explains the record.
+The tracking reference holds f0 within 1.19% at the ss process and 0.85% at ff as well
+(track_drift bench at ss_cold and ff_cold, each trimmed at 27 C and 1.8 V on its own process,
+res and cap corner; drift_tracking row). Its worst point is 85 C at ss, -1.19%. The peak gain
+moves by 0.1 dB at most in either mode.
 
-![f0 against temperature at fixed codes](drift.png)
+![f0 against temperature at fixed codes in both modes](drift.png)
 
-`make drift` (doc/plot_drift.py) draws the plot from the drift bench.
+`make drift` (doc/plot_drift.py) draws the plot from the two benches.
+
+The trim leaves up to half a DAC step, about 0.35%, so the drift may use 0.65% before the 1%
+row is missed. With iref_sel low, Gm of ota_hi falls by a factor of 1.35 from -40 to 85 C,
+because R1 rises with temperature while the DAC current stays flat, and the section must be
+re-trimmed after every change of about 2 K near -40 C and 3 K near 85 C. With iref_sel high the
+steepest slope is 0.02% per kelvin (ss, above 27 C), so a re-trim is needed after a change of
+about 30 K, and a trim at 27 C holds from -40 to 60 C at all three processes. Over 40 mismatch
+samples at tt the largest change is 0.68 to 2.63% (mean 1.40%, `make drift-samples`), widest
+at -40 C, so in the field the section should be re-trimmed after a change of about 15 K. The
+supply is not part of this interval, because the modem trims at its own supply. Drift at
+fixed codes explains the record.
 
 ## Linearity
 
@@ -323,3 +375,8 @@ supply_blocks bench, tt, extracted core; the sum equals the supply row's 91.5 uA
 | bias | 7.6 uA |
 | gin and gf1 | 1.3 uA |
 | total | 91.5 uA |
+
+With iref_sel high the supply current at DAC 31 is 94.4 uA at tt, 2.9 uA more (track_supply
+bench, extracted core). The tracking reference itself draws 2.7 uA at tt, including its
+1.0 uA output, 1.8 uA at ss_cold and 4.0 uA at ff_hot, and 0.04 nA (tt) to 1.4 nA (ff_hot)
+while iref_sel is low (track_ref bench, schematic).
