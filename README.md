@@ -178,8 +178,8 @@ taken after the bench's own trim from the pins.
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
 | f0_trimmed | within 1% | -0.29 to +0.12% | trim | all six |
-| reference_match | 1 dB at most | 0.47 dB | reference | tt |
-| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.29 to +0.32%, peak gain -0.81 to +0.11 dB) | trim, 40 samples | ss_cold |
+| reference_match | 1 dB at most | 0.46 dB | reference | tt |
+| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.37 to +0.40%, peak gain -0.88 to +0.60 dB) | trim, 40 samples | ss_cold |
 | thd | -35 dBc at most | -59.9 dBc worst (ss_hot) | tone | all six |
 | thd_typical_stretch | -45 dBc at most | -64.4 dBc | tone | tt |
 | noise_typical | 400 uVrms at most | 247 uVrms | noise | tt |
@@ -191,7 +191,7 @@ taken after the bench's own trim from the pins.
 | cm_stability | 45 deg at least | 58.7 deg worst (ff_cold) | cmloop | all six |
 | startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
 | f0_trimmed_extracted | within 1% | -0.29 to +0.12% | trim (signoff/meisa_core.toml) | tt and the four extremes |
-| model_agreement | within 1% | -0.035 to -0.002% (model against the transistors at the trimmed codes) | model | all six |
+| model_agreement | within 1% | -0.045 to -0.00002% (model against the transistors at the trimmed codes) | model | all six |
 
 The rows of the tracking mode are the project's own, in signoff/meisa_band.toml, and run
 with iref_sel high, the track_ref schematic and the extracted core:
@@ -226,8 +226,12 @@ The trimmed codes and probes in that run (trim bench, extracted core, no mismatc
 | ff_hot | (4, 30) | 6 | +0.08% | -0.26 dB |
 | ss_hot_cap_low | (5, 22) | 7 | -0.03% | -0.24 dB |
 
-The 40 mismatch samples at ss_cold took 5 to 7 probes (5.9 on average), on strings 4 and 5
-with DAC codes 11 to 31. Their peak gain has a mean of -0.32 dB and a sigma of 0.20 dB. The
+The 40 mismatch samples at ss_cold took 5 to 7 probes (6.0 on average), on strings 4 and 5
+with DAC codes 11 to 30. Their peak gain has a mean of -0.31 dB and a sigma of 0.28 dB. These
+are other draws than in the run before, which gave a sigma of 0.20 dB and a worst of
+-0.81 dB, because the reference's devices now come first in the netlist and every device
+after them draws another mismatch. Why this draw spreads wider is not yet known, and the
+worst sample, -0.88 dB, leaves 0.12 dB to the limit (signoff/pending, peak_gain_margin). The
 extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
 schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 
@@ -326,12 +330,10 @@ the job also follows the bench's log and shows each probe's codes, phase and gai
 
 The tests draw the core and compile the model, run the unit tests, then `signoff run` on
 every configuration in signoff/, five runs at a time. .ci/run prints the wall and CPU time of
-the whole run. The last clean-clone run (8 cores) took 16.4 minutes and 70 CPU minutes
-(3,906 s user, 295 s system), and ended SIGNOFF PASS for meisa_band and for meisa_core with
-every fault caught. A run of the code before its last clean-up gave the same figures and trim
-records in 14.6 minutes and 62 CPU minutes. Earlier runs of less work with eight runs at a time
-took 18.3 and 20.5 minutes and 126 and 141 CPU minutes, because eight ngspice runs at once
-cost about twice the CPU time each on this machine. records/trim_codes.csv holds the trims of
+the whole run. The last clean-clone run (8 cores, bare PATH, empty HOME) took 27.4 minutes
+and 108 CPU minutes (6,302 s user, 158 s system), and ended SIGNOFF PASS for meisa_band and
+for meisa_core with every fault caught. It holds the rows of the tracking mode, which the run
+before them (16.4 minutes, 70 CPU minutes) did not. records/trim_codes.csv holds the trims of
 that run (`make trim-records`).
 
     make test

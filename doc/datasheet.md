@@ -53,7 +53,7 @@ Every figure in this section is on the extracted core, from the clean-clone sign
 | peak gain | all corners | -0.40 dB | -0.05 dB | +0.09 dB | | trim |
 | gain at 52 kHz, 100 mV peak tone from power-up | all corners | -0.53 dB | -0.36 dB | -0.28 dB | within 1 dB | tone |
 | THD, 100 mV peak at 52 kHz | all corners | -79.5 dBc | -64.4 dBc | -59.9 dBc | -35 dBc at most | tone |
-| deviation from the ideal-Gm section, 40 to 65 kHz | tt | | 0.47 dB | | 1 dB at most | reference |
+| deviation from the ideal-Gm section, 40 to 65 kHz | tt | | 0.46 dB | | 1 dB at most | reference |
 | output noise, 10 to 200 kHz | tt, ss_hot, ss_hot_cap_low | 224 uVrms | 247 uVrms | 297 uVrms | 400 uVrms at most | noise |
 | idle supply current at DAC 31 | tt | | 91.5 uA | | 300 uA at most | supply |
 | CM loop phase margin, V1 and V2, string 4, DAC 16 | all corners | 58.7 deg | 61.0 deg | 64.7 deg | 45 deg at least | cmloop |
@@ -65,9 +65,13 @@ Over 40 mismatch samples at ss_cold (trim bench, extracted core), every sample t
 
 | figure | min | mean | max | sigma |
 |---|---|---|---|---|
-| centre frequency error | -0.29% | +0.01% | +0.32% | 0.17% |
-| peak gain | -0.81 dB | -0.32 dB | +0.11 dB | 0.20 dB |
-| probes | 5 | 5.9 | 7 | |
+| centre frequency error | -0.37% | -0.04% | +0.40% | 0.20% |
+| peak gain | -0.88 dB | -0.31 dB | +0.60 dB | 0.28 dB |
+| probes | 5 | 6.0 | 7 | |
+
+These samples are other draws than in the sign-off before the tracking reference was added,
+because the reference's devices come first in the netlist. That run gave a peak gain of
+-0.81 to +0.11 dB with a sigma of 0.20 dB. The wider spread of this draw is not yet explained.
 
 Each corner after its own trim (extracted core):
 
@@ -354,7 +358,8 @@ Margin of the peak gain to the 1 dB limit of the mismatch yield at ss_cold:
 
 | run | worst of the samples | margin | limit below the mean |
 |---|---|---|---|
-| trim bench, extracted core, 40 samples | -0.81 dB | 0.19 dB | 3.4 sigma |
+| trim bench, extracted core, 40 samples, before the tracking reference | -0.81 dB | 0.19 dB | 3.4 sigma |
+| trim bench, extracted core, 40 samples, with track_ref in the netlist (other draws) | -0.88 dB | 0.12 dB | 2.5 sigma |
 | trim bench, schematic, two draws of 40 samples | -0.85 dB | 0.15 dB | 3.3 sigma |
 
 ## Layout and supply
