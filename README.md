@@ -230,8 +230,10 @@ The 40 mismatch samples at ss_cold took 5 to 7 probes (6.0 on average), on strin
 with DAC codes 11 to 30. Their peak gain has a mean of -0.31 dB and a sigma of 0.28 dB. These
 are other draws than in the run before, which gave a sigma of 0.20 dB and a worst of
 -0.81 dB, because the reference's devices now come first in the netlist and every device
-after them draws another mismatch. Why this draw spreads wider is not yet known, and the
-worst sample, -0.88 dB, leaves 0.12 dB to the limit (signoff/pending, peak_gain_margin). The
+after them draws another mismatch. Another draw of 20 samples with the same netlist
+(`signoff sim signoff/meisa_band.toml trim --corner ss_cold --samples 20 --seed 2`) gave
+-0.55 to -0.03 dB with a sigma of 0.14 dB, so the wider spread belongs to the draw. The worst
+sample, -0.88 dB, leaves 0.12 dB to the limit (signoff/pending, peak_gain_margin). The
 extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
 schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 

@@ -71,7 +71,9 @@ Over 40 mismatch samples at ss_cold (trim bench, extracted core), every sample t
 
 These samples are other draws than in the sign-off before the tracking reference was added,
 because the reference's devices come first in the netlist. That run gave a peak gain of
--0.81 to +0.11 dB with a sigma of 0.20 dB. The wider spread of this draw is not yet explained.
+-0.81 to +0.11 dB with a sigma of 0.20 dB. Another draw of 20 samples with the same netlist
+(trim bench, `--seed 2`) gave -0.55 to -0.03 dB with a sigma of 0.14 dB, so the wider spread
+belongs to this draw.
 
 Each corner after its own trim (extracted core):
 
