@@ -148,7 +148,8 @@ Findings
   high, which takes 18% off a blended reference. ss_hot already sits at T = 2.3 in the
   default mode.
 - At 1.2 uA, T is 3.2 or more at every corner and every corner keeps at least 16% of reach
-  both ways (ff_cold at the bottom, 0.84). We aim the reference at 1.2 uA at tt, 27 C.
+  both ways (ff_cold at the bottom, 0.84). Raising the whole bias tree by 20% at 27 C would
+  cost about 18 uA of supply, against the 5 uA that the mode may add.
 - T is set by where the trim lands more than by the current, because a larger current moves
   the trim to a lower string with more degeneration. The steps of T follow the string steps.
 - At ss_cold IB/Gm is 0.22 V against 0.35 V in the default mode. The 1 dB compression point
@@ -157,3 +158,15 @@ Findings
 - ff_hot draws about twice the default IB. This costs supply current and no row.
 - The res corner is what a blend pays for its law. The constant-gm share doubles the
   resistor's weight, so a larger PTAT share trades law error for resistor spread.
+
+Outcome
+-------
+
+The reference was built as one constant-gm loop in moderate inversion instead of a blend
+(Design failures, PTAT share flatter than planned). It moves less with the resistor corner
+than the blend assumed here: 0.682 uA at ss_cold and 1.069 uA at ss_hot for 1.00 uA at tt
+(track_ref bench, schematic). At those currents the trim lands both ss corners on string 6,
+so the reference stays at 1.0 uA at 27 C. The sign-off gives T of 3.10 (ss_cold) to 6.89
+after trim and adds 2.9 uA of supply (track_trim and track_supply benches, extracted core).
+IB/Gm at ss_cold is 0.17 V, as this study expected for a string-6 landing, and the 100 mV
+function row holds there at -0.94 dB.
