@@ -295,6 +295,18 @@ over Rp. The spread is 1.35% at tt and 1.98% at ss_cold (20 samples). The loop t
 share the string's model bin. The ss and ff laws, within 2.1% of the needed one, show that
 it still follows the string over process.
 
+Reference mirrors at 1.62 V
+---------------------------
+
+In the first cut of the reference the PMOS of the degenerated branch left saturation at ss,
+1.62 V, and the law missed by -9.5% at 85 C (track_ref bench, schematic). With plain PMOS
+mirrors the output also moved by 2.5 to 4% from 1.62 to 1.98 V, and by 1.9% with an NMOS
+cascode.
+
+Fix: wider PMOS, then self-cascoded mirrors (a long device under a short wide one at the same
+gate) and a PMOS follower that lowers the diode stack's drain by one Vsg, so the mirror keeps
+its cascode at 1.62 V. The output moves by 0.36 to 0.45% over the supply range at every corner.
+
 Reference loop oscillating
 --------------------------
 

@@ -187,13 +187,6 @@ class Section:
         return figures
 
 
-def run_probe(header, netlist, folder, s, d, fixture="section", params=None):
-    """One probe in an ngspice process of its own: gain_db and phase_deg at 52 kHz, and the
-    sweep kept as sweep_{s}_{d}.txt."""
-    with Section(header, netlist, folder, fixture, params) as section:
-        return section.probe(s, d)
-
-
 def fresh_output(folder, name):
     """Path of a file a deck writes, removed first so that an old one is never read."""
     path = Path(folder) / name

@@ -278,6 +278,11 @@ def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
     assert "output_uvrms missing" in capsys.readouterr().err
 
 
+def probe_once(fake, s, d):
+    with trim.Section(fake / "header.sp", fake / "netlist.sp", fake / "run") as section:
+        return section.probe(s, d)
+
+
 def test_probe_never_keeps_an_old_sweep(fake, monkeypatch):
     (fake / "run").mkdir()
     for name in ("sweep.txt", "sweep_3_14.txt"):
@@ -286,7 +291,7 @@ def test_probe_never_keeps_an_old_sweep(fake, monkeypatch):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_NO_SWEEP", "1")
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
-        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
+        probe_once(fake, 3, 14)
     with pytest.raises(trim.spice.SpiceError, match="sweep_3_14.txt: no such file"):
         trim.swept(fake / "run", 3, 14)
     monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {})
@@ -299,13 +304,13 @@ def test_probe_read_off_52k_raises(fake, monkeypatch):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_TONE_HZ", "52200")
     with pytest.raises(trim.spice.SpiceError, match="read at 52200"):
-        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", 3, 14)
+        probe_once(fake, 3, 14)
 
 
 def test_swept_reads_the_probe_at_the_codes(fake, monkeypatch):
     monkeypatch.setenv("FAKE_F_MID", str(F))
     for s, d in ((3, 14), (4, 14)):
-        trim.run_probe(fake / "header.sp", fake / "netlist.sp", fake / "run", s, d)
+        probe_once(fake, s, d)
     f0 = model(F)
     for s, d in ((4, 14), (3, 14)):
         assert trim.swept(fake / "run", s, d)["f0_hz"] == pytest.approx(f0(s, d), rel=2e-3)
