@@ -233,8 +233,9 @@ the covering run is not built yet and the item stands in signoff/pending.
        30 minutes.
      - minor
      - One ngspice process per trim (M5), five sign-off runs at a time, and every new row
-       budgeted. The wall and CPU time of the last clean-clone run are in MEISA-BAND
-       (Sign-off).
+       budgeted. With the tracking rows two clean-clone runs took 27.4 and 31.5 minutes
+       (108 and 131 CPU minutes), so the aim is met only in some runs and stays open for the
+       next rows (MEISA-BAND, Sign-off).
      - the CI time printed by .ci/run.
    * - L8
      - With a bare PATH, .ci/run stopped at once, because pip refuses to install into a

@@ -332,9 +332,11 @@ the job also follows the bench's log and shows each probe's codes, phase and gai
 
 The tests draw the core and compile the model, run the unit tests, then `signoff run` on
 every configuration in signoff/, five runs at a time. .ci/run prints the wall and CPU time of
-the whole run. The last clean-clone run (8 cores, bare PATH, empty HOME) took 27.4 minutes
-and 108 CPU minutes (6,302 s user, 158 s system), and ended SIGNOFF PASS for meisa_band and
-for meisa_core with every fault caught. It holds the rows of the tracking mode, which the run
+the whole run. The last clean-clone run (8 cores, bare PATH, empty HOME) took 31.5 minutes
+and 131 CPU minutes (7,667 s user, 165 s system), and ended SIGNOFF PASS for meisa_band and
+for meisa_core with every fault caught. That is over CI's aim of 30 minutes. The run before
+it, of the same benches and rows, took 27.4 minutes and 108 CPU minutes (6,302 s user, 158 s
+system), so the CPU time of a whole run varies by about a fifth on this machine. It holds the rows of the tracking mode, which the run
 before them (16.4 minutes, 70 CPU minutes) did not. records/trim_codes.csv holds the trims of
 that run (`make trim-records`).
 
