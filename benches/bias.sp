@@ -12,7 +12,7 @@ ivs vdd i_vs 0.9u
 ivg vdd i_vg 0.9u
 
 * DEVICE UNDER TEST
-x1 vdd_cell 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
+x1 vdd_cell 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
 
 * DAC REFERENCE LOAD
 vdac iref_dac 0 0.5

@@ -11,8 +11,8 @@ vdac3 d3 0 {vdd}
 vdac2 d2 0 {vdd}
 vdac1 d1 0 {vdd}
 vdac0 d0 0 0
-xbias vdd 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
-xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib1 ib2 ib3 ib4 i_vg i_vs idac
+xbias vdd 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
+xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib1 ib2 ib3 ib4 i_vg i_vs 0 idac
 vib1 ib1 0 0.5
 vib2 ib2 0 0.5
 vib3 ib3 0 0.5

@@ -20,8 +20,8 @@ rbit1 d1_in d1 1k
 rbit0 d0_in d0 1k
 
 * BIAS AND DAC
-xbias vdd 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
-xdac vdd_dac 0 d4 d3 d2 d1 d0 iref_dac vbn vbp hi1_out hi2_out lo1_out lo2_out vg_out vs_out idac
+xbias vdd 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
+xdac vdd_dac 0 d4 d3 d2 d1 d0 iref_dac vbn vbp hi1_out hi2_out lo1_out lo2_out vg_out vs_out 0 idac
 
 * LOADS
 vmeter_hi1 hi1_out hi1 0

@@ -1,4 +1,4 @@
 * ota_hi and ota_lo block bench at the nominal codes, string 4 and DAC 14
-.param str2=1 str1=0 str0=0 dac4=0 dac3=1 dac2=1 dac1=1 dac0=0 iref_sel=0
+.param str2=1 str1=0 str0=0 dac4=0 dac3=1 dac2=1 dac1=1 dac0=0 iref_sel=0 pd=0 buf_off=0
 .include $ROOT/benches/ota_block.sp
 .end

@@ -19,9 +19,9 @@ vdac0 d0 0 {vdd*dac0}
 * the bias current from the iref pin or from the tracking reference, as in the section
 viref_sel iref_sel_drv 0 {vdd*iref_sel}
 riref_sel iref_sel_drv iref_sel 1k
-xref vdd 0 iref_sel iref iref_bias track_ref
-xbias vdd 0 iref_bias vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
-xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi_meas ib_hi2 ib_lo_meas ib_lo2 i_vg i_vs idac
+xref vdd 0 iref_sel iref iref_bias 0 track_ref
+xbias vdd 0 iref_bias vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
+xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi_meas ib_hi2 ib_lo_meas ib_lo2 i_vg i_vs 0 idac
 vib_hi ib_hi_meas ib_hi 0
 vib_lo ib_lo_meas ib_lo 0
 xhi2 ib_hi2 ib_hi2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

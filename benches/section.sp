@@ -24,10 +24,17 @@ rdac2 dac2_drv dac2 1k
 rdac1 dac1_drv dac1 1k
 rdac0 dac0_drv dac0 1k
 
-* MODE PIN
+* REFERENCE SELECT PIN
 * iref_sel is 0 for the iref pin, 1 for the tracking reference
 viref_sel iref_sel_drv 0 {vdd*iref_sel}
 riref_sel iref_sel_drv iref_sel 1k
+
+* MODE PINS
+* pd (power-down) and buf_off (followers off) are 0 or 1, CMOS levels through 1 kOhm
+vpd pd_drv 0 {vdd*pd}
+rpd pd_drv pd 1k
+vbuf_off buf_off_drv 0 {vdd*buf_off}
+rbuf_off buf_off_drv buf_off 1k
 
 * SIGNAL SOURCE IMPEDANCE
 rinp inp_drv inp 1k
@@ -35,7 +42,7 @@ rinn inn_drv inn 1k
 
 * SECTION
 xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 iref_sel
-+ meisa_band
++ pd buf_off meisa_band
 
 * ADC INPUT LOAD
 cadcp outp 0 2p

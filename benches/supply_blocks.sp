@@ -29,9 +29,9 @@ vcore vdd vdd_core 0
 vbuf vdd vdd_buf 0
 
 * SECTION
-xbias vdd_bias 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
+xbias vdd_bias 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
 xdac vdd_dac 0 dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs
-+ idac
++ 0 idac
 xgin vdd_lo 0 inp inn v1p v1n vcm vg vbn vbp ib_gin str2 str1 str0 ota_lo
 xgf1 vdd_lo 0 v1p v1n v1n v1p vcm vg vbn vbp ib_gf1 str2 str1 str0 ota_lo
 xcore vdd_core 0 v1p v1n v2p v2n vcm vg vbn vbp ib_g2 ib_gf2 str2 str1 str0 meisa_core

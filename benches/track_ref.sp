@@ -9,7 +9,7 @@ vcell_off vdd vdd_off 0
 * iref_sel high through the pin's 1 kOhm, the pin current from a source at vdd
 rsel_on vdd sel_on 1k
 iin_on vdd pin_on 1u
-x1 vdd_on 0 sel_on pin_on out_on track_ref
+x1 vdd_on 0 sel_on pin_on out_on 0 track_ref
 vload_on out_on load_on 0
 xload_on1 load_on load_on 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_on2 load_on load_on 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -17,7 +17,7 @@ xload_on2 load_on load_on 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 * DESELECTED
 rsel_off 0 sel_off 1k
 iin_off vdd pin_off 1u
-x2 vdd_off 0 sel_off pin_off out_off track_ref
+x2 vdd_off 0 sel_off pin_off out_off 0 track_ref
 vload_off out_off load_off 0
 xload_off1 load_off load_off 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_off2 load_off load_off 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg
+.subckt bias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg pd buf_off
 
 * REFERENCE INPUT
 xref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit, long for matching and output resistance

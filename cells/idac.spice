@@ -1,4 +1,4 @@
-.subckt idac vdd vss d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi1 ib_hi2 ib_lo1 ib_lo2 i_vg i_vs
+.subckt idac vdd vss d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi1 ib_hi2 ib_lo1 ib_lo2 i_vg i_vs pd
 
 * REFERENCE
 xref_cas iref_dac vbn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode at 0.2 uA/um, as in every group below

@@ -1,13 +1,17 @@
 .subckt meisa_band vdd vss inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1
-+ dac0 iref_sel
++ dac0 iref_sel pd buf_off
 
+* MODES
+* pd high turns every current off: it gates the reference, the bias and the DAC, which feed
+* every other block. buf_off high turns the output followers off. No switch touches V1 or V2.
+*
 * REFERENCE SELECT
 * iref_sel low passes the iref pin to the bias, high the tracking reference
-xref vdd vss iref_sel iref iref_bias track_ref
+xref vdd vss iref_sel iref iref_bias pd track_ref
 
 * BIAS AND TRIM DAC
-xbias vdd vss iref_bias vcm i_vg i_vs vbn vbp vbuf iref_dac vg bias
-xdac vdd vss dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs idac
+xbias vdd vss iref_bias vcm i_vg i_vs vbn vbp vbuf iref_dac vg pd buf_off bias
+xdac vdd vss dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs pd idac
 
 * FILTER
 xgin vdd vss inp inn v1p v1n vcm vg vbn vbp ib_gin str2 str1 str0 ota_lo
@@ -36,5 +40,7 @@ cwstr2 str2 vss 20f
 cwstr1 str1 vss 20f
 cwstr0 str0 vss 20f
 cwiref iref_bias vss 20f
+cwpd pd vss 20f
+cwbuf_off buf_off vss 20f
 
 .ends meisa_band

@@ -1,4 +1,4 @@
-.subckt track_ref vdd vss sel iref_pin iref_out
+.subckt track_ref vdd vss sel iref_pin iref_out pd
 
 * SELECT
 xinv_p sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

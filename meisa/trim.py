@@ -137,13 +137,14 @@ def bits(s, d):
 
 
 def deck_params(s, d, params=None):
-    """Parameters of a section deck at the codes: the codes, iref_sel (0, the iref pin,
-    unless params say otherwise) and any others of params."""
+    """Parameters of a section deck at the codes: the codes, the mode pins (iref_sel 0, the
+    iref pin, and pd and buf_off 0, the section on, unless params say otherwise) and any
+    others of params."""
     params = dict(params or {})
     clash = sorted(set(params) & set(bits(0, 0)))
     if clash:
         raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
-    return {**bits(s, d), "iref_sel": 0, **params}
+    return {**bits(s, d), "iref_sel": 0, "pd": 0, "buf_off": 0, **params}
 
 
 def mode(tracking):

@@ -340,9 +340,11 @@ def test_trim_adds_parameters_to_the_deck(fake, monkeypatch):
         trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run", params={"dac3": 1})
 
 
-def test_deck_params_take_the_iref_pin_unless_told():
+def test_deck_params_take_the_iref_pin_and_the_section_on_unless_told():
     assert trim.deck_params(5, 19) == {"str2": 1, "str1": 0, "str0": 1, "dac4": 1, "dac3": 0,
-                                       "dac2": 0, "dac1": 1, "dac0": 1, "iref_sel": 0}
+                                       "dac2": 0, "dac1": 1, "dac0": 1, "iref_sel": 0, "pd": 0,
+                                       "buf_off": 0}
+    assert trim.deck_params(0, 0, {"pd": 1})["pd"] == 1
     assert trim.deck_params(0, 0, trim.mode(True))["iref_sel"] == 1
     assert trim.deck_params(0, 0, trim.mode(False))["iref_sel"] == 0
     assert trim.deck_params(0, 0, {"tone_peak": 0.1})["tone_peak"] == 0.1
