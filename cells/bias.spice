@@ -41,13 +41,13 @@ xdac_src2 dac_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2
 xdac_cas iref_dac vbp dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.25 uA/um
 
 * BUFFER SINK BIAS
-xbuf_src1 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
-xbuf_src2 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
-xbuf_src3 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
-xbuf_src4 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
-xbuf_src5 buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
-xbuf_cas vbuf vbp buf_mid vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; cascode at 0.25 uA/um
-xbuf_diode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; the buffer's own sink device, at 2.5 uA
+* buf_off high opens the branch under its source and pulls vbuf to vss, so that the sinks
+* and with them the followers carry no current.
+xbuf_src buf_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit
+xbuf_off_open buf_mid buf_off buf_cas_src vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum size, its few mV come off the cascode headroom
+xbuf_cas vbuf vbp buf_cas_src vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode at 0.25 uA/um
+xbuf_diode vbuf vbuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one sink unit of the buffer at 0.5 uA
+xbuf_off_clamp vbuf buf_off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small and long for little leakage
 
 * STRING GATE
 * The string is fed at i_vg and its gates hang on vg through a poly resistor. No DC flows in
