@@ -1,9 +1,9 @@
 .subckt ota_hi vdd vss inp inn outp outn vcm vg vbn vbp ibias s2 s1 s0
 
 * BIAS REFERENCE
-* Every ratioed device is a repeated unit, nfet_01v8 W=1 L=12 or pfet_01v8_lvt W=1 L=4,
-* because the kit's narrow-width terms put wider devices 10 to 45% off their W ratio.
-* L=12 sets about 0.2 V of overdrive, so the sinks' noise current stays low.
+* Every ratioed device is a repeated unit of its group, because the kit's narrow-width terms
+* put wider devices 10 to 45% off their W ratio. The NMOS unit nfet_01v8 W=1 L=12 sets about
+* 0.2 V of overdrive, so the sinks' noise current stays low.
 xbias1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbias3 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -61,38 +61,43 @@ xswn1 nb s1 nc vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 p
 xswn0 nc s0 mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * FOLDING SOURCES
+* pfet_01v8_lvt W=6 L=12 units: the length lowers their output conductance, and W/L = 0.5 keeps
+* them 0.15 V out of triode at ff, 85 C, where the fold node sets ota_hi's output resistance.
 xpref1 vpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpref2 vpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpref3 vpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpref4 vpb ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdio1 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdio2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdio3 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpdio4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdio1 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpdio2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpdio3 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xpdio4 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * fixed part, IB per side
-xtopn1 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopn2 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopn3 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopn4 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopp1 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopp2 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopp3 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtopp4 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtopn1 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn2 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn3 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopn4 foldn vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp1 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp2 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp3 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtopp4 foldp vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * common-mode part, IB/2 per side at balance
-xcmtopn1 foldn cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmtopn2 foldn cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmtopp1 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmtopp2 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* W=2 L=4 units, as the CMFB loads: larger gates on cmy cost the CM loop its phase margin
+xcmtopn1 foldn cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtopn2 foldn cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtopp1 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmtopp2 foldp cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT BRANCHES
-* PMOS cascodes W=4 L=1 need little gate drive at 1.62 V, NMOS cascodes W=2 L=1 stay
-* under the 0.5 uA per um that vbn is made for
-xcasn outn vbp foldn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcasp outp vbp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xncasn outn vbn tailn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xncasp outp vbn tailp vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PMOS cascodes W=16 L=2: the length doubles their gain over L=1 for 1 GOhm at the outputs,
+* and the width keeps their gate drive, and so the fold node, low enough for the tops at ff,
+* 85 C. NMOS cascodes W=4 L=2 double the gain as well and stay under the 0.5 uA per square
+* that vbn is made for.
+xcasn outn vbp foldn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcasp outp vbp foldp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xncasn outn vbn tailn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xncasp outp vbn tailp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsinkn1 tailn ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsinkn2 tailn ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnsinkp1 tailp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,14 +114,14 @@ xcma1 cmx outp cmta vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4
 xcma2 cmy vcm cmta vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmb1 cmx outn cmtb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmb2 cmy vcm cmtb vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmlx1 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmlx2 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmly1 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmly2 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcmlx1 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmlx2 cmx cmx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmly1 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmly2 cmy cmy vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CM COMPENSATION
-* 0.2 pF MIM per output sets the CM loop crossover below the cmy and fold poles
-xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* 0.29 pF MIM per output sets the CM loop crossover below the cmy and fold poles
+xccp outp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xccn outn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 .ends ota_hi

@@ -95,13 +95,16 @@ proc devtype {key gen w l space} {
 }
 proc dv {key field} { global dev; dict get $dev $key $field }
 
+# Two kinds must not share a device and size: Magic then hands back the cell of the first,
+# misplaced, and LVS finds the ports shorted. The NMOS cascodes therefore use nin.
 devtype n12  sky130_fd_pr__nfet_01v8       1    12   0.4
 devtype nstr sky130_fd_pr__nfet_01v8       0.42 0.38 0.4
 devtype nsw  sky130_fd_pr__nfet_01v8       5    0.15 0.4
 devtype nin  sky130_fd_pr__nfet_01v8_lvt   4    2    0.5
 devtype nlv  sky130_fd_pr__nfet_01v8_lvt   2    1    0.5
-devtype p4   sky130_fd_pr__pfet_01v8_lvt   1    4    0.4
-devtype pcas sky130_fd_pr__pfet_01v8_lvt   4    1    0.5
+devtype ptop sky130_fd_pr__pfet_01v8_lvt   6    12   0.4
+devtype pcm  sky130_fd_pr__pfet_01v8_lvt   2    4    0.4
+devtype pcas sky130_fd_pr__pfet_01v8_lvt   16   2    0.5
 
 # MIM capacitor cells, measured about their origins
 proc captype {key w} {
@@ -122,14 +125,14 @@ proc captype {key w} {
     dict set cap $key $d
 }
 proc cp {key layer i} { global cap; lindex [dict get $cap $key $layer] $i }
-captype cc 10
+captype cc 12
 captype cu $cap_unit_w
 
 # OTA ROWS
 # A device is {schematic_name kind left gate right}; left and right are its source and drain
 # in either order. Dummies have every terminal on the supply. {gap D} leaves D um.
 set nd {dummy n12 vss vss vss}
-set pd {dummy p4 vdd vdd vdd}
+set pd {dummy pcm vdd vdd vdd}
 set rowdef(M0) [list $nd {xsinkp1 n12 sp ibias vss} {xsinkn1 n12 sn ibias vss} {xpref1 n12 vpb ibias vss} \
     {xpref2 n12 vss ibias vpb} {xsinkn2 n12 vss ibias sn} {xsinkp2 n12 vss ibias sp} $nd]
 set rowdef(M1) [list $nd {xnsinkp1 n12 tailp ibias vss} {xnsinkn1 n12 tailn ibias vss} {xbias1 n12 ibias ibias vss} \
@@ -141,8 +144,8 @@ set rowdef(M3) [list $nd {xcmta1 n12 cmta ibias vss} {xcmtb1 n12 cmtb ibias vss}
 # input pair as a common-centroid quad A B B A, then the NMOS cascodes and the CMFB pairs
 set rowdef(Q) [list {dummy nin vss vss vss} {xin1a nin foldn inp sp} {xin2a nin foldp inn sn} \
     {xin2b nin sn inn foldp} {xin1b nin sp inp foldn} {dummy nin vss vss vss} {gap 1.5} \
-    {xncasn nlv outn vbn tailn} {xcma1 nlv cmx outp cmta} {xcma2 nlv cmy vcm cmta} \
-    {xcmb2 nlv cmy vcm cmtb} {xcmb1 nlv cmx outn cmtb} {xncasp nlv outp vbn tailp}]
+    {xncasn nin outn vbn tailn} {xcma1 nlv cmx outp cmta} {xcma2 nlv cmy vcm cmta} \
+    {xcmb2 nlv cmy vcm cmtb} {xcmb1 nlv cmx outn cmtb} {xncasp nin outp vbn tailp}]
 # degeneration string, halves interleaved unit by unit, then the six bypass switches
 set pnets {sp rp1 rp2 pa rp4 rp5 rp6 pb rp8 pc mid}
 set nnets {sn rn1 rn2 na rn4 rn5 rn6 nb rn8 nc mid}
@@ -153,12 +156,12 @@ for {set k 0} {$k < 10} {incr k} {
 }
 lappend rowdef(S) {dummy nstr vss vss vss} {gap 1.5} {xswp2 nsw pa s2 pb} {xswn2 nsw na s2 nb} \
     {xswp1 nsw pb s1 pc} {xswn1 nsw nb s1 nc} {xswp0 nsw pc s0 mid} {xswn0 nsw nc s0 mid}
-set rowdef(P0) [list $pd {xtopn1 p4 foldn vpb vdd} {xtopp1 p4 foldp vpb vdd} {xcmlx1 p4 cmx cmx vdd} \
-    {xpdio1 p4 vpb vpb vdd} [list xcmtopn1 p4 foldn $cmtop_gate vdd] [list xcmtopp1 p4 vdd $cmtop_gate foldp] \
-    {xpdio2 p4 vdd vpb vpb} {xcmly1 p4 vdd cmy cmy} {xtopp2 p4 vdd vpb foldp} {xtopn2 p4 vdd vpb foldn} $pd]
-set rowdef(P1) [list $pd {xtopp3 p4 foldp vpb vdd} {xtopn3 p4 foldn vpb vdd} {xcmly2 p4 cmy cmy vdd} \
-    {xpdio3 p4 vpb vpb vdd} [list xcmtopp2 p4 foldp $cmtop_gate vdd] [list xcmtopn2 p4 vdd $cmtop_gate foldn] \
-    {xpdio4 p4 vdd vpb vpb} {xcmlx2 p4 vdd cmx cmx} {xtopn4 p4 vdd vpb foldn} {xtopp4 p4 vdd vpb foldp} $pd \
+set rowdef(P0) [list $pd {xtopn1 ptop foldn vpb vdd} {xtopp1 ptop foldp vpb vdd} {xcmlx1 pcm cmx cmx vdd} \
+    {xpdio1 ptop vpb vpb vdd} [list xcmtopn1 pcm foldn $cmtop_gate vdd] [list xcmtopp1 pcm vdd $cmtop_gate foldp] \
+    {xpdio2 ptop vdd vpb vpb} {xcmly1 pcm vdd cmy cmy} {xtopp2 ptop vdd vpb foldp} {xtopn2 ptop vdd vpb foldn} $pd]
+set rowdef(P1) [list $pd {xtopp3 ptop foldp vpb vdd} {xtopn3 ptop foldn vpb vdd} {xcmly2 pcm cmy cmy vdd} \
+    {xpdio3 ptop vpb vpb vdd} [list xcmtopp2 pcm foldp $cmtop_gate vdd] [list xcmtopn2 pcm vdd $cmtop_gate foldn] \
+    {xpdio4 ptop vdd vpb vpb} {xcmlx2 pcm vdd cmx cmx} {xtopn4 ptop vdd vpb foldn} {xtopp4 ptop vdd vpb foldp} $pd \
     {gap 1.5} {xcasn pcas outn vbp foldn} {xcasp pcas outp vbp foldp}]
 
 # The stack from the bottom: {tap NET DIFF} is a tap stripe, {row NAME} a row with its gate
@@ -166,7 +169,7 @@ set rowdef(P1) [list $pd {xtopp3 p4 foldp vpb vdd} {xtopn3 p4 foldn vpb vdd} {xc
 # Every NMOS lies within 15 um of a p-tap and every PMOS of an n-tap (LU.2).
 set stack {
     {tap vss psd} {row M0} {row M1} {tap vss psd} {row M2} {row M3} {tap vss psd} {row Q} {row S}
-    {tap vss psd} {space 1.0} {tap vdd nsd} {row P0} {row P1} {tap vdd nsd} {space 1.0} {tap vss psd}
+    {tap vss psd} {space 1.0} {tap vdd nsd} {row P0} {tap vdd nsd} {row P1} {tap vdd nsd} {space 1.0} {tap vss psd}
 }
 set ota_ports {vdd inp inn outp outn vcm vg vbn vbp ibias s2 s1 s0}
 # CM compensation capacitors: top plate net, bottom plate on vss
@@ -419,6 +422,19 @@ foreach o {xg2 xgf2} {
 # the same wiring as well as the same bottom plates.
 set cpitch [g2 [expr {[cp cu metal3 2] - [cp cu metal3 0] + 1.5}]]
 set ax0 [g2 [expr {($ox2 + $otaW) / 2 - 3.5 * $cpitch}]]
+# The rows move in 0.5 um steps, alternately left and right, until no riser (see below) lands
+# on a port stub.
+set stubs [lmap c $conns { lindex $c 1 }]
+proc near {x stubs} { llength [lmap s $stubs { expr {abs($s - $x) < 1.2 ? 1 : [continue]} }] }
+proc riser_xs {ax0 cpitch} {
+    list [expr {$ax0 + [cp cu metal3 0] - 3.0}] [expr {$ax0 + [cp cu metal3 0] - 4.5}] \
+        [expr {$ax0 + 7 * $cpitch + [cp cu metal3 2] + 3.0}] [expr {$ax0 + 7 * $cpitch + [cp cu metal3 2] + 4.5}]
+}
+set centre $ax0
+for {set k 1} {[llength [lmap x [riser_xs $ax0 $cpitch] { expr {[near $x $stubs] ? 1 : [continue]} }]]} {incr k} {
+    if {$k > 40} { error "no place for the capacitor rows keeps the risers off the port stubs" }
+    set ax0 [g2 [expr {$centre + ($k % 2 ? -1 : 1) * ($k + 1) / 2 * 0.5}]]
+}
 set side {v1n above v1p above v2n below v2p below}
 foreach u $cap_units {
     lassign $u r col top bot
@@ -460,8 +476,6 @@ set rx [dict create v1p [expr {$ax0 + [cp cu metal3 0] - 3.0}] \
     v1n [expr {$ax0 + [cp cu metal3 0] - 4.5}] \
     v2p [expr {$ax0 + 7 * $cpitch + [cp cu metal3 2] + 3.0}] \
     v2n [expr {$ax0 + 7 * $cpitch + [cp cu metal3 2] + 4.5}]]
-set stubs [lmap c $conns { lindex $c 1 }]
-proc near {x stubs} { llength [lmap s $stubs { expr {abs($s - $x) < 1.2 ? 1 : [continue]} }] }
 dict for {n x} $rx {
     if {[near $x $stubs]} { error "the riser of $n meets a port spine" }
     lappend conns [list $n $x riser]
