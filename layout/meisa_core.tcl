@@ -133,12 +133,14 @@ captype cu $cap_unit_w
 # in either order. Dummies have every terminal on the supply. {gap D} leaves D um.
 set nd {dummy n12 vss vss vss}
 set pd {dummy pcm vdd vdd vdd}
-set rowdef(M0) [list $nd {xsinkp1 n12 sp ibias vss} {xsinkn1 n12 sn ibias vss} {xpref1 n12 vpb ibias vss} \
-    {xpref2 n12 vss ibias vpb} {xsinkn2 n12 vss ibias sn} {xsinkp2 n12 vss ibias sp} $nd]
+# The fold and source nodes set ota_hi's excess phase, so every device on them sits at the
+# left, near the pair and the string's ends, to keep their wiring short.
+set rowdef(M0) [list $nd {xsinkp1 n12 sp ibias vss} {xsinkn1 n12 sn ibias vss} {xsinkn2 n12 vss ibias sn} \
+    {xsinkp2 n12 vss ibias sp} {xpref1 n12 vpb ibias vss} {xpref2 n12 vss ibias vpb} $nd]
 set rowdef(M1) [list $nd {xnsinkp1 n12 tailp ibias vss} {xnsinkn1 n12 tailn ibias vss} {xbias1 n12 ibias ibias vss} \
     {xbias2 n12 vss ibias ibias} {xnsinkn2 n12 vss ibias tailn} {xnsinkp2 n12 vss ibias tailp} $nd]
-set rowdef(M2) [list $nd {xsinkn3 n12 sn ibias vss} {xsinkp3 n12 sp ibias vss} {xpref3 n12 vpb ibias vss} \
-    {xpref4 n12 vss ibias vpb} {xsinkp4 n12 vss ibias sp} {xsinkn4 n12 vss ibias sn} $nd]
+set rowdef(M2) [list $nd {xsinkn3 n12 sn ibias vss} {xsinkp3 n12 sp ibias vss} {xsinkp4 n12 vss ibias sp} \
+    {xsinkn4 n12 vss ibias sn} {xpref3 n12 vpb ibias vss} {xpref4 n12 vss ibias vpb} $nd]
 set rowdef(M3) [list $nd {xcmta1 n12 cmta ibias vss} {xcmtb1 n12 cmtb ibias vss} {xbias3 n12 ibias ibias vss} \
     $nd {xcmtb2 n12 vss ibias cmtb} {xcmta2 n12 vss ibias cmta} $nd]
 # input pair as a common-centroid quad A B B A, then the NMOS cascodes and the CMFB pairs
@@ -156,19 +158,19 @@ for {set k 0} {$k < 10} {incr k} {
 }
 lappend rowdef(S) {dummy nstr vss vss vss} {gap 1.5} {xswp2 nsw pa s2 pb} {xswn2 nsw na s2 nb} \
     {xswp1 nsw pb s1 pc} {xswn1 nsw nb s1 nc} {xswp0 nsw pc s0 mid} {xswn0 nsw nc s0 mid}
-set rowdef(P0) [list $pd {xtopn1 ptop foldn vpb vdd} {xtopp1 ptop foldp vpb vdd} {xcmlx1 pcm cmx cmx vdd} \
-    {xpdio1 ptop vpb vpb vdd} [list xcmtopn1 pcm foldn $cmtop_gate vdd] [list xcmtopp1 pcm vdd $cmtop_gate foldp] \
-    {xpdio2 ptop vdd vpb vpb} {xcmly1 pcm vdd cmy cmy} {xtopp2 ptop vdd vpb foldp} {xtopn2 ptop vdd vpb foldn} $pd]
-set rowdef(P1) [list $pd {xtopp3 ptop foldp vpb vdd} {xtopn3 ptop foldn vpb vdd} {xcmly2 pcm cmy cmy vdd} \
-    {xpdio3 ptop vpb vpb vdd} [list xcmtopp2 pcm foldp $cmtop_gate vdd] [list xcmtopn2 pcm vdd $cmtop_gate foldn] \
-    {xpdio4 ptop vdd vpb vpb} {xcmlx2 pcm vdd cmx cmx} {xtopn4 ptop vdd vpb foldn} {xtopp4 ptop vdd vpb foldp} $pd \
-    {gap 1.5} {xcasn pcas outn vbp foldn} {xcasp pcas outp vbp foldp}]
+set rowdef(P0) [list $pd {xtopn1 ptop vdd vpb foldn} [list xcmtopn1 pcm vdd $cmtop_gate foldn] {xtopp1 ptop foldp vpb vdd} \
+    {xtopp2 ptop vdd vpb foldp} [list xcmtopp1 pcm foldp $cmtop_gate vdd] {xtopn2 ptop foldn vpb vdd} \
+    {xpdio1 ptop vpb vpb vdd} {xcmlx1 pcm cmx cmx vdd} {xcmly1 pcm vdd cmy cmy} {xpdio2 ptop vdd vpb vpb} $pd]
+set rowdef(P1) [list {xcasn pcas outn vbp foldn} {xcasp pcas foldp vbp outp} {gap 1.5} \
+    $pd {xtopp3 ptop vdd vpb foldp} [list xcmtopp2 pcm vdd $cmtop_gate foldp] {xtopn3 ptop foldn vpb vdd} \
+    {xtopn4 ptop vdd vpb foldn} [list xcmtopn2 pcm foldn $cmtop_gate vdd] {xtopp4 ptop foldp vpb vdd} \
+    {xpdio3 ptop vpb vpb vdd} {xcmly2 pcm cmy cmy vdd} {xcmlx2 pcm vdd cmx cmx} {xpdio4 ptop vdd vpb vpb} $pd]
 
 # The stack from the bottom: {tap NET DIFF} is a tap stripe, {row NAME} a row with its gate
 # channel below and its source and drain channel above, {space D} a gap.
 # Every NMOS lies within 15 um of a p-tap and every PMOS of an n-tap (LU.2).
 set stack {
-    {tap vss psd} {row M0} {row M1} {tap vss psd} {row M2} {row M3} {tap vss psd} {row Q} {row S}
+    {tap vss psd} {row M1} {row M3} {tap vss psd} {row M2} {row M0} {tap vss psd} {row Q} {row S}
     {tap vss psd} {space 1.0} {tap vdd nsd} {row P0} {tap vdd nsd} {row P1} {tap vdd nsd} {space 1.0} {tap vss psd}
 }
 set ota_ports {vdd inp inn outp outn vcm vg vbn vbp ibias s2 s1 s0}
