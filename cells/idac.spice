@@ -1,5 +1,13 @@
 .subckt idac vdd vss d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi1 ib_hi2 ib_lo1 ib_lo2 i_vg i_vs pd
 
+* POWER-DOWN
+* The bias stops feeding iref_dac in power-down. The switches hold both mirror gates at their
+* rails as well, so that no leakage is mirrored up the tree.
+xpd_inv_p pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; minimum inverter, no static current
+xpd_inv_n pd_b pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum inverter
+xpd_ref iref_dac pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little beside the 1 uA diodes
+xpd_sum sum pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little beside the sum diodes
+
 * REFERENCE
 xref_cas iref_dac vbn ref_mid vss sky130_fd_pr__nfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; cascode at 0.2 uA/um, as in every group below
 xref1 ref_mid iref_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.1 uA unit, 16 um2 for about 3% match

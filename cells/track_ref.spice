@@ -1,17 +1,32 @@
 .subckt track_ref vdd vss sel iref_pin iref_out pd
 
 * SELECT
+* pass is high while the pin current feeds the bias (sel and pd low), run while the loop runs
+* (sel high, pd low). Both are low in power-down.
 xinv_p sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xinv_n sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_nor_p1 pass_mid sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass_nor_p2 pass pd pass_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass_nor_n1 pass sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_nor_n2 pass pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xpass_inv_p pass_b pass vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpass_inv_n pass_b pass vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun_nor_p1 run_mid sel_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrun_nor_p2 run pd run_mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrun_nor_n1 run sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun_nor_n2 run pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrun_inv_p run_b run vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xrun_inv_n run_b run vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * PIN CURRENT
-xpass_n iref_pin sel_b iref_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.5 mV at 1 uA into the bias diodes
-xpass_p iref_pin sel iref_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV at ss, -40 C, which moves no current
-xdump iref_pin sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little while the pin current passes
+* Whenever the pin current does not pass, it is dumped to vss, so that the pin never floats.
+xpass_n iref_pin pass iref_out vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 0.5 mV at 1 uA into the bias diodes
+xpass_p iref_pin pass_b iref_out vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 mV at ss, -40 C, which moves no current
+xdump iref_pin pass_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little while the pin current passes
 
 * DISABLE
-xoff_p pgate sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xoff_n ngate sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_p pgate run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff_n ngate run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * CONSTANT-GM LOOP
 * The stacks are long nfet_01v8 units, not string units. One string unit's Vgs spreads by about
@@ -69,16 +84,16 @@ xmirror_out out_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21.6 l=16 ad=6.2
 xmirror_out_cas iref_out pgate out_mid vdd sky130_fd_pr__pfet_01v8_lvt w=86.4 l=8 ad=25.06 as=25.06 pd=173.4 ps=173.4
 
 * START-UP
-* sense is low after power-up or while sel is low, and the kick pulls pgate down and ngate up.
-* Once the loop runs, its copy charges sense to vdd and the kick is off with Vgs near -1 V.
-* Nothing flows in the path then.
+* sense is low after power-up or while the loop is disabled (sel low or pd high), and the
+* kick pulls pgate down and ngate up. Once the loop runs, its copy charges sense to vdd and
+* the kick is off with Vgs near -1 V. Nothing flows in the path then.
 xsense sense pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 0.09 uA until sense is at vdd
-xsense_reset sense sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsense_reset sense run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; holds sense low while the supply ramps
 xnor_p1 nor_mid sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnor_p2 kick sel_b nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor_p2 kick run_b nor_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnor_n1 kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xnor_n2 kick sel_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xnor_n2 kick run_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long to limit the kick
 
 * COMPENSATION

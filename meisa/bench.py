@@ -6,6 +6,8 @@ from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, deck_params, fresh_out
 
 PERIODS = 10  # the last 10 periods of the tone deck, from 0.635 ms after power-up
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
+WAKE_PERIODS = 4  # read before pd rises and again at the end of the wake-up tone deck
+Q = 10
 
 
 def vectors(path, count):
@@ -43,6 +45,21 @@ def cascade(folder, figures, codes, sweep):
             **reference(folder, figures, codes, sweep)}
 
 
+def wakeup_tone(folder, figures, codes, sweep):
+    t, (vin, vout) = vectors(folder / "wakeup_tone.txt", 2)
+    if figures["pd_switched"] != 1:
+        raise ValueError("pd did not rise and fall as the deck's timeline says")
+    if figures["before_end_s"] > figures["pd_rise_s"]:
+        raise ValueError("the window before power-down ends after pd rises")
+    if figures["after_end_s"] - WAKE_PERIODS / F_TONE <= figures["pd_fall_s"]:
+        raise ValueError("the window after wake-up starts before pd falls")
+    before, after = (measure.f0_from_phase(
+        measure.phase_deg(t, vin, vout, F_TONE, WAKE_PERIODS, figures[end]), Q)
+        for end in ("before_end_s", "after_end_s"))
+    return {"f0_before_hz": before, "f0_after_hz": after,
+            "f0_change_pct": 100 * (after / before - 1)}
+
+
 # name -> (deck, figures it must echo, file it writes, what to take from them, parameters,
 # section fixture)
 BENCHES = {
@@ -51,6 +68,9 @@ BENCHES = {
     "noise": ("noise", ("output_uvrms",), None, noise, {}, "section"),
     "reference": ("reference", (), "reference.txt", reference, {}, "section"),
     "cascade": ("reference", (), "reference.txt", cascade, {}, "cascade"),
+    "wakeup_tone": ("wakeup_tone", ("pd_switched", "before_end_s", "pd_rise_s", "pd_fall_s",
+                                    "after_end_s"),
+                    "wakeup_tone.txt", wakeup_tone, {"tone_peak": TESTER_TONE}, "section"),
 }
 
 

@@ -110,6 +110,32 @@ def gain_db(t, vin, vout, f, periods):
     return 20 * math.log10(a_out / a_in)
 
 
+
+def until(t, v, end):
+    """The record up to `end`, closed there by a point interpolated at end."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape:
+        raise ValueError("time and value need one dimension and equal lengths")
+    if not (math.isfinite(end) and len(t) >= 2 and t[0] < end <= t[-1]):
+        raise ValueError(f"window end {end:.6g} s lies outside the record")
+    keep = t < end
+    return np.append(t[keep], end), np.append(v[keep], np.interp(end, t, v))
+
+
+def phase_deg(t, vin, vout, f, periods, end):
+    """Phase in degrees, within +-180, of the fundamental of vout against that of vin over
+    the whole periods that end at `end`."""
+    phases = []
+    for v in (vin, vout):
+        t_w, v_w = until(t, v, end)
+        x = phasors(t_w, v_w, f, periods, 1)[0]
+        span = np.ptp(v_w[t_w >= end - periods / f])
+        if span == 0 or abs(x) < 0.005 * span:
+            raise ValueError(f"phase undefined: no fundamental in the window before {end:.6g} s")
+        phases.append(math.degrees(np.angle(x)))
+    return (phases[1] - phases[0] + 180) % 360 - 180
+
 def f0_from_phase(phase_deg, q, f=52e3):
     """Centre frequency of H = K/(1 + jQ(f/f0 - f0/f)) that has this phase at f.
 

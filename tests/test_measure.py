@@ -200,3 +200,50 @@ def test_f0_from_phase_sign():
 def test_f0_from_phase_bad_input_raises(phase):
     with pytest.raises(ValueError):
         measure.f0_from_phase(phase, 10)
+
+
+# phase_deg
+
+def test_phase_deg_sign_and_order():
+    t, vin = record(F, 12, 200, [(1, 0.02, 0.0)])
+    _, vout = record(F, 12, 200, [(1, 0.01, 25.0)])
+    end = t[-1]
+    assert measure.phase_deg(t, vin, vout, F, 4, end) == pytest.approx(25.0, abs=0.05)
+    assert measure.phase_deg(t, vout, vin, F, 4, end) == pytest.approx(-25.0, abs=0.05)
+
+
+def test_phase_deg_wraps_across_180():
+    t, vin = record(F, 12, 200, [(1, 0.02, 170.0)])
+    _, vout = record(F, 12, 200, [(1, 0.02, -170.0)])
+    assert measure.phase_deg(t, vin, vout, F, 4, t[-1]) == pytest.approx(20.0, abs=0.05)
+
+
+def test_phase_deg_reads_the_periods_before_end():
+    t, vin = record(F, 40, 200, [(1, 0.02, 0.0)])
+    _, early = record(F, 40, 200, [(1, 0.02, 10.0)])
+    _, late = record(F, 40, 200, [(1, 0.02, -35.0)])
+    vout = np.where(t < 20 / F, early, late)
+    assert measure.phase_deg(t, vin, vout, F, 4, 20 / F) == pytest.approx(10.0, abs=0.05)
+    assert measure.phase_deg(t, vin, vout, F, 4, 15.37 / F) == pytest.approx(10.0, abs=0.05)
+    assert measure.phase_deg(t, vin, vout, F, 4, t[-1]) == pytest.approx(-35.0, abs=0.05)
+
+
+def test_phase_deg_bad_input_raises():
+    t, vin = record(F, 12, 200, [(1, 0.02, 0.0)])
+    _, vout = record(F, 12, 200, [(1, 0.01, 25.0)])
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.phase_deg(t, vin, vout, F, 4, t[-1] + 1e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.phase_deg(t, vin, vout, F, 4, float("nan"))
+    with pytest.raises(ValueError, match="periods"):
+        measure.phase_deg(t, vin, vout, F, 4, 3 / F)
+    with pytest.raises(ValueError, match="equal lengths"):
+        measure.phase_deg(t, vin[:-1], vout, F, 4, t[-1])
+    bad = vout.copy()
+    bad[-3] = np.nan
+    with pytest.raises(ValueError, match="not finite"):
+        measure.phase_deg(t, vin, bad, F, 4, t[-1])
+    with pytest.raises(ValueError, match="no fundamental"):
+        measure.phase_deg(t, 0 * vin, vout, F, 4, t[-1])
+    with pytest.raises(ValueError, match="no fundamental"):
+        measure.phase_deg(t, vin, 0 * vout + 0.9, F, 4, t[-1])

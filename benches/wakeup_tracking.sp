@@ -1,0 +1,57 @@
+* MEISA-BAND output common mode and reference current after pd falls, iref_sel high
+.param str2=1 str1=0 str0=0 dac4=1 dac3=0 dac2=0 dac1=0 dac0=0 iref_sel=1 pd=1 buf_off=0
+.include $ROOT/benches/section.sp
+
+vdd vdd 0 {vdd}
+vref ref_supply 0 {vdd}
+iiref ref_supply iref 1u
+vinp inp_drv 0 0.9
+vinn inn_drv 0 0.9
+
+.control
+set num_threads=1
+
+* PD FALLS AT 10 US
+* The operating point is taken with pd high, where the reference's loop must sit at zero
+* current, so only its start-up path can start it again.
+let supply = @vdd[dc]
+alter @vpd[pwl] = [ 0 $&supply 10u $&supply 10.1u 0 ]
+save v(v1p) v(v1n) v(xsection.v2p) v(xsection.v2n) v(vcm) v(pd)
++ @m.xsection.xref.xmirror_out_cas.msky130_fd_pr__pfet_01v8_lvt[id]
+tran 0.2u 310.1u 0 1u
+let iout = abs(@m.xsection.xref.xmirror_out_cas.msky130_fd_pr__pfet_01v8_lvt[id])
+let cm1 = (v(v1p)+v(v1n))/2
+let cm2 = (v(xsection.v2p)+v(xsection.v2n))/2
+meas tran pd_start find v(pd) at=0
+meas tran pd_end find v(pd) at=310.1u
+meas tran iout_pd find iout at=0
+meas tran v1cm find cm1 at=210.1u
+meas tran v2cm find cm2 at=210.1u
+meas tran vcm_pin find v(vcm) at=210.1u
+meas tran iout_210u find iout at=210.1u
+meas tran iout_final avg iout from=300.1u to=310.1u
+let e1 = abs(v1cm-vcm_pin)*1000
+let e2 = abs(v2cm-vcm_pin)*1000
+echo "cm_error_v1_mv = $&e1"
+echo "cm_error_v2_mv = $&e2"
+let e = e1
+if e2 > e1
+let e = e2
+end
+if pd_start < 0.9*supply or pd_end > 0.1*supply
+let e = 1000
+end
+echo "cm_error_mv = $&e"
+
+* A reference that never started again settles at no current, which is no pass.
+let reference_pd_na = iout_pd*1e9
+let reference_ua = iout_final*1e6
+echo "reference_pd_na = $&reference_pd_na"
+echo "reference_final_ua = $&reference_ua"
+let settle = 100
+if iout_final > 10n
+let settle = 100*abs(iout_210u/iout_final - 1)
+end
+echo "reference_settle_pct = $&settle"
+.endc
+.end
