@@ -45,7 +45,8 @@ reach:
 toneprobe:
 	signoff sim $(CONFIG) toneprobe --corner tt --samples 0
 
-# trim and reference match with the next section's gin on v1p/v1n
+# trim a section from its pins, then the next one on its v1p/v1n through it, recorded in
+# doc/cascade.rst
 cascade:
 	signoff sim $(CONFIG) cascade --corner tt --samples 0
 

@@ -104,7 +104,8 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - v1p and v1n are macro pins.
      - `make cascade`: with a second section's gin on v1p/v1n the section trims at tt to
-       +0.23% and lies within 0.27 dB of the ideal section.
+       -0.33% and lies within 0.51 dB of the ideal section, both sections at their own
+       trimmed codes (extracted core, Cascade trim).
    * - S3
      - The HD3 budget ignored compression, and the neighbour rule could keep a low-T code.
      - serious
@@ -215,9 +216,11 @@ the covering run is not built yet and the item stands in signoff/pending.
      - Sections 2 to 8 of a cascade have no input pins of their own, so with their buffers off
        they cannot be trimmed.
      - serious
-     - Open. The trim of a section reads its outp/outn against those of the section before,
+     - The trim of a section reads its outp/outn against those of the section before,
        both buffers on, with buf_off for the others.
-     - not built; signoff/pending, cascade_trim.
+     - `make cascade`: with section 1 trimmed from its pins and held, section 2 trims
+       through it at tt to (5, 12) and -0.29% in 6 probes (extracted core, Cascade trim).
+       tests/test_trim.py reads the ratio against a section held far from 52 kHz.
    * - M5
      - The saving of one ngspice process per trim depends on the host, between about 18% and
        45% of a trim.

@@ -1,11 +1,14 @@
 import sys
+from pathlib import Path
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, deck_params, fresh_output, mode,
-                        parser, paths, report, swept, trim)
+from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, deck_params, fresh_output, mode,
+                        parser, paths, report, swept, trim, trimmed_figures)
 
 PERIODS = 10  # the last 10 periods of the tone deck, from 0.635 ms after power-up
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
+NEXT = "next_"  # code sources and figures of the next section in the cascade fixture
+NEXT_START = (4, 14)  # the next section's codes while the one before it trims
 
 
 def vectors(path, count):
@@ -38,11 +41,6 @@ def reference(folder, figures, codes, sweep):
     return {"deviation_db": measure.deviation_db(freq, mag, ref, 40e3, 65e3)}
 
 
-def cascade(folder, figures, codes, sweep):
-    return {"f0_error_pct": 100 * (sweep()["f0_hz"] / F_TONE - 1),
-            **reference(folder, figures, codes, sweep)}
-
-
 # name -> (deck, figures it must echo, file it writes, what to take from them, parameters,
 # section fixture)
 BENCHES = {
@@ -50,7 +48,6 @@ BENCHES = {
     "toneprobe": ("tone", (), "tone.txt", toneprobe, {"tone_peak": TESTER_TONE}, "section"),
     "noise": ("noise", ("output_uvrms",), None, noise, {}, "section"),
     "reference": ("reference", (), "reference.txt", reference, {}, "section"),
-    "cascade": ("reference", (), "reference.txt", cascade, {}, "cascade"),
 }
 
 
@@ -72,13 +69,50 @@ def run_bench(name, header, netlist, folder, tracking=False):
             **take(folder, figures, codes, sweep)}
 
 
+def trimmed(codes, folder):
+    """The trim bench's figures of a section at its kept codes."""
+    figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
+    del figures["mismatch_pass"]
+    return figures
+
+
+def run_cascade(header, netlist, folder, tracking=False):
+    """Trim the section from its pins with the next section on v1p/v1n, then trim the next
+    section through it, the section held at its codes, and compare the section with the
+    ideal one at both sets of codes. One ngspice process a trim, and one for the reference."""
+    started = spice.started
+    folder = Path(folder)
+    first = trim(header, netlist, folder, "cascade", {**mode(tracking), **bits(*NEXT_START, NEXT)})
+    held = bits(first["string"], first["dac"])
+    try:
+        second = trim(header, netlist, folder / "next", params={**mode(tracking), **held},
+                      deck="probe_next", prefix=NEXT)
+    except TrimError as error:
+        raise TrimError(f"next section: {error}") from None
+
+    # both sections at their codes
+    both = {**mode(tracking), **bits(second["string"], second["dac"], NEXT)}
+    deck = spice.compose(ROOT / "benches" / "reference.sp", header, netlist, ROOT,
+                         deck_params(first["string"], first["dac"], both), "cascade", SECTION)
+    fresh_output(folder, "reference.txt")
+    spice.run(deck, folder, "cascade")
+
+    figures = {**trimmed(first, folder), **reference(folder, {}, first, None)}
+    for name, value in trimmed(second, folder / "next").items():
+        figures[f"{NEXT}{name}"] = value
+    return {**figures, "ngspice_runs": spice.started - started}
+
+
 def main(argv=None):
     command = parser("meisa.bench", "Run a bench at the trimmed codes.")
-    command.add_argument("name", choices=sorted(BENCHES))
+    command.add_argument("name", choices=sorted([*BENCHES, "cascade"]))
     command.add_argument("--tracking", action="store_true", help="iref_sel high")
     args = command.parse_args(argv)
     try:
-        figures = run_bench(args.name, *paths(args), args.tracking)
+        if args.name == "cascade":
+            figures = run_cascade(*paths(args), args.tracking)
+        else:
+            figures = run_bench(args.name, *paths(args), args.tracking)
     except (TrimError, spice.SpiceError, ValueError, OSError) as error:
         print(f"bench {args.name}: {error}", file=sys.stderr)
         return 1

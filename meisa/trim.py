@@ -127,24 +127,25 @@ def search(probe, dac_mid=14):
     return {"string": s, "dac": d, "phase_deg": phase(s, d), "probes": len(seen)}
 
 
-def bits(s, d):
-    """Deck parameters str2..str0 and dac4..dac0 of the codes."""
+def bits(s, d, prefix=""):
+    """Deck parameters str2..str0 and dac4..dac0 of the codes, each name after the prefix
+    (next_ for the following section of the cascade fixture)."""
     if not (0 <= s < STRINGS and 0 <= d < DACS):
         raise TrimError(f"codes out of range: string {s}, DAC {d}")
-    params = {f"str{i}": (s >> i) & 1 for i in (2, 1, 0)}
-    params.update({f"dac{i}": (d >> i) & 1 for i in (4, 3, 2, 1, 0)})
+    params = {f"{prefix}str{i}": (s >> i) & 1 for i in (2, 1, 0)}
+    params.update({f"{prefix}dac{i}": (d >> i) & 1 for i in (4, 3, 2, 1, 0)})
     return params
 
 
-def deck_params(s, d, params=None):
-    """Parameters of a section deck at the codes: the codes, the mode pins (iref_sel 0, the
-    iref pin, and pd and buf_off 0, the section on, unless params say otherwise) and any
-    others of params."""
+def deck_params(s, d, params=None, prefix=""):
+    """Parameters of a section deck at the codes of the section named by the prefix: the
+    codes, the mode pins (iref_sel 0, the iref pin, and pd and buf_off 0, the section on,
+    unless params say otherwise) and any others of params."""
     params = dict(params or {})
-    clash = sorted(set(params) & set(bits(0, 0)))
+    clash = sorted(set(params) & set(bits(0, 0, prefix)))
     if clash:
         raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
-    return {**bits(s, d), "iref_sel": 0, "pd": 0, "buf_off": 0, **params}
+    return {**bits(s, d, prefix), "iref_sel": 0, "pd": 0, "buf_off": 0, **params}
 
 
 def mode(tracking):
@@ -153,12 +154,15 @@ def mode(tracking):
 
 
 class Section:
-    """The section in one ngspice process on the probe bench. Each probe sets the code
-    sources and runs the bench's own analysis again, from rest."""
+    """The section in one ngspice process on a probe bench (benches/probe.sp unless told).
+    Each probe sets the code sources, v followed by the prefix and the pin, and runs the
+    bench's own analysis again, from rest."""
 
-    def __init__(self, header, netlist, folder, fixture="section", params=None):
-        deck = spice.compose(ROOT / "benches" / "probe.sp", header, netlist, ROOT,
-                             deck_params(0, 0, params), fixture, SECTION)
+    def __init__(self, header, netlist, folder, fixture="section", params=None, deck="probe",
+                 prefix=""):
+        self.prefix = prefix
+        deck = spice.compose(ROOT / "benches" / f"{deck}.sp", header, netlist, ROOT,
+                             deck_params(0, 0, params, prefix), fixture, SECTION)
         deck, self.analysis = spice.split_control(deck)
         self.folder = Path(folder)
         self.ngspice = spice.Interactive(deck, folder, "probe")
@@ -174,7 +178,7 @@ class Section:
         # The last probe's vectors are destroyed first, so that an analysis that fails
         # leaves no old phase behind to be echoed again.
         levels = [f"alter v{pin} dc = {'@vdd[dc]' if bit else 0}"
-                  for pin, bit in bits(s, d).items()]
+                  for pin, bit in bits(s, d, self.prefix).items()]
         out = fresh_output(self.folder, "sweep.txt")
         kept = fresh_output(self.folder, f"sweep_{s}_{d}.txt")
         figures = self.ngspice.step(["destroy all", *levels, *self.analysis],
@@ -218,11 +222,13 @@ def measure_sweep(header, netlist, folder, s, d, fixture="section", params=None)
     return peak_of(out)
 
 
-def trim(header, netlist, folder, fixture="section", params=None, probes=None):
+def trim(header, netlist, folder, fixture="section", params=None, probes=None, deck="probe",
+         prefix=""):
     """Trim the section in one ngspice process: the search result with the codes. params
     are added to the .param line of the deck, and probes, where given, keeps the answer to
-    each probe in probe order."""
-    with Section(header, netlist, folder, fixture, params) as section:
+    each probe in probe order. deck and prefix name the probe bench and the code sources
+    (Section)."""
+    with Section(header, netlist, folder, fixture, params, deck, prefix) as section:
         tester = simulated(section)
         return search(logged({} if probes is None else probes,
                              lambda s, d: ask(tester, s, d)))

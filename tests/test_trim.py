@@ -260,15 +260,84 @@ def test_bench_toneprobe_phase_sign(fake, monkeypatch, capsys):
     assert abs(out["ac_phase_deg"]) < 5
 
 
-def test_bench_cascade_reports_f0_and_deviation(fake, monkeypatch, capsys):
-    monkeypatch.setenv("FAKE_F_MID", str(F))
-    (fake / "benches" / "reference.sp").write_text(
-        "* reference bench\n.include $ROOT/benches/section.sp\n.end\n")
+def deck_codes(path, prefix=""):
+    """(string, DAC) codes on the .param line of a deck, for the section named by prefix."""
+    params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", path.read_text(),
+                                                        re.M).group(1)))
+    code = {name: int(params[f"{prefix}{name}"]) for name in trim.bits(0, 0)}
+    return (sum(code[f"str{i}"] << i for i in range(3)),
+            sum(code[f"dac{i}"] << i for i in range(5)))
+
+
+@pytest.fixture
+def cascade(fake):
+    for name in ("probe_next", "reference"):
+        source = trim.spice.ROOT / "benches" / f"{name}.sp"
+        (fake / "benches" / f"{name}.sp").write_text(source.read_text())
+    return fake
+
+
+@pytest.mark.parametrize("first_mid, next_mid", [(F * 0.7, F * 1.3), (F * 1.3, F * 0.7)])
+def test_bench_cascade_trims_both_sections(cascade, monkeypatch, capsys, first_mid, next_mid):
+    monkeypatch.setenv("FAKE_F_MID", str(first_mid))
+    monkeypatch.setenv("FAKE_F_NEXT", str(next_mid))
     assert bench.main(["cascade"]) == 0
     out = printed(capsys.readouterr().out)
-    assert abs(out["f0_error_pct"]) < 0.5 and 0 < out["deviation_db"] < 1
-    assert "benches/cascade.sp" in (fake / "run" / "cascade.sp").read_text()
-    assert "benches/cascade.sp" in (fake / "run" / "probe.sp").read_text()
+    first = (int(out["string_code"]), int(out["dac_code"]))
+    second = (int(out["next_string_code"]), int(out["next_dac_code"]))
+    assert (first[0] > 3 >= second[0]) == (first_mid < next_mid)
+    for f0, codes, prefix in ((model(first_mid), first, ""), (model(next_mid), second, "next_")):
+        assert within_half_step(f0, *codes)
+        assert out[f"{prefix}f0_error_pct"] == pytest.approx(100 * (f0(*codes) / F - 1), abs=0.02)
+        assert abs(out[f"{prefix}peak_gain_db"]) < 0.01
+        assert out[f"{prefix}probes"] <= 15
+    assert 0 < out["deviation_db"] < 1
+    assert out["ngspice_runs"] == 3
+
+    # the next section starts at its first search codes, then trims with the first held
+    run = cascade / "run"
+    assert "benches/cascade.sp" in (run / "probe.sp").read_text()
+    assert deck_codes(run / "probe.sp", "next_") == bench.NEXT_START
+    assert deck_codes(run / "next" / "probe.sp") == first
+    assert deck_codes(run / "cascade.sp") == first
+    assert deck_codes(run / "cascade.sp", "next_") == second
+
+
+def test_next_section_trims_through_an_untrimmed_one(cascade, monkeypatch):
+    # The section before sits at string 0, far from 52 kHz, so that reading the next one
+    # against the input pins would move its codes.
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    monkeypatch.setenv("FAKE_F_NEXT", str(F * 0.8))
+    codes = trim.trim(cascade / "header.sp", cascade / "netlist.sp", cascade / "run",
+                      params=trim.bits(0, 14), deck="probe_next", prefix="next_")
+    assert within_half_step(model(F * 0.8), codes["string"], codes["dac"])
+    assert abs(codes["phase_deg"]) < 5
+    log = (cascade / "run" / "probe.log").read_text()
+    assert "alter vnext_str2" in log and "alter vstr2" not in log
+
+
+def test_bench_cascade_next_out_of_range_names_it(cascade, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    monkeypatch.setenv("FAKE_F_NEXT", str(F * 2.5))
+    assert bench.main(["cascade"]) == 1
+    assert "next section: out of range" in capsys.readouterr().err
+
+
+def test_bench_cascade_garbled_probe_deck_exits_1(cascade, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F))
+    deck = cascade / "benches" / "probe_next.sp"
+    deck.write_text(deck.read_text().replace("v(next_outp)", "v(next_out)"))
+    assert bench.main(["cascade"]) == 1
+    assert "not a ratio of known output pairs" in capsys.readouterr().err
+
+
+def test_prefixed_codes_name_the_next_section():
+    assert trim.bits(5, 19, "next_") == {f"next_{name}": bit
+                                         for name, bit in trim.bits(5, 19).items()}
+    params = trim.deck_params(0, 0, trim.bits(5, 19), "next_")
+    assert params["str2"] == 1 and params["next_str2"] == 0 and params["buf_off"] == 0
+    with pytest.raises(TrimError, match="next_dac3"):
+        trim.deck_params(0, 0, {"next_dac3": 1}, "next_")
 
 
 def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):

@@ -1,5 +1,6 @@
 # A synthetic section with f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6,
-# Q = 10 and unit peak gain. In batch mode (-b) the deck name says what to write. In pipe
+# Q = 10 and unit peak gain, and a next section on its outputs with FAKE_F_NEXT in place of
+# FAKE_F_MID and the next_ codes. In batch mode (-b) the deck name says what to write. In pipe
 # mode (-p) it answers commands on stdin as ngspice does, with a prompt before each.
 
 import math
@@ -15,24 +16,42 @@ def gain(f, f0):
     return 1 / complex(1, Q * (f / f0 - f0 / f))
 
 
-def f0_at(pins):
-    s = sum(pins[f"str{i}"] << i for i in range(3))
-    d = sum(pins[f"dac{i}"] << i for i in range(5))
-    return float(os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
+def f0_at(pins, prefix=""):
+    s = sum(pins[f"{prefix}str{i}"] << i for i in range(3))
+    d = sum(pins[f"{prefix}dac{i}"] << i for i in range(5))
+    mid = os.environ.get("FAKE_F_NEXT") if prefix else None
+    return float(mid or os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
 
 
-def write_sweep(path, f0, reference=False):
+# sections between the input pins and each output pair
+STAGES = {"inp": (), "outp": ("",), "next_outp": ("", "next_")}
+PAIR = r"\(v\((\w+)\)-v\((\w+)\)\)"
+RATIO = re.compile(rf"let h = {PAIR}/{PAIR}")
+
+
+def difference(pins, plus, minus):
+    """v(plus) - v(minus) against f for a unit input, or None for nodes it does not know."""
+    sign = 1
+    if plus[:-1] + "p" == minus:
+        plus, minus, sign = minus, plus, -1
+    if plus not in STAGES or minus != plus[:-1] + "n":
+        return None
+    codes = dict(pins)
+    return lambda f: sign * math.prod(gain(f, f0_at(codes, p)) for p in STAGES[plus])
+
+
+def write_sweep(path, response, reference=False):
     with open(path, "w") as out:
         for k in range(261):
             f = 10e3 * 10 ** (k / 200)
-            line = f" {f:.8e}  {abs(gain(f, f0)):.8e} "
+            line = f" {f:.8e}  {abs(response(f)):.8e} "
             if reference:
                 line += f" {f:.8e}  {abs(gain(f, 52e3)):.8e} "
             out.write(line + "\n")
 
 
-def probe_vectors(f0):
-    h = gain(F, f0)
+def probe_vectors(response):
+    h = response(F)
     return {"tone": float(os.environ.get("FAKE_TONE_HZ", F)), "gain": 20 * math.log10(abs(h)),
             "phase": math.degrees(math.atan2(h.imag, h.real))}
 
@@ -40,13 +59,14 @@ def probe_vectors(f0):
 def batch(name, pins):
     f0 = f0_at(pins)
     if name.startswith("probe_"):
-        vectors = probe_vectors(f0)
+        vectors = probe_vectors(lambda f: gain(f, f0))
         print(f"tone_hz = {vectors['tone']:.6e}")
         print(f"gain_db = {vectors['gain']:.6e}")
         print(f"phase_deg = {vectors['phase']:.6e}")
     sweeps = name.startswith(("probe_", "sweep_"))
     if sweeps or name in ("reference", "cascade"):
-        write_sweep("sweep.txt" if sweeps else "reference.txt", f0, reference=not sweeps)
+        write_sweep("sweep.txt" if sweeps else "reference.txt", lambda f: gain(f, f0),
+                    reference=not sweeps)
     elif name in ("tone", "toneprobe"):
         with open("tone.txt", "w") as out:
             for k in range(30 * 100 + 1):
@@ -64,7 +84,7 @@ def pipe(pins):
     """Commands on stdin. FAKE_DIE_AT=n ends the process at the n-th ac, FAKE_NO_MARK drops
     the echo of every step mark after the first, FAKE_PHASE prints that text as the phase,
     FAKE_NO_SWEEP writes no sweep and FAKE_QUIT_EXIT is the exit code of quit."""
-    vectors, analyses, number = {}, 0, 0
+    vectors, analyses, number, response = {}, 0, 0, None
     while True:
         number += 1
         if number > 1:
@@ -87,9 +107,17 @@ def pipe(pins):
             analyses += 1
             if analyses == int(os.environ.get("FAKE_DIE_AT", "0")):
                 sys.exit(3)
-            vectors = probe_vectors(f0_at(pins))
-        elif words[0] == "wrdata" and "FAKE_NO_SWEEP" not in os.environ:
-            write_sweep(words[1], f0_at(pins))
+            response = None
+        elif words[0] == "let" and words[1] == "h":
+            match = RATIO.fullmatch(command)
+            ratio = match and [difference(pins, *match.groups()[i:i + 2]) for i in (0, 2)]
+            if not ratio or None in ratio:
+                print(f"Error: {command}: not a ratio of known output pairs")
+                continue
+            response = lambda f, num=ratio[0], den=ratio[1]: num(f) / den(f)
+            vectors = probe_vectors(response)
+        elif words[0] == "wrdata" and "FAKE_NO_SWEEP" not in os.environ and response:
+            write_sweep(words[1], response)
         elif words[0] == "echo":
             text = command[4:].strip().strip('"')
             if text.startswith("end of step") and text != "end of step 1" and (
@@ -107,8 +135,8 @@ def pipe(pins):
 option, deck_name = sys.argv[1], sys.argv[2]
 deck = open(deck_name).read()
 params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
-codes = {name: int(params[name]) for name in [f"str{i}" for i in range(3)]
-         + [f"dac{i}" for i in range(5)]}
+codes = {name: int(value) for name, value in params.items()
+         if re.fullmatch(r"(next_)?(str|dac)\d", name)}
 if option == "-p":
     pipe(codes)
 else:
