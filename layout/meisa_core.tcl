@@ -101,7 +101,7 @@ devtype n12  sky130_fd_pr__nfet_01v8       1    12   0.4
 devtype nstr sky130_fd_pr__nfet_01v8       0.42 0.38 0.4
 devtype nsw  sky130_fd_pr__nfet_01v8       5    0.15 0.4
 devtype nin  sky130_fd_pr__nfet_01v8_lvt   4    2    0.5
-devtype nlv  sky130_fd_pr__nfet_01v8_lvt   2    1    0.5
+devtype ncm  sky130_fd_pr__nfet_01v8_lvt   4    4    0.5
 devtype ptop sky130_fd_pr__pfet_01v8_lvt   6    12   0.4
 devtype pcm  sky130_fd_pr__pfet_01v8_lvt   2    4    0.4
 devtype pcas sky130_fd_pr__pfet_01v8_lvt   16   2    0.5
@@ -146,8 +146,8 @@ set rowdef(M3) [list $nd {xcmta1 n12 cmta ibias vss} {xcmtb1 n12 cmtb ibias vss}
 # input pair as a common-centroid quad A B B A, then the NMOS cascodes and the CMFB pairs
 set rowdef(Q) [list {dummy nin vss vss vss} {xin1a nin foldn inp sp} {xin2a nin foldp inn sn} \
     {xin2b nin sn inn foldp} {xin1b nin sp inp foldn} {dummy nin vss vss vss} {gap 1.5} \
-    {xncasn nin outn vbn tailn} {xcma1 nlv cmx outp cmta} {xcma2 nlv cmy vcm cmta} \
-    {xcmb2 nlv cmy vcm cmtb} {xcmb1 nlv cmx outn cmtb} {xncasp nin outp vbn tailp}]
+    {xncasn nin outn vbn tailn} {xcma1 ncm cmx outp cmta} {xcma2 ncm cmy vcm cmta} \
+    {xcmb2 ncm cmy vcm cmtb} {xcmb1 ncm cmx outn cmtb} {xncasp nin outp vbn tailp}]
 # degeneration string, halves interleaved unit by unit, then the six bypass switches
 set pnets {sp rp1 rp2 pa rp4 rp5 rp6 pb rp8 pc mid}
 set nnets {sn rn1 rn2 na rn4 rn5 rn6 nb rn8 nc mid}
