@@ -64,6 +64,11 @@ echo "vs_hi_v = $&vs_hi"
 echo "sink_margin_hi_v = $&sink_hi"
 echo "branch_margin_hi_v = $&branch_hi"
 echo "top_margin_hi_v = $&top_hi"
+* the output cascodes' margin with each output 50 mV toward them
+let cas_p_hi = v(xhi.foldp) - 0.95 - abs(@m.xhi.xcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let cas_n_hi = 0.85 - v(xhi.tailp) - @m.xhi.xncasp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "cascode_margin_p_hi_v = $&cas_p_hi"
+echo "cascode_margin_n_hi_v = $&cas_n_hi"
 set tail_hi = "$&tail_hi"
 let ib_lo_ua = i(vib_lo)*1e6
 let vs_lo = v(xlo.sp)
