@@ -5,6 +5,8 @@
 + tlead={tlead_hi} tlag={tlag_hi} kcm={kcm_hi} gcm={gcm_hi} voff={voff_hi}
 .model ota_lo_va ota_model gm={gm_lo} rout={rout_lo} cout={cout_lo} cin={cin_lo}
 + tlead={tlead_lo} tlag={tlag_lo} kcm={kcm_lo} gcm={gcm_lo} voff={voff_lo}
+.model ota_gf1_va ota_model gm={gm_gf1} rout={rout_lo} cout={cout_lo} cin={cin_lo}
++ tlead={tlead_lo} tlag={tlag_lo} kcm={kcm_lo} gcm={gcm_lo} voff={voff_lo}
 
 * MODEM REFERENCES AND SOURCE
 vvcm vcm_src 0 0.9

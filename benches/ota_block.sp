@@ -1,4 +1,4 @@
-* ota_hi and ota_lo at the codes str2..str0 and dac4..dac0: Gm, R1, T, excess phase, output
+* ota_hi and ota_lo (gin's and gf1's DAC branches) at the codes str2..str0 and dac4..dac0: Gm, R1, T, excess phase, output
 * resistance, capacitance and headroom
 .include $ROOT/cells/ota_hi.spice
 
@@ -25,7 +25,6 @@ xdac vdd 0 d4 d3 d2 d1 d0 iref_dac vbn vbp ib_hi_meas ib_hi2 ib_lo_meas ib_lo2 i
 vib_hi ib_hi_meas ib_hi 0
 vib_lo ib_lo_meas ib_lo 0
 xhi2 ib_hi2 ib_hi2 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlo2 ib_lo2 ib_lo2 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OTAS WITH THEIR OUTPUTS HELD AT VCM
 * each OTA has its own input sources, so that each input current is its own
@@ -39,6 +38,13 @@ vlop lop 0 0.9
 vlon lon 0 0.9
 xhi vdd 0 inp inn hip hin vcm vg vbn vbp ib_hi s2 s1 s0 ota_hi
 xlo vdd 0 inp_lo inn_lo lop lon vcm vg vbn vbp ib_lo s2 s1 s0 ota_lo
+
+* gf1 on its own DAC branch, which differs from gin's
+vinp_f inp_f 0 dc 0.9 ac 0.5
+vinn_f inn_f 0 dc 0.9 ac -0.5
+vfp fp 0 0.9
+vfn fn 0 0.9
+xlof vdd 0 inp_f inn_f fp fn vcm vg vbn vbp ib_lo2 s2 s1 s0 ota_lo
 
 * thermal voltage of the corner, for T
 bthermal thermal_voltage 0 v=1.380649e-23*(temper+273.15)/1.602177e-19
@@ -114,6 +120,7 @@ let gm_hi = i(vhip)
 let gm_lo = i(vlop)
 let gm_hi_uav = mag(gm_hi)*1e6
 let gm_lo_nav = mag(gm_lo)*1e9
+let gm_gf1_nav = mag(i(vfp))*1e9
 let excess_hi = 180/pi*ph(gm_hi)
 let excess_lo = 180/pi*ph(gm_lo)
 let r1_hi = mag((v(xhi.sp)-v(xhi.sn))/gm_hi)
@@ -125,6 +132,7 @@ let r1_lo_kohm = r1_lo/1000
 let ratio = mag(gm_hi/gm_lo)
 echo "gm_hi_uav = $&gm_hi_uav"
 echo "gm_lo_nav = $&gm_lo_nav"
+echo "gm_gf1_nav = $&gm_gf1_nav"
 set gm_hi = "$&gm_hi_uav"
 set gm_lo = "$&gm_lo_nav"
 echo "gm_ratio_hi_lo = $&ratio"

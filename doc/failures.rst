@@ -323,3 +323,48 @@ Fix: about 1 pF of MIM from diode_top to vss makes that node's pole dominant. Th
 0 mV at all six corners (track_ref bench, 50 ns steps), and the block bench now prints
 it as a row (reference_stability). The trim at ff_cold then keeps (2, 24) at -0.29%, with
 steps of about 7 degrees a DAC code.
+
+Peak gain following the string code
+-----------------------------------
+
+After trim the peak gain ran from -0.40 dB at ff_cold (string 1) to +0.09 dB at ss_hot
+(string 7), extracted core, which the output resistance of ota_hi did not explain. The term is
+the excess phase of g2 and gf2. A lag ϕ in each lowers the damping of the loop by Q ϕ, so
+0.1 deg in each OTA raises the peak gain by about 0.3 dB. The lag comes from the fold node,
+whose capacitance works against the cascode's gm, and gm follows the branch current over Ut.
+After trim that is about 1/(T + n), so the lag is largest where T is smallest (ss_hot) and
+smallest where T is largest (ff_cold). The source nodes add a lead that grows with R1, which
+pushes the same way. On the extracted core at the trimmed codes, the fold nodes' wiring
+(70 fF each) raised the peak gain by 0.30 dB at ss_cold and 0.51 dB at ss_hot, and the source
+nodes' wiring (42 fF each) lowered it by 0.24 and 0.13 dB (section sweeps with those
+capacitors taken out of the extracted netlist).
+
+Fix: the devices on the fold and source nodes of ota_hi sit together at the left of their rows,
+which cut the fold wiring to 43 fF and the source wiring to 30 fF. The term is smaller but not
+removed, because the output resistance of 0.8 GOhm needs L = 2 cascodes, whose own gate
+capacitance adds about 0.07 deg of lag at ss_hot. A capacitor cannot cancel it: one between V1
+and V2 gives g2 a lead and gf2 the same lag, and one from the fold node to the output only
+moves the capacitance. gin runs at 0.93 of gf1's current instead, which lowers its Gm by
+1/(1 + T) of that share, most where T is lowest, and centres the corners (Output resistance
+and peak gain in the datasheet).
+
+CM loop with larger CM devices
+------------------------------
+
+The first cut of the longer folding sources used the same unit for the CM tops and the CMFB
+loads (W=4 L=8). The CM loop's phase margin fell from 58 to 20 deg at ff_hot (cmloop,
+schematic), because the larger gates on cmy brought its pole down to the loop's crossover.
+
+Fix: the CM tops and loads are W=2 L=4, and the CM compensation capacitors grew from 0.2 to
+0.29 pF. The margin is 54 deg or more at every corner (cmloop).
+
+Shorted ports after two device kinds of one size
+------------------------------------------------
+
+With the NMOS cascodes of ota_hi drawn as a kind of their own, W=4 L=2, LVS of meisa_core found
+v1p shorted to v1n, v2p, v2n and vbn. The input pair's kind has the same device and size,
+and Magic's generator handed back the first cell for the second request, placed with the
+other kind's measures.
+
+Fix: the NMOS cascodes use the pair's kind, and the layout script says that no two kinds may
+share a device and size.

@@ -80,16 +80,18 @@ def steps(f0):
 # MODEL SECTION
 
 def altered(params):
-    """altermod lines that give the model OTAs the parameters.
+    """altermod lines that give the model OTAs the parameters. gf1's model takes ota_lo's
+    parameters but its own Gm.
 
     Each parameter gets its own line, because ngspice applies only the first of several
     parameters on one altermod line of an OSDI model and ignores the rest without a word."""
     lines = []
-    for ota in ("hi", "lo"):
+    for ota in ("hi", "lo", "gf1"):
         for name in OTA_PARAMETERS:
-            value = params[f"{name}_{ota}"]
+            key = f"{name}_{ota}" if ota != "gf1" else ("gm_gf1" if name == "gm" else f"{name}_lo")
+            value = params[key]
             if not math.isfinite(value):
-                raise CalibrationError(f"model parameter {name}_{ota} = {value} is not finite")
+                raise CalibrationError(f"model parameter {key} = {value} is not finite")
             lines.append(f"altermod ota_{ota}_va {name}={value:.12g}")
     return lines
 

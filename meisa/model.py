@@ -13,7 +13,7 @@ PAIRS = {"v1": ("v1p", "v1n"), "v2": ("v2p", "v2n")}
 OTA_FIGURES = tuple(f"{name}_{ota}{unit}" for ota in ("hi", "lo") for name, unit in (
     ("rout_diff", "_gohm"), ("cin", "_ff"), ("cout", "_ff"), ("excess_phase", "_deg"),
     ("gm_cm", "_pct_mv"), ("gcm", "_uas"), ("cm_offset", "_mv")))
-OTA_FIGURES += ("gm_hi_uav", "gm_lo_nav")
+OTA_FIGURES += ("gm_hi_uav", "gm_lo_nav", "gm_gf1_nav")
 BUFFER_FIGURES = ("buffer_gain", "buffer_cin_ff")
 DEGENERATION = ("degeneration_t_hi", "degeneration_t_lo")  # printed, not used by the model
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
@@ -65,7 +65,8 @@ def excess_phase(phase_deg):
 def parameters(ota, buffer, core):
     """Deck parameters of the model section, in SI units, from the block benches' figures
     and the core's wiring."""
-    params = {"gm_hi": ota["gm_hi_uav"] * 1e-6, "gm_lo": ota["gm_lo_nav"] * 1e-9}
+    params = {"gm_hi": ota["gm_hi_uav"] * 1e-6, "gm_lo": ota["gm_lo_nav"] * 1e-9,
+              "gm_gf1": ota["gm_gf1_nav"] * 1e-9}
     for name in ("hi", "lo"):
         params[f"rout_{name}"] = ota[f"rout_diff_{name}_gohm"] * 1e9
         params[f"cin_{name}"] = ota[f"cin_{name}_ff"] * 1e-15

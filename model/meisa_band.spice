@@ -1,10 +1,10 @@
 .subckt meisa_band_model vss inp inn outp outn v1p v1n vcm
 
 * FILTER
-* four model OTAs in the places of gin, gf1, g2 and gf2, with the models ota_lo_va and
-* ota_hi_va that the deck defines from the block bench
+* four model OTAs in the places of gin, gf1, g2 and gf2, with the models ota_lo_va,
+* ota_gf1_va and ota_hi_va that the deck defines from the block bench
 ngin inp inn v1p v1n vcm ota_lo_va
-ngf1 v1p v1n v1n v1p vcm ota_lo_va
+ngf1 v1p v1n v1n v1p vcm ota_gf1_va
 ng2 v1p v1n v2p v2n vcm ota_hi_va
 ngf2 v2p v2n v1n v1p vcm ota_hi_va
 

@@ -78,9 +78,12 @@ def test_altermod_sets_one_parameter_a_line():
     params = {f"{name}_{ota}": 1.0 for ota in ("hi", "lo")
               for name in calibration.OTA_PARAMETERS}
     params["rout_lo"] = 4.39e9
+    params["gm_gf1"] = 3.5e-7
     lines = calibration.altered(params)
-    assert len(lines) == 2 * len(calibration.OTA_PARAMETERS)
+    assert len(lines) == 3 * len(calibration.OTA_PARAMETERS)
     assert "altermod ota_lo_va rout=4390000000" in lines
+    assert "altermod ota_gf1_va rout=4390000000" in lines
+    assert "altermod ota_gf1_va gm=3.5e-07" in lines and "altermod ota_lo_va gm=1" in lines
     assert all(line.count("=") == 1 for line in lines)
     params["gm_hi"] = math.nan
     with pytest.raises(CalibrationError, match="gm_hi"):

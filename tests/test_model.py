@@ -46,7 +46,7 @@ def test_excess_phase_as_zero_or_pole():
     assert lead == 0 and lag * model.W_TONE == pytest.approx(math.tan(math.radians(0.6)))
 
 
-FIGURES = {"gm_hi_uav": 3.0, "gm_lo_nav": 300.0, "rout_diff_hi_gohm": 0.4,
+FIGURES = {"gm_hi_uav": 3.0, "gm_lo_nav": 300.0, "gm_gf1_nav": 320.0, "rout_diff_hi_gohm": 0.4,
            "rout_diff_lo_gohm": 4.0, "cin_hi_ff": 35.0, "cin_lo_ff": 21.0, "cout_hi_ff": 215.0,
            "cout_lo_ff": 8.0, "excess_phase_hi_deg": -0.04, "excess_phase_lo_deg": 0.6,
            "gm_cm_hi_pct_mv": -0.3, "gm_cm_lo_pct_mv": -0.2, "gcm_hi_uas": 6.0,
@@ -58,6 +58,7 @@ def test_parameters_in_si_units():
     params = model.parameters(FIGURES, BUFFER, {"v1_across": 5e-13})
     assert params["gm_hi"] == pytest.approx(3e-6)
     assert params["gm_lo"] == pytest.approx(3e-7)
+    assert params["gm_gf1"] == pytest.approx(3.2e-7)
     assert params["rout_hi"] == pytest.approx(4e8)
     assert params["cout_hi"] == pytest.approx(215 * FEMTO)
     assert params["kcm_hi"] == pytest.approx(-3.0)
