@@ -177,11 +177,11 @@ xhi2_cas ib_hi2 vbp hi2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1
 xvs_src vs_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; output unit
 xvs_cas i_vs vbp vs_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.26 uA/um
 xvg_src i_vg sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; output unit with no cascode, vg is too close to vdd
-xlo1_1 lo1_1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=8 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 ; gin's source at 0.93 of gf1's, which centres the peak gain over the corners
-xlo1_2 lo1_2 sum lo1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=8 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 ; series piece
-xlo1_3 lo1_3 sum lo1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=8 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 ; series piece
-xlo1_4 lo1_4 sum lo1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=8 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 ; series piece
-xlo1_5 lo1_mid sum lo1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.45 l=8 ad=2.1605 as=2.1605 pd=15.48 ps=15.48 ; series piece
+xlo1_1 lo1_1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; gin's source at 0.94 of gf1's, which centres the peak gain over the corners
+xlo1_2 lo1_2 sum lo1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece
+xlo1_3 lo1_3 sum lo1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece
+xlo1_4 lo1_4 sum lo1_3 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece
+xlo1_5 lo1_mid sum lo1_4 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece
 xlo1_cas ib_lo1 vbp lo1_mid vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrowest cascode, 0.25 uA/um
 xlo2_1 lo2_1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; five in series at half width make a tenth of a unit
 xlo2_2 lo2_2 sum lo2_1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; series piece
