@@ -2,80 +2,108 @@
 
 MEISA-BAND is one fully differential second-order FLF Gm-C band-pass section on SKY130,
 centred at 52 kHz with Q = 10 and 0 dB peak gain. A 3-bit string code and a 5-bit DAC code
-trim its centre frequency from the pins to within 1% of 52 kHz. Every figure names its view
-and its bench:
+trim its centre frequency from the pins to within 1% of 52 kHz. The README gives the pins, the
+main results and how to run the benches. Every figure here names its view and its bench:
 
 - "extracted core" is the section with meisa_core drawn and extracted (capacitance only) and
-  ota_lo, idac, bias and buffer as schematics, with junction areas and estimated wire loads
+  ota_lo, idac, bias, buffer and track_ref as schematics, with junction areas and estimated
+  wire loads
 - "schematic" is every block as schematic
-- "model" is the model section of four Verilog-A OTAs (MEISA-BAND, Model)
+- "model" is the model section of four Verilog-A OTAs (Model)
 
-The sign-off figures come from the clean-clone run of .ci/run named in MEISA-BAND (Results),
-`signoff run signoff/meisa_band.toml`. "All corners" means tt, ss_cold, ss_hot, ff_cold,
-ff_hot and the crossing ss_hot_cap_low. Every trimmed figure follows its bench's own trim from
-the pins, and figures at fixed codes are marked untrimmed.
+The sign-off figures come from the last clean-clone run of .ci/run (README, Sign-off), `signoff
+run signoff/meisa_band.toml`. signoff's own table calls its rows "met on the schematic" because
+the blocks other than meisa_core are not drawn. The decks at tt of every bench were read and
+hold the extracted core. In the model bench the probes hold it too, the ota bench holds the
+ota_hi schematic, and the model section holds the wiring read from the extracted core. Every
+trimmed figure follows its bench's own trim from the pins, and figures at fixed codes are
+marked untrimmed.
 
-## Pins
+| corner | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_cold | ff | 1.98 V | -40 C | low |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| ss_hot_cap_low | ss | 1.62 V | 85 C | res high, cap low |
 
-| pin | direction | level |
-|---|---|---|
-| vdd | supply | 1.62 to 1.98 V |
-| vss | supply | 0 V |
-| inp, inn | analog input | differential signal around vcm; 100 mV peak for the distortion rows, 1 dB compression at 151 mV peak (tt) |
-| outp, outn | analog output | V1 through source followers, 0.52 to 0.64 V below V1, into 2 pF per pin |
-| v1p, v1n | analog output | V1 at vcm (2.4 mV below it at ss_cold), for the gin of a following section, no resistive load |
-| vcm | analog input | 0.9 V from the modem, gates only |
-| iref | current input | 1 uA sunk into the macro; with iref_sel high it flows to vss inside the macro |
-| iref_sel | digital input | CMOS level through 1 kOhm; low takes the bias from iref, high from the tracking reference |
-| str2..str0 | digital input | string code, CMOS levels, higher code raises f0 |
-| dac4..dac0 | digital input | DAC code, CMOS levels, higher code raises f0 |
+"All corners" means these six, and "the five corners" the first five.
+
+## Section
+
+Each transconductor is a folded-cascode OTA with an nfet_01v8_lvt input pair whose sources
+are joined by a string of triode nfet_01v8 units, so Gm = gm/(1 + gm R1). Minimum-length
+switches under the string code bypass binary segments of the string. The DAC current sets
+the pair's bias and, through a replica of the string biased from the same DAC, the string's
+gate voltage vg. A DAC step therefore raises IB and lowers R1 together, and every Gm scales
+by the same factor, so Q and the peak gain are set by device ratios.
+
+C1 dV1/dt = gin Vin - gf1 V1 - gf2 V2 and C2 dV2/dt = g2 V1, so w0^2 = g2 gf2/(C1 C2),
+w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1, g2 = gf2 =
+3.27 uA/V and gin = gf1 = 0.327 uA/V.
+
+## Modes
+
+| mode | iref_sel | pd | buf_off | supply current, tt | at ff_hot | bench |
+|---|---|---|---|---|---|---|
+| normal | low | low | low | 43.6 uA | | supply |
+| buffer off | low | low | high | 35.1 uA | | supply_buf_off |
+| power-down | low | high | low | 0.00076 uA | 0.076 uA | supply_pd |
+| power-down, tracking reference selected | high | high | low | 0.0010 uA | 0.112 uA | supply_pd |
+| tracking reference | high | low | low | 2.9 uA above normal | | track_supply |
+
+Every current is at string 4 and DAC 31, the highest DAC code, with the extracted core. The
+figures of the first four rows come from `signoff sim signoff/meisa_band.toml BENCH --corner
+CORNER --samples 0` runs at those corners, and the sign-off run gives the final ones. The
+tracking row is from the last sign-off run (Tracking mode). The supply row of that run,
+91.5 uA (README, Results), was taken with followers of 25 uA each.
+
+pd high turns every current of the macro off. It gates only track_ref, bias and idac, which
+feed every other block. No switch touches V1 or V2, because a leaking switch would set the
+level of a 1 GOhm node, and the CM loops of the OTAs bring them back to vcm when pd falls. In
+power-down the iref pin's current is dumped to vss inside the macro, and the pin sits at about
+10 mV.
+
+buf_off high turns only the two output followers off, by pulling their sink gate vbuf to vss
+in bias. It is meant for a section inside a cascade whose v1p/v1n feed the next section's gin
+(Cascade).
 
 ## Operating conditions
 
 | quantity | value |
 |---|---|
 | supply vdd | 1.62 to 1.98 V |
-| temperature | -40 to 85 C; with iref_sel low re-trimmed after every change of about 2 K, with iref_sel high after about 15 K (Drift at fixed codes) |
+| temperature | -40 to 85 C, re-trimmed after every change of about 2 K with iref_sel low and of about 15 K with iref_sel high (Drift at fixed codes) |
 | vcm | 0.9 V |
 | iref | 1 uA, needed only with iref_sel low |
 | source impedance | 1 kOhm per input pin |
 | load | 2 pF per output pin (ADC input) |
-| code pins | CMOS levels through 1 kOhm |
+| digital inputs | CMOS levels through 1 kOhm |
+
+## Cells
+
+| cell | function |
+|---|---|
+| ota_hi | degenerated folded-cascode OTA, Gm 3.27 uA/V after trim (g2, gf2) |
+| ota_lo | ota_hi at a tenth of the current, each string element ten ota_hi units in series (gin, gf1) |
+| idac | 5-bit binary current DAC, I = (72 + code) x 10 nA per OTA output, cascoded mirror tree |
+| track_ref | constant-gm reference whose current follows the law that holds f0 over temperature, with its start-up and the iref_sel switches |
+| bias | cascode gates from iref, string gate vg from the DAC-fed replicas, buffer sink gate |
+| buffer | two nfet_01v8_lvt source followers with body tied to source, about 4 uA each |
+| meisa_core | g2, gf2, C1 and C2, drawn by layout/meisa_core.tcl and simulated as extracted |
+| meisa_band | the section |
+
+pd reaches track_ref, bias and idac, and buf_off reaches bias. The section has no clocked
+logic. Each code bit drives its own switches, and the few static gates that decode iref_sel and
+pd sit beside the switches they drive, so there is no logic bench, no RTL and no digital flow.
 
 ## Characteristics after trim
 
-Every figure in this section is on the extracted core, from the clean-clone sign-off run with
-`signoff run signoff/meisa_band.toml`, by the bench named in its row.
+The README (Results) gives the sign-off rows with their limits. Every figure in this section
+is on the extracted core, from the last clean-clone sign-off run, by the bench named with it.
 
-| figure | condition | min | tt | max | limit | bench |
-|---|---|---|---|---|---|---|
-| centre frequency error | all corners | -0.29% | -0.29% | +0.12% | within 1% | trim |
-| peak gain | all corners | -0.40 dB | -0.05 dB | +0.09 dB | | trim |
-| gain at 52 kHz, 100 mV peak tone from power-up | all corners | -0.53 dB | -0.36 dB | -0.28 dB | within 1 dB | tone |
-| THD, 100 mV peak at 52 kHz | all corners | -79.5 dBc | -64.4 dBc | -59.9 dBc | -35 dBc at most | tone |
-| deviation from the ideal-Gm section, 40 to 65 kHz | tt | | 0.46 dB | | 1 dB at most | reference |
-| output noise, 10 to 200 kHz | tt, ss_hot, ss_hot_cap_low | 224 uVrms | 247 uVrms | 297 uVrms | 400 uVrms at most | noise |
-| idle supply current at DAC 31 | tt | | 91.5 uA | | 300 uA at most | supply |
-| CM loop phase margin, V1 and V2, string 4, DAC 16 | all corners | 58.7 deg | 61.0 deg | 64.7 deg | 45 deg at least | cmloop |
-| output CM error 200 us after a 10 us ramp, string 4, DAC 16 | all corners | 1.5 mV | 2.0 mV | 5.7 mV | 50 mV at most | powerup |
-| model f0 against the transistors at the trimmed codes | all corners | -0.035% | -0.006% | -0.002% | within 1% | model |
-
-Over 40 mismatch samples at ss_cold (trim bench, extracted core), every sample trimmed to within
-3% in f0 and 1 dB in peak gain (40 of 40 against at least 38):
-
-| figure | min | mean | max | sigma |
-|---|---|---|---|---|
-| centre frequency error | -0.37% | -0.04% | +0.40% | 0.20% |
-| peak gain | -0.88 dB | -0.31 dB | +0.60 dB | 0.28 dB |
-| probes | 5 | 6.0 | 7 | |
-
-These samples are other draws than in the sign-off before the tracking reference was added,
-because the reference's devices come first in the netlist. That run gave a peak gain of
--0.81 to +0.11 dB with a sigma of 0.20 dB. Another draw of 20 samples with the same netlist
-(trim bench, `--seed 2`) gave -0.55 to -0.03 dB with a sigma of 0.14 dB, so the wider spread
-belongs to this draw.
-
-Each corner after its own trim (extracted core):
+Each corner after its own trim:
 
 | corner | codes (string, DAC) | probes | f0 error | peak gain | gain at 52 kHz | THD | CM margin | CM error | model f0 error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -86,12 +114,34 @@ Each corner after its own trim (extracted core):
 | ff_hot | (4, 30) | 6 | +0.08% | -0.26 dB | -0.28 dB | -71.1 dBc | 58.8 deg | 5.7 mV | -0.035% |
 | ss_hot_cap_low | (5, 22) | 7 | -0.03% | -0.24 dB | -0.30 dB | -69.7 dBc | 61.8 deg | 1.5 mV | -0.007% |
 
-The peak gain is read from the trim's AC sweep at the kept codes, and the gain at 52 kHz from
-the tone bench at 100 mV peak, which sits near the compression of the section (Linearity).
-The benches are trim, tone, cmloop, powerup and model in that order of columns. The trim,
-tone and model benches each find the codes again by their own trim, and the codes were the
-same in every bench. cmloop and powerup are plain decks at string 4, DAC 16, so their two
-columns are at those codes and not at the trimmed ones.
+The benches are trim, tone, cmloop, powerup and model in that order of columns. The peak gain
+is read from the trim's AC sweep at the kept codes, and the gain at 52 kHz and the THD from the
+tone bench with a 100 mV peak tone from power-up, which sits near the compression of the
+section (Linearity). The trim, tone and model benches each find the codes again by their own
+trim, and the codes were the same in every bench. The CM margin is the phase margin of the CM
+loops of V1 and V2, and the CM error is the largest output CM error 200 us after a 10 us supply
+ramp. cmloop and powerup are plain decks at string 4, DAC 16, so those two columns are at
+those codes and not at the trimmed ones.
+
+The extraction adds about 5% across C1 and C2, so the trim moves to higher codes than on the
+schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
+
+Over 40 mismatch samples at ss_cold (trim bench), every sample trimmed to within 3% in f0 and
+1 dB in peak gain (40 of 40 against at least 38), on strings 4 and 5 with DAC codes 11 to 30:
+
+| figure | min | mean | max | sigma |
+|---|---|---|---|---|
+| centre frequency error | -0.37% | -0.04% | +0.40% | 0.20% |
+| peak gain | -0.88 dB | -0.31 dB | +0.60 dB | 0.28 dB |
+| probes | 5 | 6.0 | 7 | |
+
+These samples are other draws than in the sign-off before the tracking reference was added,
+because the reference's devices come first in the netlist and every device after them draws
+another mismatch. That run gave a peak gain of -0.81 to +0.11 dB with a sigma of 0.20 dB.
+Another draw of 20 samples with the same netlist (`signoff sim signoff/meisa_band.toml trim
+--corner ss_cold --samples 20 --seed 2`) gave -0.55 to -0.03 dB with a sigma of 0.14 dB, so
+the wider spread belongs to this draw. Output resistance and peak gain gives the margin of the
+worst sample to the limit.
 
 ![Trimmed response at every corner](response.png)
 
@@ -105,8 +155,19 @@ the noise rows, extracted core. The peak at f0 is the OTAs' noise shaped by the 
 
 ## Tracking mode
 
-With iref_sel high the bias comes from track_ref, a constant-gm reference whose current
-follows the law that holds f0 at fixed codes. Its own figures (track_ref bench, schematic):
+With iref_sel high, track_ref takes the place of the iref pin. It is a constant-gm loop of
+long nfet_01v8 stacks over about 1 MOhm of res_high_po, in moderate inversion, so that its
+current follows the law that holds f0 at fixed codes (0.764, 0.902, 1, 1.125 and 1.224 of its
+27 C value at -40, 0, 27, 60 and 85 C). It gives 1.00 uA at tt, 27 C. The same current feeds
+the DAC reference as iref does, so the DAC still scales IB and R1 together. Tracking reference
+study (doc/tracking_study.rst) gives the arithmetic that set its level, and Drift at fixed
+codes gives how well it holds f0.
+
+A kick device starts the loop from its zero-current state and is off once the loop runs. It
+fires at power-up and when iref_sel rises, so a loop stopped with the supply up restarts when
+iref_sel is pulsed low.
+
+Its own figures (track_ref bench, schematic):
 
 | corner | output | law error, -40 to 85 C | 1.62 to 1.98 V | supply current |
 |---|---|---|---|---|
@@ -120,10 +181,29 @@ The law error is the largest departure of I(T)/I(27 C) from the needed law, in c
 follows the current at about 0.65% per percent. The output spreads by 1.35% (tt) and 1.98%
 (ss_cold) over 20 mismatch samples. The loop's gate is still to 0 mV at every corner in steps
 of 50 ns (reference_stability), and the reference settles within 0.01% of its final current
-200 us after a 10 us supply ramp from its zero-current state.
+200 us after a 10 us supply ramp from its zero-current state. While iref_sel is low it draws
+0.04 nA (tt) to 1.4 nA (ff_hot).
+
+The rows of the tracking mode are the project's own, in signoff/meisa_band.toml, and run with
+iref_sel high, the track_ref schematic and the extracted core:
+
+| row | limit | result (extracted core) | bench | corners |
+|---|---|---|---|---|
+| f0_trimmed_tracking | within 1% | -0.29 to +0.11% | track_trim | all six |
+| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.32 to +0.32%, peak gain -0.57 to +0.55 dB) | track_trim, 20 samples | ss_cold |
+| degeneration_tracking | T 2.5 at least | 3.10 (ss_cold) to 6.89 | track_trim (ota bench at the trimmed codes) | all six |
+| drift_tracking | 3% at most | 0.78% (tt), 1.19% (ss), 0.85% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
+| drift_tracking_stretch | 1.5% at most | 1.19% worst | track_drift | as above |
+| function_tracking_slow_cold | within 1 dB | -0.94 dB | track_tone | ss_cold |
+| thd_tracking_slow_cold | -35 dBc at most | -58.7 dBc | track_tone | ss_cold |
+| startup_tracking | 50 mV at most | 7.7 mV worst (ff_hot) | track_powerup | all six |
+| reference_startup_tracking | 1% at most | 0.00% | track_powerup | all six |
+| reference_stability | 1 mV at most | 0 mV | track_ref (block, 50 ns steps) | all six |
+| noise_tracking | 400 uVrms at most | 247 uVrms (tt), 299 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
+| supply_added_tracking | 5 uA at most | 2.9 uA (91.5 to 94.4 uA at DAC 31) | track_supply | tt |
 
 Each corner after its own trim in the tracking mode (track_trim and track_powerup benches,
-extracted core; T and IB/Gm from the ota bench at the trimmed codes):
+extracted core, T and IB/Gm from the ota bench at the trimmed codes):
 
 | corner | codes (string, DAC) | f0 error | peak gain | T | IB/Gm | CM error |
 |---|---|---|---|---|---|---|
@@ -134,12 +214,10 @@ extracted core; T and IB/Gm from the ota bench at the trimmed codes):
 | ff_hot | (2, 26) | -0.16% | -0.27 dB | 6.89 | 0.47 V | 7.7 mV |
 | ss_hot_cap_low | (5, 16) | +0.11% | -0.23 dB | 4.11 | 0.30 V | 1.8 mV |
 
-At ss_cold the 100 mV tone gives -0.94 dB at 52 kHz and -58.7 dBc of THD (track_tone bench),
-inside the 1 dB of the function row by only 0.06 dB, because IB/Gm after trim is half of its
-value with iref. Output noise is 247 uVrms at tt and 299 uVrms at ss_hot_cap_low (track_noise).
-Over 20 mismatch samples at ss_cold every sample trimmed within 3% and 1 dB (track_trim bench):
-f0 -0.32 to +0.32%, peak gain -0.57 to +0.55 dB with a sigma of 0.29 dB (0.20 dB with iref),
-16 of them on string 6 and 4 on string 7.
+The function row at ss_cold holds by only 0.06 dB. After the trim at ss_cold the reference
+gives IB/Gm of 0.17 V, against 0.35 V with iref, and the 100 mV tone sits near the section's
+compression (Tracking reference study). Of the 20 mismatch samples at ss_cold, 16 trimmed on
+string 6 and 4 on string 7, and their peak gain has a sigma of 0.29 dB (0.20 dB with iref).
 
 ## Untrimmed spread
 
@@ -162,12 +240,61 @@ extracted core). Untrimmed spread gives the record.
 
 The samples are the same 40 fixed seeds as the mismatch yield row.
 
-## Trim
+## Production trim
+
+The trim reads only the pins. A tester applies a 52 kHz tone of 20 mV peak differential and
+reads the phase of outp/outn against inp/inn, and a positive phase means f0 is above 52 kHz.
+With the DAC at code 14 the string code is found after a check that the phase rises from
+string 3 to 4. When the DAC can reach 52 kHz from the lower of the two neighbouring string
+codes, that code is kept because it has the higher degeneration. The DAC code is then found
+and the closer of its two neighbours is kept. A part that cannot reach 52 kHz stops with an
+error.
+
+Both searches narrow a bracket of codes. The next code is where tan(phase), which is near
+linear in f0 and so in the code, crosses zero. It is found between the two probed ends, or
+from one probed end and a slope, 0.14 per DAC code and for the string code the step from
+string 3 to 4. A guess that neither halves the bracket nor halves the smallest |tan(phase)| at
+its ends is a miss, and two misses in a row are followed by a halving. In simulation each probe
+is one operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives the phase
+at 52 kHz and, at the kept codes, the centre frequency and peak gain. In the last sign-off run
+a trim took 6 to 8 probes at the corners and 5 to 7 (6.0 on average) on the 40 mismatch samples
+(trim bench, extracted core). Design failures, Trim cost, gives the time of a probe.
+
+Every probe of a trim runs in one ngspice process. The probe bench is loaded once, and each
+probe sets the code sources to 0 or to the deck's vdd and runs the bench's analysis again,
+from rest. The simulated section answers the same `apply string S dac D` lines as a tester,
+and the trim reads its `gain_db phase_deg` answers with the same code. The trim bench prints
+ngspice_runs, the number of ngspice processes it started, which is 1.
+
+Each run of the trim bench writes trim_record.csv in its run folder, with a header and one line
+that holds the corner, the sample (signoff's seed, empty at a plain corner), the kept codes, the
+number of probes, the trimmed f0, its error, the peak gain, pass or fail (f0 within 3% and peak
+gain within 1 dB), the error message of a trim that stopped, and the phase of each probe in
+probe order as string:dac:phase_deg. A trim that stops still writes its line and exits
+non-zero. After `signoff run signoff/meisa_band.toml`, `make trim-records` gathers the records
+under build/signoff/meisa_band/spec/trim/ (one folder per corner, such as ss_cold, and per
+mismatch sample, such as ss_cold_sample_7) into records/trim_codes.csv, failures included. A
+missing, garbled or unexpected record stops it with an error and leaves the CSV as it was.
+
+On a tester, `python3 -m meisa.trim --tester` runs the same search. For each probe it prints a
+line such as `apply string 4 dac 14`, and the tester (or the modem) applies the codes and
+answers with one line `gain_db phase_deg`, the gain and phase of outp/outn against inp/inn at
+52 kHz. It ends by printing string_code, dac_code, probes, phase_deg and gain_db as
+`name = value`. End of input, a line that is not two numbers, a value that is not finite or a
+part that cannot be trimmed stops it with a message on stderr and a non-zero exit.
+
+In the field the codes must follow the temperature, so the modem runs the same trim after each
+change of the die temperature that Drift at fixed codes allows in its mode. Its DAC plays the
+52 kHz tone of 20 mV peak differential into inp/inn, its ADC samples outp/outn and the tone,
+and the phase of the fundamental of outp/outn against the tone answers each probe in place of
+the tester's line. A probe needs the ring-down of the section, about 10 times 2Q/w0 or 0.6 ms,
+and a few periods of the tone, so a trim of 5 to 8 probes takes under 10 ms. The codes that
+`--tester` prints and the answers it reads are the reference for that firmware.
+
+## Trim steps
 
 The string code changes R1 in binary segments and the DAC code changes every bias current with
-the string's gate drive, so both codes raise f0. The production trim is described in
-MEISA-BAND (Production trim). In the sign-off run it took 6 to 8 probes at the corners and 5 to 7 (5.9 on
-average) on the 40 mismatch samples (trim bench, extracted core).
+the string's gate drive, so both codes raise f0.
 
 Step sizes at every corner, from the model at all 256 codes (`make calibration`, calibration
 bench, model with figures from the ota bench at each code and the extracted core's wiring).
@@ -183,13 +310,30 @@ Calibration gives the tables per string and the f0 of every code at tt.
 | ss_hot_cap_low | 0.502 to 1.483 | 0.51 to 0.90% | 0.66% | 21.6 to 24.7% | 8.9 to 20.3% | yes |
 
 The DAC LSB falls with the code, because each code adds the same current to a base of 72
-units.
-At DAC codes up to 6 on the upper strings it exceeds the 0.85% that the architecture budgets,
-at every corner (6 to 19 of the 248 steps). Half of the largest LSB is 0.47%, so the trim still
-lands within 1% (signoff/pending, dac_lsb). Every string step is at most 0.82 of its string's fine span (budget 0.85).
+units. At DAC codes up to 6 on the upper strings it exceeds the 0.85% that the architecture
+budgets, at every corner (6 to 19 of the 248 steps). Half of the largest LSB is 0.47%, so the
+trim still lands within 1% (signoff/pending, dac_lsb). Every string step is at most 0.82 of its
+string's fine span (budget 0.85).
 
-The reach bench on transistors (`make reach`, schematic, Trim range) agrees on the steps. Its
-f0 is 2.5 to 4% higher because the schematic lacks the core's extracted capacitance.
+The reach bench on transistors (`make reach`, schematic, Trim range) agrees on the steps. At
+string 4 and DAC 14 its untrimmed f0 runs from 0.69 (ss_hot) to 1.27 (ff_cold) of 52 kHz, the
+DAC step is 0.64 to 0.77% of f0 and the string steps are 8.7 to 20.1%. Its f0 is 2.5 to 4%
+higher than the calibration's because the schematic lacks the core's extracted capacitance.
+
+## Cascade
+
+A section inside a cascade has no input pins of its own, because its inp/inn are the v1p/v1n
+of the section before. It is trimmed with its own buffer and the buffer of the section before
+it on, and each probe reads the phase of its outputs against the outputs of the section before.
+Those are the V1 that drives its gin, through a follower identical to its own, so the phase is
+zero at its own f0. Outside its trim, a section whose v1p/v1n feed the next gin can run with
+buf_off high.
+
+`make cascade` trims the second of two sections that way (cascade bench, tt, extracted core).
+Both sections landed on string 5, DAC 12 in 6 probes each, the first at -0.33% and the second
+at -0.29% with a peak gain of +0.05 dB. With both at their codes, the first section lies within
+0.51 dB of the ideal-Gm section from 40 to 65 kHz. Cascade trim (doc/cascade.rst) gives the
+record.
 
 ## Drift at fixed codes, untrimmed
 
@@ -210,7 +354,7 @@ is untrimmed and is the change of f0 from its value at 27 C and 1.8 V.
 
 The tracking reference holds f0 within 1.19% at the ss process and 0.85% at ff as well
 (track_drift bench at ss_cold and ff_cold, each trimmed at 27 C and 1.8 V on its own process,
-res and cap corner; drift_tracking row). Its worst point is 85 C at ss, -1.19%. The peak gain
+res and cap corner, drift_tracking row). Its worst point is 85 C at ss, -1.19%. The peak gain
 moves by 0.1 dB at most in either mode.
 
 ![f0 against temperature at fixed codes in both modes](drift.png)
@@ -257,6 +401,18 @@ Linearity gives the whole record and the mechanism.
 
 `make linearity` (doc/plot_linearity.py) draws the plot from the two linearity runs.
 
+## Buffer
+
+The buffer drives the ADC's 2 pF per pin with two nfet_01v8_lvt source followers, each with
+its body tied to its source in its own p-well, so that there is no body effect. Their sinks are
+eight units a side, mirrored from one unit in bias.
+
+| figure (buffer bench, schematic, 2 pF per pin) | every corner | limit |
+|---|---|---|
+| current per follower | about 4 uA | 5 uA at most |
+| gain at 52 kHz | 0.985 to 0.986 | 0.97 at least |
+| THD of the followers alone, 100 mV peak at 52 kHz | -103 to -111 dBc | -60 dBc at most |
+
 ## OTA figures
 
 At the nominal codes, string 4 and DAC 14 (ota bench, schematic, `make blocks`):
@@ -277,6 +433,10 @@ A positive excess phase is a lead of the output current. ota_lo leads because th
 capacitance of its pair bypasses its 2 MOhm string, and the lead exceeds the 0.5 deg that the
 architecture budgets at every corner but ff_cold (signoff/pending, ota_lo_phase). It biases the
 trim probe by about 0.07% of f0.
+
+In the same runs the string's overdrive vg - vs - Vt is 0.23 V at tt and 0.17 to 0.30 V over
+the five corners, and ota_hi's folding sources hold 0.16 V of Vsd above Vdsat at tt and 0.11 to
+0.20 V over the five corners.
 
 At the trimmed codes of each corner, with the figures that the model was given (model bench,
 ota_hi schematic in the ota bench, extracted core in the section):
@@ -310,12 +470,40 @@ its two 0.2 pF CM compensation capacitors. ota_lo's low-gain CMFB leaves its out
 41 mV above vcm, but on V1 it is outweighed by gf2, whose CM conductance is ten times larger,
 so V1 sits within a few mV of vcm.
 
+## Model
+
+model/ota.va is a Verilog-A model of the OTA for OpenVAF, and `make model` compiles it into
+build/ota.osdi. Each output sources Gm times the input difference, passed through one zero or
+one pole that gives Gm its excess phase at 52 kHz. Gm follows the input common mode, because
+the string's gate voltage is set against vcm and a lower common mode raises the string's gate
+drive. The outputs carry the differential output resistance and a capacitance to ground, and
+the inputs a capacitance to ground. A conductance to the CMFB's own level holds the output
+common mode, so V1 and V2 settle a few mV off vcm as they do on transistors.
+
+| parameter | meaning | taken from (ota bench at the codes) |
+|---|---|---|
+| gm | output current per volt of input difference, each side | gm_hi_uav, gm_lo_nav |
+| tlead, tlag | zero or pole of Gm, tan(excess phase)/w at 52 kHz | excess_phase_hi_deg, excess_phase_lo_deg |
+| kcm | relative change of Gm per volt of input common mode | gm_cm_hi_pct_mv, gm_cm_lo_pct_mv |
+| rout | differential output resistance | rout_diff_hi_gohm, rout_diff_lo_gohm |
+| cout, cin | capacitance of each output and each input to ground, at 52 kHz | cout_*_ff, cin_*_ff |
+| gcm, voff | CM conductance of each output, and the level where the CMFB sinks no current | gcm_*_uas, cm_offset_*_mv |
+
+The model section (model/meisa_band.spice) is the FLF section with four model OTAs, C1 and C2
+as the same cap_mim_m3_1 units as meisa_core, the wiring capacitance of V1 and V2 read from the
+extracted core, the estimated routes of V1 outside the core, and the buffer as its gain and
+input capacitance from the buffer bench.
+
+The model bench (`python3 -m meisa.model`) trims the transistor section from its pins, runs
+the ota bench (benches/ota_block.sp) at the trimmed codes and the buffer bench, builds the
+model section from their figures and compares the model's f0 with the transistors' f0 at the
+same codes. It prints every figure that the model was given.
+
 ## Model agreement
 
-The model bench (model, extracted core) trims the transistor section, runs the ota and buffer
-benches at the trimmed codes and builds the model section from the figures above and from the
-extracted core's wiring: 121 and 103 fF from v1p and v1n to other nets, 121 and 115 fF from
-v2p and v2n, and 504 and 509 fF across C1 and C2.
+The model section of the model bench (model, extracted core) holds the extracted core's
+wiring, 121 and 103 fF from v1p and v1n to other nets, 121 and 115 fF from v2p and v2n, and
+504 and 509 fF across C1 and C2.
 
 | corner | codes | transistor f0 | model f0 | model f0 error | transistor peak gain | model peak gain |
 |---|---|---|---|---|---|---|
@@ -329,10 +517,6 @@ v2p and v2n, and 504 and 509 fF across C1 and C2.
 The row model_agreement asks for 1%. The peak gain is not a row of the model and agrees
 within 0.17 dB. Before the model carried Gm against input common mode and the CMFB levels, its
 f0 was 0.95% low at ss_cold (Design failures, Model f0 off at ss, -40 C).
-
-The planted fault dac_bits_crossed crosses dac4 and dac3 where meisa_band connects the DAC.
-The trim still completes, and the model, which takes its figures from the ota bench at the
-codes the trim reports, then misses by -5.6% at tt and -5.0% at ss_hot_cap_low.
 
 ## Output resistance and peak gain
 
@@ -350,11 +534,12 @@ and the peak gain falls by the same fraction.
 | ff_cold | 2.0% | -2.0% | -0.18 dB |
 | ff_hot | 2.1% | -2.0% | -0.18 dB |
 
-The loss does not move the phase at f0, so the trim is not biased by it. The buffer adds
--0.15 to -0.17 dB (buffer bench, schematic, 2 pF per pin). At ss_cold the two together give
--0.32 dB. The 40 mismatch samples at ss_cold have a mean peak gain of -0.32 dB with the
-extracted core (trim bench) and -0.31 dB on the schematic, so the mean is accounted for. The
-spread, a sigma of 0.20 dB extracted and 0.21 dB schematic, comes from the gin to gf1 ratio.
+The loss does not move the phase at f0, so the trim is not biased by it. The buffer of that
+run, with followers of 25 uA each, added -0.15 to -0.17 dB (buffer bench, schematic, 2 pF per
+pin). At ss_cold the two together give -0.32 dB. The 40 mismatch samples at ss_cold have a mean
+peak gain of -0.32 dB with the extracted core (trim bench) and -0.31 dB on the schematic, so
+the mean is accounted for. The spread, a sigma of 0.20 dB extracted and 0.21 dB schematic,
+comes from the gin to gf1 ratio.
 
 Margin of the peak gain to the 1 dB limit of the mismatch yield at ss_cold:
 
@@ -364,26 +549,63 @@ Margin of the peak gain to the 1 dB limit of the mismatch yield at ss_cold:
 | trim bench, extracted core, 40 samples, with track_ref in the netlist (other draws) | -0.88 dB | 0.12 dB | 2.5 sigma |
 | trim bench, schematic, two draws of 40 samples | -0.85 dB | 0.15 dB | 3.3 sigma |
 
-## Layout and supply
-
-![meisa_core layout](meisa_core_layout.png)
-
-meisa_core holds g2, gf2, C1 and C2 in 218.7 x 170 um (37,100 um2). Its layout, extraction and
-sign-off are described in MEISA-BAND (Layout).
+## Supply by block
 
 Idle supply current by block at DAC 31, the highest code, string 4 (`make supply-blocks`,
-supply_blocks bench, tt, extracted core; the sum equals the supply row's 91.5 uA):
+supply_blocks bench, tt, extracted core). The sum equals the normal mode's 43.6 uA (Modes).
 
 | block | current |
 |---|---|
-| buffer, two followers | 53.9 uA |
+| buffer, two followers | 8.0 uA |
 | idac | 14.9 uA |
 | meisa_core (g2, gf2) | 13.8 uA |
-| bias | 7.6 uA |
+| bias | 5.6 uA |
 | gin and gf1 | 1.3 uA |
-| total | 91.5 uA |
+| total | 43.6 uA |
 
-With iref_sel high the supply current at DAC 31 is 94.4 uA at tt, 2.9 uA more (track_supply
-bench, extracted core). The tracking reference itself draws 2.7 uA at tt, including its
-1.0 uA output, 1.8 uA at ss_cold and 4.0 uA at ff_hot, and 0.04 nA (tt) to 1.4 nA (ff_hot)
-while iref_sel is low (track_ref bench, schematic).
+## Layout
+
+meisa_core is drawn by one Magic script, layout/meisa_core.tcl, from the kit's device
+generators. `make layout` writes build/gds/meisa_core.gds and `make layout-png` the picture.
+The two OTAs sit side by side, each in its own p+ guard ring, with the NMOS mirror array at the
+bottom, the input quad (A B B A with end dummies) and the interleaved string above it, and the
+PMOS array in the n-well at the top. C1 and C2 are rows of eight 24.84 um MIM units below the
+OTAs, each net holding four top and four bottom plates.
+
+![meisa_core layout](meisa_core_layout.png)
+
+| figure (signoff extract, capacitance only) | value |
+|---|---|
+| area | 37,100 um2 (218.7 x 170 um) |
+| wiring capacitance | 3.20 pF in all |
+| v1p, v1n to vss | 79.9, 79.0 fF |
+| v2p, v2n to vss | 82.6, 82.0 fF |
+| extra capacitance across C1, C2 | 504, 509 fF (about 5% of each, trimmed out) |
+
+signoff/meisa_core.toml signs the core off as a drawn block. In the last clean-clone run of
+.ci/run it ended SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an
+LVS match of 182 devices and 15 ports, and the row f0_trimmed_extracted met at tt and the four
+extremes (-0.29 to +0.12%, the section with the extracted core and its other blocks as
+schematics).
+
+## Planted faults
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy, and each must make
+its row fail.
+
+| fault | configuration | slip | row that fails |
+|---|---|---|---|
+| cmfb_sign | meisa_band | the CM folding tops of ota_hi take their gate from the sense side of the CMFB, in the schematic and the layout alike, so LVS still matches | startup |
+| mim_unit_missing | meisa_core | one MIM unit of C1 is left out of the layout script | lvs |
+| dac_bits_crossed | meisa_band | dac4 and dac3 are crossed where meisa_band connects the DAC, outside the blocks that the ota bench simulates | model_agreement |
+| reference_startup_missing | meisa_band | the kick device of track_ref is left out, so nothing lifts its loop out of the zero-current state | startup_tracking |
+| pd_switch_on_pgate | meisa_band | the pd pull-down in bias is drawn on the PMOS master's gate instead of on iref, so the PMOS mirrors of bias run in power-down | supply_pd |
+
+The first four were caught in the last clean-clone run. With cmfb_sign the startup row failed
+at all six corners, with V1 or V2 858 to 1042 mV off vcm (powerup bench, extracted core). With
+mim_unit_missing LVS failed on xc1b1, of 2468 um2 in the schematic against 1851 um2 drawn. With
+dac_bits_crossed the trim completes at every corner, but the model is given the ota bench's
+figures at the codes that the trim reports, so model_agreement failed at tt (-5.6%, DAC 8
+reported) and at ss_hot_cap_low (-5.0%, DAC 14 reported). With reference_startup_missing the
+startup_tracking row failed at ss_hot on a patched copy, with V2 697 mV off vcm and the
+reference at 20 pA (track_powerup bench, extracted core).
