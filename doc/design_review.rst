@@ -34,8 +34,9 @@ the covering run is not built yet and the item stands in signoff/pending.
      - A bit of 1 bypasses its segment, so f0 rises with the code, while the first search
        assumed it falls and railed at tt.
      - serious
-     - Higher codes raise f0 for both codes. The trim checks that the phase rises from
-       string 3 to 4 at the corner in use and stops with an error if not.
+     - Higher codes raise f0 for both codes. The trim checks that the phase rises between
+       the first two strings it probes (5 and a neighbour) at the corner in use and stops with
+       an error if not.
      - tests/test_trim.py (both directions, reversed part raises); the check runs in every
        trim.
    * - R3

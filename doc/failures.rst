@@ -192,6 +192,51 @@ which is close to the design's own record of the expansion (2.2 s) and far from 
 seen on a loaded host, where the saving will be larger. New rows are budgeted with 37 s a
 trim at either corner.
 
+A later look went inside a probe (trim bench, schematic, ss_cold unless named, with other
+simulations on five to seven of the machine's cores). Loading and expanding the probe deck
+costs 2.3 to 2.8 s of CPU once a process (`rusage`: 2.3 s of expansion, 1.0 s of parsing). A
+probe is 800 to 2,000 Newton iterations, nearly all in the 40 us transient, with 72% of its
+time in the matrix load, 15% in factoring and 6% in solving, and 0.1 s in the AC sweep. What
+was tried:
+
+- The failed Newton attempt before the transient costs next to nothing. With `.option
+  itl1=2` in place of 100, codes (3, 14) took the same 1,868 iterations and gave the same
+  phase. Skipping it (`optran 1 0 0 200n 40u 0`) gave -85.97 degrees where it gives -77.64.
+- KLU in place of Sparse 1.3 moved the phases of the trim's six probes by 0.001 to 0.012
+  degrees, with no clear saving of time.
+- A transient of 400 us in place of 40 us moved the phases by up to 0.006 degrees at ss_cold
+  and 0.014 degrees at tt, codes (5, 12). The state after 40 us still carries about 0.01
+  degrees of the ring-down, so a change to the start, the steps or the solver moves each
+  phase by about as much as the trims may move against the runs before.
+- Starting a probe from the last probe's state (`optran 1 0 0 200n 40u 0` after the first
+  probe, tt) gave -70 to -90 degrees and about -20 dB on every later probe, in more
+  iterations.
+
+Fix: the probe stays as it is, and the search starts at string 5, where most parts cross
+52 kHz at DAC 14, and its neighbour on the side of 52 kHz, in place of strings 3 and 4. The
+first string guess takes a step of tan(phase) of at least 1.7 a string, because the clip at
+80 degrees flattens the step between two strings far from 52 kHz. Every probe gives the same
+phase as before, and the trims below found the same codes, f0 and peak gain (trim bench,
+schematic). Newton iterations are summed over the trim's probes, and CPU time is the median
+of four or five runs of the old and the new search side by side.
+
+==================  =============  ===================  ================
+trim                probes         Newton iterations    CPU time (s)
+==================  =============  ===================  ================
+tt                  6 to 5         8,639 to 7,398       34.1 to 29.7
+ss_cold             6 to 5         10,534 to 8,666      43.4 to 31.6
+ss_hot_cap_low      7 to 5         9,581 to 6,790       43.0 to 31.9
+ss_hot              8 to 7         8,726 to 7,918
+ff_cold             7 to 7
+ff_hot              6 to 5
+ss_cold, 4 samples  24 to 19
+track_trim ss_cold  7 to 6
+==================  =============  ===================  ================
+
+The CPU times of single runs spread by about 25% with the machine shared, so the iterations
+are the firmer measure. The 400 synthetic parts of the unit tests take 6.0 probes on average
+where they took 6.4.
+
 Substrate ties too far from the core's NMOS
 -------------------------------------------
 

@@ -13,6 +13,13 @@ F_TONE = 52e3
 STRINGS = 8
 DACS = 32
 SECTION = "meisa_band"
+# The string search starts where most parts cross 52 kHz at DAC 14 (at string 5 in 37 of the 46
+# trims of records/trim_codes.csv, at 6 in 7), so that one neighbour closes the bracket.
+STRING_MID = 5
+# Smallest step of tan(phase) per string code at DAC 14 taken for the first guess: 2 Q times the
+# smallest coarse step of 8.7% (Trim range). The clip at 80 degrees flattens the step measured
+# between two strings far from 52 kHz, which would throw the first guess too far.
+STRING_SLOPE_MIN = 1.7
 # tan(phase) at 52 kHz per DAC code near f0: 2 Q times the 0.7% f0 step of a DAC code
 # (Trim range); only a first guess, so a corner's own step need not match it
 DAC_SLOPE = 0.14
@@ -82,17 +89,20 @@ def search(probe, dac_mid=14):
                 raise TrimError(f"phase at string {s}, DAC {d} is {seen[s, d]}")
         return seen[s, d]
 
-    # 1. direction
-    p3, p4 = phase(3, dac_mid), phase(4, dac_mid)
-    if p4 <= p3:
-        raise TrimError(f"f0 does not rise from string 3 to 4 (phase {p3:.3g} deg, "
-                        f"then {p4:.3g} deg at DAC {dac_mid})")
+    # 1. direction, from STRING_MID and its neighbour on the side of 52 kHz
+    lower = STRING_MID - 1 if phase(STRING_MID, dac_mid) >= 0 else STRING_MID
+    upper = lower + 1
+    p_lower, p_upper = phase(lower, dac_mid), phase(upper, dac_mid)
+    if p_upper <= p_lower:
+        raise TrimError(f"f0 does not rise from string {lower} to {upper} "
+                        f"(phase {p_lower:.3g} deg, then {p_upper:.3g} deg at DAC {dac_mid})")
 
     # 2. string boundary b: phase < 0 below b, >= 0 from b on
-    # with the step of tan(phase) from string 3 to 4 as the slope of the first guess
-    lo, hi = (-1, 3) if p3 >= 0 else (3, 4) if p4 >= 0 else (4, STRINGS)
+    # with the step of tan(phase) between those two strings as the slope of the first guess
+    lo, hi = ((-1, lower) if p_lower >= 0 else (lower, upper) if p_upper >= 0
+              else (upper, STRINGS))
     b = boundary(lambda s: phase(s, dac_mid), lo, hi, lambda s: seen.get((s, dac_mid)),
-                 slope_of(p3, p4))
+                 max(slope_of(p_lower, p_upper), STRING_SLOPE_MIN))
 
     # 3. neighbour: the lower string keeps the higher degeneration
     if b == 0:

@@ -80,8 +80,49 @@ def test_every_reachable_part_trims_in_at_most_15_probes():
 
 
 def test_reversed_string_direction_raises():
-    with pytest.raises(TrimError, match="does not rise from string 3 to 4"):
+    # below 52 kHz at the middle string, so its upper neighbour is probed, and above it
+    with pytest.raises(TrimError, match="does not rise from string 5 to 6"):
         trimmed(model(F, a=1 / 1.15))
+    with pytest.raises(TrimError, match="does not rise from string 4 to 5"):
+        trimmed(model(F * 2, a=1 / 1.15))
+
+
+@pytest.mark.parametrize("f_mid, neighbour", [(F / 1.15 ** 1.2, 4), (F / 1.15 ** 1.8, 6)])
+def test_search_starts_at_the_middle_string_and_its_neighbour_toward_52k(f_mid, neighbour):
+    f0 = model(f_mid)
+    calls = []
+
+    def probe(s, d):
+        calls.append((s, d))
+        return phase_at(f0(s, d))
+
+    trim.search(probe)
+    assert calls[:2] == [(trim.STRING_MID, 14), (neighbour, 14)]
+
+
+def test_first_string_guess_lands_beside_the_boundary_despite_the_clip():
+    # strings 5 and 4 at 82 and 77 degrees, whose step the clip at 80 degrees flattens; the
+    # boundary is at string 3
+    f0 = model(F * 1.15)
+    assert phase_at(f0(2, 14)) < 0 <= phase_at(f0(3, 14)) and phase_at(f0(5, 14)) > 80
+    calls = []
+
+    def probe(s, d):
+        calls.append((s, d))
+        return phase_at(f0(s, d))
+
+    trim.search(probe)
+    assert calls[2] in ((2, 14), (3, 14))
+
+
+@pytest.mark.parametrize("boundary", [5, 6])
+def test_part_with_the_boundary_beside_the_middle_string_trims_in_five_probes(boundary):
+    # f0 at DAC 14 crosses 52 kHz a quarter of a string step above string boundary - 1
+    f0 = model(F / 1.15 ** (boundary - 0.75 - 3.5))
+    assert f0(boundary - 1, 14) < F <= f0(boundary, 14)
+    result = trimmed(f0)
+    assert result["probes"] == 5
+    assert within_half_step(f0, result["string"], result["dac"])
 
 
 @pytest.mark.parametrize("f_mid", [F * 2.5, F / 2.5])
@@ -553,7 +594,7 @@ def test_main_writes_the_record(fake, monkeypatch, capsys):
         assert float(line[name]) == pytest.approx(out[name])
     phases = [word.split(":") for word in line["phases"].split()]
     assert len(phases) == out["probes"]
-    assert [(s, d) for s, d, _ in phases[:2]] == [("3", "14"), ("4", "14")]
+    assert [(s, d) for s, d, _ in phases[:2]] == [("5", "14"), ("6", "14")]
     f0 = model(F * 0.7)
     for s, d, phase in phases:
         assert float(phase) == pytest.approx(phase_at(f0(int(s), int(d))), abs=1e-4)
@@ -755,7 +796,7 @@ def test_tester_trims_slow_and_fast_parts(monkeypatch, f_mid):
         out["phase_deg"]))), abs=1e-5)
 
 
-@pytest.mark.parametrize("f0, message", [(model(F, a=1 / 1.15), "does not rise from string 3 to 4"),
+@pytest.mark.parametrize("f0, message", [(model(F, a=1 / 1.15), "does not rise from string 5 to 6"),
                                          (model(F * 2.5), "out of range")])
 def test_tester_trim_errors_exit_1(monkeypatch, capsys, f0, message):
     part = FakeTester(f0)
@@ -791,4 +832,4 @@ def test_tester_from_the_command_line(answers, message):
                               capture_output=True, text=True, cwd=trim.ROOT)
     assert done.returncode == 1
     assert message in done.stderr
-    assert done.stdout.splitlines()[:2] == ["apply string 3 dac 14", "apply string 4 dac 14"]
+    assert done.stdout.splitlines()[:2] == ["apply string 5 dac 14", "apply string 6 dac 14"]

@@ -96,14 +96,17 @@ same codes. It prints every figure that the model was given.
 
 The trim reads only the pins. A tester applies a 52 kHz tone of 20 mV peak differential and
 reads the phase of outp/outn against inp/inn; a positive phase means f0 is above 52 kHz. With
-the DAC at code 14 the string code is found after a check that the phase rises from string 3
-to 4. When the DAC can reach 52 kHz from the lower of the two neighbouring string codes, that
-code is kept because it has the higher degeneration. The DAC code is then found and the closer
-of its two neighbours is kept. A part that cannot reach 52 kHz stops with an error.
+the DAC at code 14 the string code is found. The search starts at string 5, where most parts
+trim, and its neighbour on the side of 52 kHz, and checks that the phase rises from the lower
+of the two to the upper. When the DAC can reach 52 kHz from the lower of the two neighbouring
+string codes, that code is kept because it has the higher degeneration. The DAC code is then
+found and the closer of its two neighbours is kept. A part that cannot reach 52 kHz stops
+with an error.
 
 Both searches narrow a bracket of codes. The next code is where tan(phase), which is near
 linear in f0 and so in the code, crosses zero: between the two probed ends, or from one probed
-end and a slope, 0.14 per DAC code and for the string code the step from string 3 to 4. A
+end and a slope, 0.14 per DAC code and for the string code the step between the first two
+strings probed, or 1.7 where that step is smaller because the phase is clipped at 80 degrees. A
 guess that neither halves the bracket nor halves the smallest |tan(phase)| at its ends is a
 miss, and two misses in a row are followed by a halving. In simulation each probe is one
 operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives the phase at
