@@ -30,25 +30,25 @@ Results
 
 The run was `make cascade` (`signoff sim signoff/meisa_band.toml cascade --corner tt
 --samples 0`) at tt, with meisa_core drawn and extracted (capacitance only) and ota_lo,
-idac, bias, buffer and track_ref as schematics. It took 4.5 minutes of wall time, about
-2 minutes for each trim and 18 s for the reference.
+idac, bias, buffer and track_ref as schematics, with the design of the sign-off run that
+the README records.
 
 ===============================  ==============  ===============
 figure                           section 1       section 2
 ===============================  ==============  ===============
 codes (string, DAC)              (5, 12)         (5, 12)
-probes                           6               6
+probes                           5               5
 phase read against               inp/inn         outp/outn of section 1
-f0                               51.830 kHz      51.852 kHz
-f0 error                         -0.33%          -0.29%
-peak gain                        -0.05 dB        +0.05 dB
+f0                               51.831 kHz      51.859 kHz
+f0 error                         -0.33%          -0.27%
+peak gain                        +0.14 dB        +0.17 dB
 ===============================  ==============  ===============
 
-Section 2 lands within 1% of 52 kHz, with 0.71% to spare. Section 1 lies within 0.51 dB of
+Section 2 lands within 1% of 52 kHz, with 0.73% to spare. Section 1 lies within 0.59 dB of
 the ideal-Gm section from 40 to 65 kHz with both sections at their codes.
 
-Section 1 trims to the codes of the single-section trim bench at tt in the last clean-clone
-sign-off run, (5, 12) at -0.29%, and the gin of section 2 on its V1 lowers its f0 by about
-0.04%. Section 2 drives no following gin and lands at -0.29% as well. Its peak gain is taken
-over section 1's outputs, so the two followers cancel. Section 1's peak gain includes its
-follower, -0.16 dB at 52 kHz (buffer bench, schematic, tt).
+Section 1 trims to the codes of the single-section trim bench at tt, (5, 12) at -0.27%, and
+the gin of section 2 on its V1 lowers its f0 by about 0.05%. Section 2 drives no following gin
+and lands at -0.27%, as the single section does. Its peak gain is taken over section 1's
+outputs, so the two followers cancel. Section 1's peak gain includes its follower, -0.13 dB at
+52 kHz (buffer bench, schematic, tt).

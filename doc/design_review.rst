@@ -105,7 +105,7 @@ the covering run is not built yet and the item stands in signoff/pending.
      - serious
      - v1p and v1n are macro pins.
      - `make cascade`: with a second section's gin on v1p/v1n the section trims at tt to
-       -0.33% and lies within 0.51 dB of the ideal section, both sections at their own
+       -0.33% and lies within 0.59 dB of the ideal section, both sections at their own
        trimmed codes (extracted core, Cascade trim).
    * - S3
      - The HD3 budget ignored compression, and the neighbour rule could keep a low-T code.
@@ -211,8 +211,17 @@ the covering run is not built yet and the item stands in signoff/pending.
        string 7), the output resistance of ota_hi explains only 0.12 to 0.25 dB of it, and its
        sigma of 0.20 dB comes from the gin to gf1 mismatch.
      - serious
-     - Open. The code-dependent term, the output resistance and the ratio are the next work.
-     - not built; signoff/pending, peak_gain_margin.
+     - The code-dependent term is the excess phase of g2 and gf2: a lag at the fold node that
+       goes as 1/(T + n) after trim and a lead at the source nodes that grows with R1 (Design
+       failures, Peak gain following the string code). The devices on those nodes were
+       placed together, which cut their wiring from 70 to 43 fF and from 42 to 30 fF. ota_hi's
+       output resistance rose to 0.8 GOhm or more with longer folding sources and cascodes. A
+       sensitivity run over the samples (doc/sensitivity.py) put the spread in ota_lo's
+       mirrors, which sat in weak inversion, and in ota_hi's CMFB, and both were enlarged.
+       gin then runs at 0.94 of gf1's current, which centres the corners. The sigma of
+       0.16 dB stays above the 0.12 dB budget after three attempts.
+     - peak_gain_trimmed, peak_gain_samples and rout_ota_hi; peak_gain_sigma stands in
+       signoff/pending with its three attempts.
    * - M4
      - Sections 2 to 8 of a cascade have no input pins of their own, so with their buffers off
        they cannot be trimmed.
@@ -220,7 +229,7 @@ the covering run is not built yet and the item stands in signoff/pending.
      - The trim of a section reads its outp/outn against those of the section before,
        both buffers on, with buf_off for the others.
      - `make cascade`: with section 1 trimmed from its pins and held, section 2 trims
-       through it at tt to (5, 12) and -0.29% in 6 probes (extracted core, Cascade trim).
+       through it at tt to (5, 12) and -0.27% in 5 probes (extracted core, Cascade trim).
        tests/test_trim.py reads the ratio against a section held far from 52 kHz.
    * - M5
      - The saving of one ngspice process per trim depends on the host, between about 18% and
