@@ -85,7 +85,7 @@ the covering run is not built yet and the item stands in signoff/pending.
      - The supply table mixed DAC codes.
      - minor
      - Every line at DAC 31.
-     - supply_current at DAC 31 (91.5 uA at tt).
+     - supply_current at DAC 31 (43.6 uA at tt).
    * - R10
      - Harmonic weights sum to 0.575, so -40 dBc OTAs miss the -45 dBc stretch row.
      - minor
@@ -245,10 +245,11 @@ the covering run is not built yet and the item stands in signoff/pending.
      - A clean-clone run of .ci/run took 37.6 minutes and 165 CPU minutes, past CI's aim of
        30 minutes.
      - minor
-     - One ngspice process per trim (M5), five sign-off runs at a time, and every new row
-       budgeted. With the tracking rows two clean-clone runs took 27.4 and 31.5 minutes
-       (108 and 131 CPU minutes), so the aim is met only in some runs and stays open for the
-       next rows (MEISA-BAND, Sign-off).
+     - One ngspice process per trim (M5), five sign-off runs at a time, every new row
+       budgeted, and a trim search that starts at string 5 and saves a probe on most trims.
+       With the output-stage, peak-gain and mode rows a clean-clone run took 27.8 minutes and
+       109 CPU minutes, against 31.5 minutes and 131 CPU minutes before them (MEISA-BAND,
+       Sign-off).
      - the CI time printed by .ci/run.
    * - L8
      - With a bare PATH, .ci/run stopped at once, because pip refuses to install into a

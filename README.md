@@ -65,21 +65,41 @@ the tracking mode and the figures behind each row.
 
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| f0_trimmed | within 1% | -0.29 to +0.12% | trim | all six |
-| reference_match | 1 dB at most | 0.46 dB | reference | tt |
-| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.37 to +0.40%, peak gain -0.88 to +0.60 dB) | trim, 40 samples | ss_cold |
-| thd | -35 dBc at most | -59.9 dBc worst (ss_hot) | tone | all six |
-| thd_typical_stretch | -45 dBc at most | -64.4 dBc | tone | tt |
-| noise_typical | 400 uVrms at most | 247 uVrms | noise | tt |
-| noise_slow_hot | 400 uVrms at most | 224 uVrms | noise | ss_hot |
-| noise_slow_hot_cap_low | 400 uVrms at most | 297 uVrms | noise | ss_hot_cap_low |
-| supply_current | 300 uA at most | 91.5 uA at DAC 31 | supply | tt |
-| function | within 1 dB | -0.53 (ss_hot) to -0.28 dB | tone | all six |
-| function_typical | within 1 dB | -0.36 dB | tone | tt |
-| cm_stability | 45 deg at least | 58.7 deg worst (ff_cold) | cmloop | all six |
-| startup | 50 mV at most | 5.7 mV worst (ff_hot) | powerup | all six |
-| f0_trimmed_extracted | within 1% | -0.29 to +0.12% | trim (signoff/meisa_core.toml) | tt and the four extremes |
-| model_agreement | within 1% | -0.045 to -0.00002% (model against the transistors at the trimmed codes) | model | all six |
+| f0_trimmed | within 1% | -0.27 to +0.27% | trim | all six |
+| reference_match | 1 dB at most | 0.55 dB | reference | tt |
+| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.37 to +0.37%, peak gain -0.49 to +0.23 dB) | trim, 40 samples | ss_cold |
+| thd | -35 dBc at most | -59.3 dBc worst (ss_hot) | tone | all six |
+| thd_typical_stretch | -45 dBc at most | -62.5 dBc | tone | tt |
+| noise_typical | 400 uVrms at most | 257 uVrms | noise | tt |
+| noise_slow_hot | 400 uVrms at most | 234 uVrms | noise | ss_hot |
+| noise_slow_hot_cap_low | 400 uVrms at most | 313 uVrms | noise | ss_hot_cap_low |
+| supply_current | 300 uA at most | 43.6 uA at DAC 31 | supply | tt |
+| function | within 1 dB | -0.43 (ss_hot) to +0.12 dB | tone | all six |
+| function_typical | within 1 dB | -0.23 dB | tone | tt |
+| cm_stability | 45 deg at least | 57.9 deg worst (ff_hot) | cmloop | all six |
+| startup | 50 mV at most | 7.3 mV worst (ff_hot) | powerup | all six |
+| f0_trimmed_extracted | within 1% | -0.27 to +0.27% | trim (signoff/meisa_core.toml) | tt and the four extremes |
+| model_agreement | within 1% | -0.046 to -0.005% (model against the transistors at the trimmed codes) | model | all six |
+
+The project's own rows of the output stage, the peak gain and the modes:
+
+| row | limit | result (extracted core) | bench | corners |
+|---|---|---|---|---|
+| peak_gain_trimmed | within 0.3 dB | -0.19 (ss_cold) to +0.27 dB (ss_hot) | trim | all six |
+| peak_gain_samples | within 0.5 dB | -0.49 to +0.23 dB | trim, 40 samples | ss_cold |
+| peak_gain_sigma | 0.12 dB at most | 0.160 dB, pending after three attempts | trim, 40 samples | ss_cold |
+| rout_ota_hi | 0.8 GOhm at least | 0.94 (ff_hot) to 1.35 GOhm at the trimmed codes | model (ota bench) | all six |
+| buffer_current | 5 uA at most | 3.9 to 4.1 uA per follower | buffer | all six |
+| buffer_gain | 0.97 at least | 0.985 to 0.986 | buffer | all six |
+| buffer_thd | -60 dBc at most | -103 dBc worst | buffer | all six |
+| supply_current_lean | 50 uA at most | 43.6 uA | supply | tt |
+| supply_buf_off | 42 uA at most | 35.1 uA | supply_buf_off | tt |
+| supply_pd, supply_pd_fast_hot | 0.1 uA, 2 uA at most | 0.00055 uA (tt), 0.030 uA (ff_hot) | supply_pd | tt, ff_hot |
+| wakeup | 50 mV at most | 7.3 mV worst (ff_hot) | wakeup | all six |
+| wakeup_f0 | within 0.1% | -0.0015% | wakeup_tone | tt |
+
+The datasheet gives the rows of the tracking mode and of power-down with iref_sel high, which
+were all met.
 
 ## Sign-off
 
@@ -97,13 +117,15 @@ and CPU time of the whole run.
 
 ### Sign-off time
 
-The last clean-clone run (8 cores, bare PATH, empty HOME) took 31.5 minutes and 131 CPU minutes
-(7,667 s user, 165 s system), and ended SIGNOFF PASS for meisa_band and for meisa_core with
-every planted fault of that run caught. That is over CI's aim of 30 minutes. The run before it,
-of the same benches and rows, took 27.4 minutes and 108 CPU minutes (6,302 s user, 158 s
-system), so the CPU time of a whole run varies by about a fifth on this machine. The last run
-holds the rows of the tracking mode, which the run before them (16.4 minutes, 70 CPU minutes)
-did not. records/trim_codes.csv holds the trims of that run.
+The last clean-clone run (8 cores, bare PATH, empty HOME) took 27.8 minutes and 109 CPU minutes
+(6,364 s user, 175 s system). meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN,
+because one item failed: peak_gain_sigma, listed in signoff/pending with the three attempts
+of its out_of_reach records. That run listed the attempts in the row as text, where signoff
+wants files, so the row's item read as an error; the records now are files. Every planted fault
+was caught. The run before the output-stage, peak-gain and mode rows took 31.5 minutes and
+131 CPU minutes. The trim's search now starts at string 5, which saves one probe on most trims
+(4.8 probes on average over the 40 samples against 6.0), and pays for the new rows.
+records/trim_codes.csv holds the trims of the last run.
 
 ## Production trim
 

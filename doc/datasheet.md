@@ -41,23 +41,30 @@ by the same factor, so Q and the peak gain are set by device ratios.
 
 C1 dV1/dt = gin Vin - gf1 V1 - gf2 V2 and C2 dV2/dt = g2 V1, so w0^2 = g2 gf2/(C1 C2),
 w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1, g2 = gf2 =
-3.27 uA/V and gin = gf1 = 0.327 uA/V.
+3.27 uA/V and gf1 = 0.327 uA/V. gin runs at 0.94 of gf1's current, which gives it about 0.975 of
+gf1's Gm and centres the peak gain after trim (Output resistance and peak gain).
 
 ## Modes
 
 | mode | iref_sel | pd | buf_off | supply current, tt | at ff_hot | bench |
 |---|---|---|---|---|---|---|
-| normal | low | low | low | 43.6 uA | | supply |
-| buffer off | low | low | high | 35.1 uA | | supply_buf_off |
-| power-down | low | high | low | 0.00076 uA | 0.076 uA | supply_pd |
-| power-down, tracking reference selected | high | high | low | 0.0010 uA | 0.112 uA | supply_pd |
-| tracking reference | high | low | low | 2.9 uA above normal | | track_supply |
+| normal | low | low | low | 43.6 uA | 44.2 uA | supply |
+| buffer off | low | low | high | 35.1 uA | 35.5 uA | supply_buf_off |
+| power-down | low | high | low | 0.00055 uA | 0.030 uA | supply_pd |
+| power-down, tracking reference selected | high | high | low | 0.00079 uA | 0.067 uA | supply_pd |
+| tracking reference | high | low | low | 2.8 uA above normal | | track_supply |
 
-Every current is at string 4 and DAC 31, the highest DAC code, with the extracted core. The
-figures of the first four rows come from `signoff sim signoff/meisa_band.toml BENCH --corner
-CORNER --samples 0` runs at those corners, and the sign-off run gives the final ones. The
-tracking row is from the last sign-off run (Tracking mode). The supply row of that run,
-91.5 uA (README, Results), was taken with followers of 25 uA each.
+Every current is at string 4 and DAC 31, the highest DAC code, with the extracted core, from
+the last clean-clone sign-off run at tt. The ff_hot column is from `signoff sim` runs of the
+same benches at ff_hot (supply and supply_buf_off) and from that sign-off run (supply_pd).
+
+After pd falls, with the supply already up and the nodes where power-down left them, the
+output CM is within 0.7 to 7.3 mV of vcm 200 us later at every corner (wakeup bench, string 4,
+DAC 16), and within 1.8 to 7.5 mV with iref_sel high (track_wakeup bench, tt, ss_cold,
+ff_hot). In power-down V1 sits at 0.79 V at tt, 0.43 V at ss_hot and at the rail at ff_hot.
+The codes hold through power-down, and the trimmed f0 after wake-up differs from the one
+before by -0.0015% at tt (wakeup_tone bench, the phase of a 20 mV tone over four periods
+before pd rises and after it falls).
 
 pd high turns every current of the macro off. It gates only track_ref, bias and idac, which
 feed every other block. No switch touches V1 or V2, because a leaking switch would set the
@@ -107,12 +114,12 @@ Each corner after its own trim:
 
 | corner | codes (string, DAC) | probes | f0 error | peak gain | gain at 52 kHz | THD | CM margin | CM error | model f0 error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | (5, 12) | 6 | -0.29% | -0.05 dB | -0.36 dB | -64.4 dBc | 61.0 deg | 2.0 mV | -0.006% |
-| ss_cold | (4, 29) | 6 | -0.11% | -0.37 dB | -0.47 dB | -71.2 dBc | 64.7 deg | 3.3 mV | -0.012% |
-| ss_hot | (7, 6) | 8 | -0.22% | +0.09 dB | -0.53 dB | -59.9 dBc | 63.9 deg | 1.5 mV | -0.002% |
-| ff_cold | (1, 29) | 7 | +0.12% | -0.40 dB | -0.41 dB | -79.5 dBc | 58.7 deg | 2.4 mV | -0.004% |
-| ff_hot | (4, 30) | 6 | +0.08% | -0.26 dB | -0.28 dB | -71.1 dBc | 58.8 deg | 5.7 mV | -0.035% |
-| ss_hot_cap_low | (5, 22) | 7 | -0.03% | -0.24 dB | -0.30 dB | -69.7 dBc | 61.8 deg | 1.5 mV | -0.007% |
+| tt | (5, 12) | 5 | -0.27% | +0.14 dB | -0.23 dB | -62.5 dBc | 61.3 deg | 3.9 mV | -0.010% |
+| ss_cold | (4, 30) | 4 | -0.09% | -0.19 dB | -0.32 dB | -65.9 dBc | 65.8 deg | 0.7 mV | -0.015% |
+| ss_hot | (7, 6) | 7 | -0.24% | +0.27 dB | -0.43 dB | -59.3 dBc | 63.9 deg | 3.1 mV | -0.005% |
+| ff_cold | (2, 14) | 7 | -0.04% | +0.03 dB | -0.18 dB | -64.2 dBc | 59.4 deg | 4.7 mV | -0.015% |
+| ff_hot | (4, 27) | 5 | +0.27% | +0.14 dB | +0.12 dB | -65.3 dBc | 57.9 deg | 7.3 mV | -0.046% |
+| ss_hot_cap_low | (5, 22) | 5 | +0.03% | +0.06 dB | -0.00 dB | -66.1 dBc | 61.4 deg | 3.1 mV | -0.018% |
 
 The benches are trim, tone, cmloop, powerup and model in that order of columns. The peak gain
 is read from the trim's AC sweep at the kept codes, and the gain at 52 kHz and the THD from the
@@ -127,21 +134,17 @@ The extraction adds about 5% across C1 and C2, so the trim moves to higher codes
 schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 
 Over 40 mismatch samples at ss_cold (trim bench), every sample trimmed to within 3% in f0 and
-1 dB in peak gain (40 of 40 against at least 38), on strings 4 and 5 with DAC codes 11 to 30:
+1 dB in peak gain (40 of 40 against at least 38), on strings 4 and 5 with DAC codes 10 to 31:
 
 | figure | min | mean | max | sigma |
 |---|---|---|---|---|
-| centre frequency error | -0.37% | -0.04% | +0.40% | 0.20% |
-| peak gain | -0.88 dB | -0.31 dB | +0.60 dB | 0.28 dB |
-| probes | 5 | 6.0 | 7 | |
+| centre frequency error | -0.37% | +0.04% | +0.37% | 0.19% |
+| peak gain | -0.49 dB | -0.15 dB | +0.23 dB | 0.16 dB |
+| probes | 4 | 4.8 | 5 | |
 
-These samples are other draws than in the sign-off before the tracking reference was added,
-because the reference's devices come first in the netlist and every device after them draws
-another mismatch. That run gave a peak gain of -0.81 to +0.11 dB with a sigma of 0.20 dB.
-Another draw of 20 samples with the same netlist (`signoff sim signoff/meisa_band.toml trim
---corner ss_cold --samples 20 --seed 2`) gave -0.55 to -0.03 dB with a sigma of 0.14 dB, so
-the wider spread belongs to this draw. Output resistance and peak gain gives the margin of the
-worst sample to the limit.
+Every device added to the netlist before another changes that device's mismatch draw, so these
+samples are other draws than in the sign-off runs before the modes were added. Output
+resistance and peak gain gives the margin of the worst sample to the limit.
 
 ![Trimmed response at every corner](response.png)
 
@@ -189,35 +192,35 @@ iref_sel high, the track_ref schematic and the extracted core:
 
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| f0_trimmed_tracking | within 1% | -0.29 to +0.11% | track_trim | all six |
-| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.32 to +0.32%, peak gain -0.57 to +0.55 dB) | track_trim, 20 samples | ss_cold |
-| degeneration_tracking | T 2.5 at least | 3.10 (ss_cold) to 6.89 | track_trim (ota bench at the trimmed codes) | all six |
-| drift_tracking | 3% at most | 0.78% (tt), 1.19% (ss), 0.85% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
-| drift_tracking_stretch | 1.5% at most | 1.19% worst | track_drift | as above |
-| function_tracking_slow_cold | within 1 dB | -0.94 dB | track_tone | ss_cold |
-| thd_tracking_slow_cold | -35 dBc at most | -58.7 dBc | track_tone | ss_cold |
-| startup_tracking | 50 mV at most | 7.7 mV worst (ff_hot) | track_powerup | all six |
+| f0_trimmed_tracking | within 1% | -0.12 to +0.15% | track_trim | all six |
+| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.31 to +0.38%, peak gain -0.38 to +0.40 dB) | track_trim, 20 samples | ss_cold |
+| degeneration_tracking | T 2.5 at least | 3.02 (ss_cold) to 6.51 | track_trim (ota bench at the trimmed codes) | all six |
+| drift_tracking | 3% at most | 0.75% (tt), 1.21% (ss), 0.94% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
+| drift_tracking_stretch | 1.5% at most | 1.21% worst | track_drift | as above |
+| function_tracking_slow_cold | within 1 dB | -0.82 dB | track_tone | ss_cold |
+| thd_tracking_slow_cold | -35 dBc at most | -57.4 dBc | track_tone | ss_cold |
+| startup_tracking | 50 mV at most | 7.4 mV worst (ff_hot) | track_powerup | all six |
 | reference_startup_tracking | 1% at most | 0.00% | track_powerup | all six |
 | reference_stability | 1 mV at most | 0 mV | track_ref (block, 50 ns steps) | all six |
-| noise_tracking | 400 uVrms at most | 247 uVrms (tt), 299 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
-| supply_added_tracking | 5 uA at most | 2.9 uA (91.5 to 94.4 uA at DAC 31) | track_supply | tt |
+| noise_tracking | 400 uVrms at most | 257 uVrms (tt), 313 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
+| supply_added_tracking | 5 uA at most | 2.8 uA (43.6 to 46.4 uA at DAC 31) | track_supply | tt |
 
 Each corner after its own trim in the tracking mode (track_trim and track_powerup benches,
 extracted core, T and IB/Gm from the ota bench at the trimmed codes):
 
 | corner | codes (string, DAC) | f0 error | peak gain | T | IB/Gm | CM error |
 |---|---|---|---|---|---|---|
-| tt | (5, 12) | -0.11% | -0.05 dB | 3.82 | 0.24 V | 2.0 mV |
-| ss_cold | (6, 24) | -0.16% | -0.20 dB | 3.10 | 0.17 V | 5.8 mV |
-| ss_hot | (6, 27) | -0.10% | -0.17 dB | 3.49 | 0.27 V | 1.8 mV |
-| ff_cold | (2, 24) | -0.29% | -0.33 dB | 6.32 | 0.29 V | 1.8 mV |
-| ff_hot | (2, 26) | -0.16% | -0.27 dB | 6.89 | 0.47 V | 7.7 mV |
-| ss_hot_cap_low | (5, 16) | +0.11% | -0.23 dB | 4.11 | 0.30 V | 1.8 mV |
+| tt | (5, 12) | -0.12% | +0.14 dB | 3.66 | 0.24 V | 3.9 mV |
+| ss_cold | (6, 24) | -0.11% | +0.04 dB | 3.02 | 0.17 V | 1.8 mV |
+| ss_hot | (6, 27) | +0.01% | +0.08 dB | 3.29 | 0.27 V | 3.2 mV |
+| ff_cold | (2, 24) | +0.15% | -0.01 dB | 6.00 | 0.28 V | 4.6 mV |
+| ff_hot | (2, 26) | +0.13% | -0.02 dB | 6.51 | 0.46 V | 7.4 mV |
+| ss_hot_cap_low | (5, 16) | -0.04% | +0.06 dB | 3.87 | 0.30 V | 3.2 mV |
 
-The function row at ss_cold holds by only 0.06 dB. After the trim at ss_cold the reference
-gives IB/Gm of 0.17 V, against 0.35 V with iref, and the 100 mV tone sits near the section's
+The function row at ss_cold holds by 0.18 dB. After the trim at ss_cold the reference gives
+IB/Gm of 0.17 V, against 0.35 V with iref, and the 100 mV tone sits near the section's
 compression (Tracking reference study). Of the 20 mismatch samples at ss_cold, 16 trimmed on
-string 6 and 4 on string 7, and their peak gain has a sigma of 0.29 dB (0.20 dB with iref).
+string 6 and 4 on string 7, and their peak gain has a sigma of 0.21 dB (0.16 dB with iref).
 
 ## Untrimmed spread
 
@@ -259,7 +262,7 @@ the first two strings probed, or 1.7 where that step is smaller because the phas
 its ends is a miss, and two misses in a row are followed by a halving. In simulation each probe
 is one operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives the phase
 at 52 kHz and, at the kept codes, the centre frequency and peak gain. In the last sign-off run
-a trim took 6 to 8 probes at the corners and 5 to 7 (6.0 on average) on the 40 mismatch samples
+a trim took 4 to 7 probes at the corners and 4 or 5 (4.8 on average) on the 40 mismatch samples
 (trim bench, extracted core). Design failures, Trim cost, gives the time of a probe.
 
 Every probe of a trim runs in one ngspice process. The probe bench is loaded once, and each
@@ -300,6 +303,9 @@ the string's gate drive, so both codes raise f0.
 
 Step sizes at every corner, from the model at all 256 codes (`make calibration`, calibration
 bench, model with figures from the ota bench at each code and the extracted core's wiring).
+This record and the reach bench below were run before ota_hi's output resistance and the
+buffer were reworked, and were not run again. The trims of the last sign-off run landed on
+the same string codes at every corner but ff_cold (string 2 against 1).
 Calibration gives the tables per string and the f0 of every code at tt.
 
 | corner | reach, f0 / 52 kHz | DAC LSB, % of f0 | mean LSB | fine span, DAC 0 to 31 | string steps | monotonic in both codes |
@@ -377,7 +383,9 @@ fixed codes explains the record.
 ## Linearity
 
 Gain and THD at 52 kHz against the input amplitude after trim (`make linearity`, linearity
-bench, extracted core):
+bench, extracted core). This record was run before ota_hi's output resistance, the buffer and
+the gin to gf1 ratio were reworked, and was not run again, so its gains at 100 mV differ from
+the tone bench's in Characteristics after trim by up to 0.15 dB:
 
 | input, peak differential | 20 mV | 100 mV | 150 mV | 200 mV | 300 mV | 500 mV | 1 V |
 |---|---|---|---|---|---|---|---|
@@ -409,11 +417,15 @@ The buffer drives the ADC's 2 pF per pin with two nfet_01v8_lvt source followers
 its body tied to its source in its own p-well, so that there is no body effect. Their sinks are
 eight units a side, mirrored from one unit in bias.
 
-| figure (buffer bench, schematic, 2 pF per pin) | every corner | limit |
-|---|---|---|
-| current per follower | about 4 uA | 5 uA at most |
-| gain at 52 kHz | 0.985 to 0.986 | 0.97 at least |
-| THD of the followers alone, 100 mV peak at 52 kHz | -103 to -111 dBc | -60 dBc at most |
+| figure (buffer bench, schematic, 2 pF per pin) | every corner | limit | row |
+|---|---|---|---|
+| current per follower | 3.91 to 4.09 uA | 5 uA at most | buffer_current |
+| gain at 52 kHz | 0.9848 to 0.9861 | 0.97 at least | buffer_gain |
+| THD of the followers alone, 100 mV peak at 52 kHz | -103.0 to -111.1 dBc | -60 dBc at most | buffer_thd |
+| output level below V1 | 0.42 (ff_hot) to 0.55 V (ss_cold) | | |
+
+At 4 uA gm/C of a follower into 2 pF stays above 5 MHz. The THD is read by ngspice's fourier over the last period of a
+transient at 100 mV peak.
 
 ## OTA figures
 
@@ -421,56 +433,64 @@ At the nominal codes, string 4 and DAC 14 (ota bench, schematic, `make blocks`):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ota_hi Gm | 3.11 uA/V | 3.52 uA/V | 2.59 uA/V | 3.87 uA/V | 2.85 uA/V |
-| ota_lo Gm | 309 nA/V | 342 nA/V | 257 nA/V | 381 nA/V | 289 nA/V |
-| hi to lo Gm ratio | 10.08 | 10.28 | 10.10 | 10.15 | 9.89 |
-| ota_hi T = IB R1/(2 Ut) | 4.6 | 5.2 | 4.7 | 4.7 | 4.2 |
-| ota_lo T | 4.7 | 5.3 | 4.7 | 4.8 | 4.1 |
-| ota_hi output resistance, differential | 0.41 GOhm | 0.41 GOhm | 0.35 GOhm | 0.33 GOhm | 0.31 GOhm |
-| ota_lo output resistance, differential | 4.39 GOhm | 2.74 GOhm | 2.80 GOhm | 3.84 GOhm | 5.52 GOhm |
-| ota_hi excess phase at 52 kHz | -0.04 deg | -0.03 deg | -0.04 deg | -0.04 deg | -0.05 deg |
-| ota_lo excess phase at 52 kHz | 0.61 deg | 0.58 deg | 0.86 deg | 0.40 deg | 0.58 deg |
+| ota_hi Gm | 3.15 uA/V | 3.55 uA/V | 2.62 uA/V | 3.93 uA/V | 2.93 uA/V |
+| ota_lo Gm (gin's branch) | 303 nA/V | 337 nA/V | 252 nA/V | 374 nA/V | 283 nA/V |
+| ota_lo Gm (gf1's branch) | 311 nA/V | 345 nA/V | 258 nA/V | 384 nA/V | 290 nA/V |
+| ota_hi T = IB R1/(2 Ut) | 4.6 | 5.1 | 4.7 | 4.6 | 4.1 |
+| ota_lo T (gin's branch) | 4.4 | 5.0 | 4.4 | 4.5 | 3.9 |
+| ota_hi output resistance, differential | 1.36 GOhm | 1.20 GOhm | 1.32 GOhm | 1.04 GOhm | 1.20 GOhm |
+| ota_lo output resistance, differential | 9.6 GOhm | 6.3 GOhm | 6.7 GOhm | 7.9 GOhm | 11.5 GOhm |
+| ota_hi excess phase at 52 kHz | -0.098 deg | -0.071 deg | -0.107 deg | -0.082 deg | -0.123 deg |
+| ota_lo excess phase at 52 kHz | +0.61 deg | +0.58 deg | +0.85 deg | +0.39 deg | +0.57 deg |
+| ota_hi folding sources, Vsd above Vdsat | 0.22 V | 0.26 V | 0.26 V | 0.18 V | 0.18 V |
+| ota_hi PMOS cascodes, margin with the output 50 mV up | 0.41 V | 0.24 V | 0.17 V | 0.65 V | 0.59 V |
+| ota_hi NMOS cascodes, margin with the output 50 mV down | 0.44 V | 0.43 V | 0.38 V | 0.50 V | 0.45 V |
+| ota_hi branch sinks, Vds above Vdsat | 0.18 V | 0.23 V | 0.20 V | 0.17 V | 0.14 V |
+| ota_hi source sinks, Vds above Vdsat | 0.21 V | 0.18 V | 0.19 V | 0.22 V | 0.24 V |
+| string overdrive vg - vs - Vt | 0.23 V | 0.20 V | 0.30 V | 0.17 V | 0.25 V |
 
 A positive excess phase is a lead of the output current. ota_lo leads because the source
 capacitance of its pair bypasses its 2 MOhm string, and the lead exceeds the 0.5 deg that the
 architecture budgets at every corner but ff_cold (signoff/pending, ota_lo_phase). It biases the
-trim probe by about 0.07% of f0.
+trim probe by about 0.07% of f0. ota_hi lags, mostly from its fold node (Output resistance and
+peak gain).
 
-In the same runs the string's overdrive vg - vs - Vt is 0.23 V at tt and 0.17 to 0.30 V over
-the five corners, and ota_hi's folding sources hold 0.16 V of Vsd above Vdsat at tt and 0.11 to
-0.20 V over the five corners.
+The margins are those of the output branch with each output 50 mV toward the cascode, so at
+1.62 V and -40 C (ss_cold) ota_hi keeps 0.24 V on its PMOS cascodes and 0.43 V on its NMOS
+cascodes, and 0.18 V or more on every current source. The architecture budgets 0.15 V.
 
 At the trimmed codes of each corner, with the figures that the model was given (model bench,
 ota_hi schematic in the ota bench, extracted core in the section):
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | ss_hot_cap_low |
 |---|---|---|---|---|---|---|
-| codes (string, DAC) | (5, 12) | (4, 29) | (7, 6) | (1, 29) | (4, 30) | (5, 22) |
-| ota_hi Gm | 3.49 uA/V | 3.86 uA/V | 3.90 uA/V | 3.11 uA/V | 3.12 uA/V | 3.11 uA/V |
-| ota_lo Gm | 347 nA/V | 376 nA/V | 388 nA/V | 308 nA/V | 320 nA/V | 308 nA/V |
-| ota_hi T | 3.8 | 5.6 | 2.3 | 7.6 | 4.7 | 4.1 |
-| ota_lo T | 3.9 | 5.7 | 2.3 | 7.6 | 4.5 | 4.1 |
-| ota_hi output resistance | 0.42 GOhm | 0.33 GOhm | 0.36 GOhm | 0.25 GOhm | 0.21 GOhm | 0.29 GOhm |
-| ota_lo output resistance | 4.34 GOhm | 2.51 GOhm | 2.62 GOhm | 3.63 GOhm | 4.90 GOhm | 2.62 GOhm |
-| ota_hi excess phase | -0.05 deg | -0.02 deg | -0.07 deg | -0.03 deg | -0.04 deg | -0.04 deg |
-| ota_lo excess phase | 0.27 deg | 0.56 deg | -0.17 deg | 0.78 deg | 0.56 deg | 0.41 deg |
-| ota_hi Gm against input CM | -0.28%/mV | -0.30%/mV | -0.21%/mV | -0.36%/mV | -0.25%/mV | -0.23%/mV |
-| ota_lo Gm against input CM | -0.29%/mV | -0.31%/mV | -0.21%/mV | -0.37%/mV | -0.26%/mV | -0.23%/mV |
-| ota_hi output CM level from vcm | -0.6 mV | -3.8 mV | -0.5 mV | -1.8 mV | -1.3 mV | -1.5 mV |
-| ota_lo output CM level from vcm | +24.3 mV | +7.0 mV | +23.5 mV | +23.5 mV | +40.6 mV | +21.7 mV |
-| ota_hi CM conductance, each output | 6.00 uS | 7.94 uS | 4.99 uS | 7.92 uS | 6.09 uS | 5.87 uS |
-| ota_lo CM conductance, each output | 0.39 uS | 0.53 uS | 0.31 uS | 0.56 uS | 0.41 uS | 0.36 uS |
-| ota_hi input capacitance | 37 fF | 36 fF | 41 fF | 33 fF | 34 fF | 35 fF |
-| ota_lo input capacitance | 23 fF | 22 fF | 25 fF | 20 fF | 21 fF | 21 fF |
-| ota_hi output capacitance | 215 fF | 244 fF | 244 fF | 189 fF | 189 fF | 190 fF |
-| ota_lo output capacitance | 8.2 fF | 8.8 fF | 8.6 fF | 8.0 fF | 7.8 fF | 8.6 fF |
-| buffer gain | 0.9817 | 0.9803 | 0.9806 | 0.9821 | 0.9824 | 0.9806 |
-| buffer input capacitance | 3.0 fF | 2.9 fF | 2.9 fF | 3.0 fF | 3.0 fF | 2.9 fF |
+| codes (string, DAC) | (5, 12) | (4, 30) | (7, 6) | (2, 14) | (4, 27) | (5, 22) |
+| ota_hi Gm | 3.54 uA/V | 3.92 uA/V | 3.94 uA/V | 3.18 uA/V | 3.18 uA/V | 3.15 uA/V |
+| ota_lo Gm, gin | 341 nA/V | 373 nA/V | 379 nA/V | 302 nA/V | 308 nA/V | 303 nA/V |
+| ota_lo Gm, gf1 | 349 nA/V | 381 nA/V | 391 nA/V | 310 nA/V | 316 nA/V | 310 nA/V |
+| ota_hi T | 3.8 | 5.6 | 2.3 | 6.1 | 4.4 | 4.1 |
+| ota_lo T, gin | 3.7 | 5.4 | 2.2 | 6.0 | 4.2 | 3.9 |
+| ota_hi output resistance | 1.35 GOhm | 1.05 GOhm | 1.23 GOhm | 1.09 GOhm | 0.94 GOhm | 1.16 GOhm |
+| ota_lo output resistance | 9.2 GOhm | 5.8 GOhm | 5.4 GOhm | 8.6 GOhm | 10.3 GOhm | 6.0 GOhm |
+| ota_hi excess phase | -0.107 deg | -0.061 deg | -0.141 deg | -0.080 deg | -0.112 deg | -0.111 deg |
+| ota_lo excess phase | +0.26 deg | +0.57 deg | -0.19 deg | +0.58 deg | +0.55 deg | +0.40 deg |
+| ota_hi Gm against input CM | -0.28%/mV | -0.30%/mV | -0.21%/mV | -0.38%/mV | -0.26%/mV | -0.23%/mV |
+| ota_lo Gm against input CM | -0.29%/mV | -0.31%/mV | -0.21%/mV | -0.40%/mV | -0.26%/mV | -0.23%/mV |
+| ota_hi output CM level from vcm | +2.3 mV | -0.9 mV | +2.1 mV | +2.6 mV | +4.3 mV | +1.6 mV |
+| ota_lo output CM level from vcm | +17.9 mV | +8.6 mV | +15.0 mV | +20.8 mV | +25.8 mV | +14.0 mV |
+| ota_hi CM conductance, each output | 5.89 uS | 7.85 uS | 5.00 uS | 6.83 uS | 6.12 uS | 5.84 uS |
+| ota_lo CM conductance, each output | 0.37 uS | 0.51 uS | 0.29 uS | 0.46 uS | 0.37 uS | 0.34 uS |
+| ota_hi input capacitance | 37 fF | 36 fF | 41 fF | 34 fF | 34 fF | 35 fF |
+| ota_lo input capacitance | 23 fF | 22 fF | 25 fF | 21 fF | 21 fF | 22 fF |
+| ota_hi output capacitance | 351 fF | 394 fF | 391 fF | 316 fF | 313 fF | 315 fF |
+| ota_lo output capacitance | 8.2 fF | 8.8 fF | 8.6 fF | 8.0 fF | 7.8 fF | 8.7 fF |
+| buffer gain | 0.9856 | 0.9851 | 0.9848 | 0.9861 | 0.9856 | 0.9848 |
+| buffer input capacitance | 2.8 fF | 2.8 fF | 2.7 fF | 2.9 fF | 2.9 fF | 2.7 fF |
 
-T stays at 2.3 or more after trim at every corner. The output capacitance of ota_hi is mostly
-its two 0.2 pF CM compensation capacitors. ota_lo's low-gain CMFB leaves its outputs 7 to
-41 mV above vcm, but on V1 it is outweighed by gf2, whose CM conductance is ten times larger,
-so V1 sits within a few mV of vcm.
+T stays at 2.2 or more after trim at every corner. The output capacitance of ota_hi is mostly
+its two 0.29 pF CM compensation capacitors. ota_lo's low-gain CMFB leaves its outputs 9 to
+26 mV above vcm, but on V1 it is outweighed by gf2, whose CM conductance is fifteen times
+larger, so V1 sits within a few mV of vcm.
 
 ## Model
 
@@ -484,14 +504,15 @@ common mode, so V1 and V2 settle a few mV off vcm as they do on transistors.
 
 | parameter | meaning | taken from (ota bench at the codes) |
 |---|---|---|
-| gm | output current per volt of input difference, each side | gm_hi_uav, gm_lo_nav |
+| gm | output current per volt of input difference, each side | gm_hi_uav, gm_lo_nav (gin), gm_gf1_nav (gf1) |
 | tlead, tlag | zero or pole of Gm, tan(excess phase)/w at 52 kHz | excess_phase_hi_deg, excess_phase_lo_deg |
 | kcm | relative change of Gm per volt of input common mode | gm_cm_hi_pct_mv, gm_cm_lo_pct_mv |
 | rout | differential output resistance | rout_diff_hi_gohm, rout_diff_lo_gohm |
 | cout, cin | capacitance of each output and each input to ground, at 52 kHz | cout_*_ff, cin_*_ff |
 | gcm, voff | CM conductance of each output, and the level where the CMFB sinks no current | gcm_*_uas, cm_offset_*_mv |
 
-The model section (model/meisa_band.spice) is the FLF section with four model OTAs, C1 and C2
+The model section (model/meisa_band.spice) is the FLF section with four model OTAs (gf1 with
+its own Gm from its DAC branch, the others as their OTA), C1 and C2
 as the same cap_mim_m3_1 units as meisa_core, the wiring capacitance of V1 and V2 read from the
 extracted core, the estimated routes of V1 outside the core, and the buffer as its gain and
 input capacitance from the buffer bench.
@@ -504,52 +525,90 @@ same codes. It prints every figure that the model was given.
 ## Model agreement
 
 The model section of the model bench (model, extracted core) holds the extracted core's
-wiring, 121 and 103 fF from v1p and v1n to other nets, 121 and 115 fF from v2p and v2n, and
-504 and 509 fF across C1 and C2.
+wiring, 139 and 130 fF from v1p and v1n to other nets, 145 and 137 fF from v2p and v2n, and
+494 and 502 fF across C1 and C2.
 
 | corner | codes | transistor f0 | model f0 | model f0 error | transistor peak gain | model peak gain |
 |---|---|---|---|---|---|---|
-| tt | (5, 12) | 51850 Hz | 51846 Hz | -0.006% | -0.05 dB | -0.09 dB |
-| ss_cold | (4, 29) | 51943 Hz | 51937 Hz | -0.012% | -0.37 dB | -0.32 dB |
-| ss_hot | (7, 6) | 51887 Hz | 51886 Hz | -0.002% | +0.09 dB | -0.07 dB |
-| ff_cold | (1, 29) | 52062 Hz | 52059 Hz | -0.004% | -0.40 dB | -0.27 dB |
-| ff_hot | (4, 30) | 52040 Hz | 52022 Hz | -0.035% | -0.26 dB | -0.22 dB |
-| ss_hot_cap_low | (5, 22) | 51987 Hz | 51983 Hz | -0.007% | -0.24 dB | -0.23 dB |
+| tt | (5, 12) | 51859 Hz | 51854 Hz | -0.010% | +0.14 dB | +0.05 dB |
+| ss_cold | (4, 30) | 51955 Hz | 51947 Hz | -0.015% | -0.19 dB | -0.18 dB |
+| ss_hot | (7, 6) | 51876 Hz | 51873 Hz | -0.005% | +0.27 dB | +0.07 dB |
+| ff_cold | (2, 14) | 51981 Hz | 51974 Hz | -0.015% | +0.03 dB | +0.04 dB |
+| ff_hot | (4, 27) | 52143 Hz | 52119 Hz | -0.046% | +0.14 dB | +0.11 dB |
+| ss_hot_cap_low | (5, 22) | 52015 Hz | 52006 Hz | -0.018% | +0.06 dB | +0.01 dB |
 
 The row model_agreement asks for 1%. The peak gain is not a row of the model and agrees
-within 0.17 dB. Before the model carried Gm against input common mode and the CMFB levels, its
+within 0.20 dB, the model being low at ss_hot, where the extracted core's excess phase exceeds
+the schematic's that the model is given (Output resistance and peak gain). Before the model carried Gm against input common mode and the CMFB levels, its
 f0 was 0.95% low at ss_cold (Design failures, Model f0 off at ss, -40 C).
 
 ## Output resistance and peak gain
 
-The differential output resistance of ota_hi is 0.31 to 0.41 GOhm and that of ota_lo 2.7 to
-5.5 GOhm over the five corners (ota bench, schematic, string 4, DAC 14). Across C1 the
-outputs of gf2, gin and gf1 add a conductance of 1/R(ota_hi) + 2/R(ota_lo), and across C2 the
-output of g2 adds 1/R(ota_hi). With C1 = C2 both add to the damping term gf1, so w0/Q rises
-and the peak gain falls by the same fraction.
+The peak gain is gin/gf1 for ideal OTAs. On transistors it has five more parts, listed per
+corner below from the model bench of the last clean-clone sign-off run (doc/peak_gain_budget.py
+computes them from its logs):
 
-| corner | added to gf1 | Q | peak gain |
+- The ratio gin/gf1. gin runs at 0.94 of gf1's current, so its Gm is about 0.975 of gf1's.
+- The output resistances. Across C1 the outputs of gf2, gin and gf1 add 1/R(ota_hi) +
+  2/R(ota_lo), and across C2 the output of g2 adds 1/R(ota_hi). With C1 = C2 both add to the
+  damping term gf1.
+- The input common mode of gf1. gin's inputs sit at vcm, gf1's at V1, whose CM is the weighted
+  CM level of the OTAs on it, and ota_lo's Gm falls by about 0.3% per mV of input CM.
+- The excess phase of g2 and gf2. A lag of phi in each lowers the loop's damping by Q phi, so
+  the peak gain rises by about 0.3 dB for 0.1 deg in each OTA. This is the term that follows
+  the codes. After trim the fold node's lag goes as 1/(T + n), largest at ss_hot on string 7
+  and smallest at ff_cold and ss_cold (Design failures, Peak gain following the string code).
+  The column uses the schematic ota_hi of the ota bench.
+- The buffer's gain.
+- The rest, mostly the extracted core's extra excess phase over the schematic's.
+
+| corner | codes | gin/gf1 | output resistance | input CM of gf1 | excess phase (schematic) | buffer | rest (extracted core) | peak gain |
+|---|---|---|---|---|---|---|---|---|
+| tt | (5, 12) | -0.22 dB | -0.04 dB | +0.10 dB (+4.0 mV) | +0.33 dB | -0.13 dB | +0.10 dB | +0.14 dB |
+| ss_cold | (4, 30) | -0.20 dB | -0.05 dB | +0.01 dB (+0.2 mV) | +0.19 dB | -0.13 dB | +0.00 dB | -0.19 dB |
+| ss_hot | (7, 6) | -0.26 dB | -0.04 dB | +0.06 dB (+3.4 mV) | +0.44 dB | -0.13 dB | +0.20 dB | +0.27 dB |
+| ff_cold | (2, 14) | -0.20 dB | -0.06 dB | +0.17 dB (+4.8 mV) | +0.25 dB | -0.12 dB | -0.00 dB | +0.03 dB |
+| ff_hot | (4, 27) | -0.20 dB | -0.06 dB | +0.15 dB (+6.6 mV) | +0.35 dB | -0.13 dB | +0.03 dB | +0.14 dB |
+| ss_hot_cap_low | (5, 22) | -0.20 dB | -0.06 dB | +0.06 dB (+2.9 mV) | +0.34 dB | -0.13 dB | +0.05 dB | +0.06 dB |
+
+The output resistance of ota_hi at the trimmed codes is 0.94 (ff_hot) to 1.35 GOhm (tt), and
+0.8 GOhm is the row rout_ota_hi. It comes from W=6 L=12 folding sources, which keep 0.18 V or
+more of Vsd above Vdsat at ff, 85 C, and W=16 L=2 PMOS and W=4 L=2 NMOS cascodes (OTA
+figures). The fold and source nodes of g2 and gf2 lie together at the left of their rows in
+meisa_core, which cut their wiring from 70 to 43 fF and from 42 to 30 fF and with it the part
+of the excess phase that follows the codes.
+
+| figure (trim bench, extracted core) | result | limit | row |
 |---|---|---|---|
-| tt | 1.6% | -1.6% | -0.14 dB |
-| ss_cold | 1.7% | -1.7% | -0.15 dB |
-| ss_hot | 2.0% | -2.0% | -0.17 dB |
-| ff_cold | 2.0% | -2.0% | -0.18 dB |
-| ff_hot | 2.1% | -2.0% | -0.18 dB |
+| peak gain after trim, six corners | -0.19 (ss_cold) to +0.27 dB (ss_hot) | within 0.3 dB | peak_gain_trimmed |
+| peak gain of the 40 samples at ss_cold | -0.49 to +0.23 dB, mean -0.15 dB | within 0.5 dB | peak_gain_samples |
+| sigma of the 40 samples | 0.160 dB | 0.12 dB at most | peak_gain_sigma, pending |
+| worst sample to the 1 dB limit of mismatch_yield | 0.51 dB | | |
 
-The loss does not move the phase at f0, so the trim is not biased by it. The buffer of that
-run, with followers of 25 uA each, added -0.15 to -0.17 dB (buffer bench, schematic, 2 pF per
-pin). At ss_cold the two together give -0.32 dB. The 40 mismatch samples at ss_cold have a mean
-peak gain of -0.32 dB with the extracted core (trim bench) and -0.31 dB on the schematic, so
-the mean is accounted for. The spread, a sigma of 0.20 dB extracted and 0.21 dB schematic,
-comes from the gin to gf1 ratio.
+The sigma misses its budget after three recorded attempts (records/peak_gain_sigma/). A
+sensitivity run over 12 samples at ss_cold, string 4 and DAC 30, takes the mismatch out of one
+group of devices at a time (doc/sensitivity.py, schematic, this design):
 
-Margin of the peak gain to the 1 dB limit of the mismatch yield at ss_cold:
+| mismatch taken out of | sigma | change, rms over the samples |
+|---|---|---|
+| none | 0.217 dB | 0.000 dB |
+| ota_lo and idac | 0.119 dB | 0.145 dB |
+| ota_lo sinks and bias, idac lo branches | 0.168 dB | 0.082 dB |
+| ota_lo string | 0.206 dB | 0.074 dB |
+| ota_lo pair | 0.200 dB | 0.059 dB |
+| ota_lo folding sources and cascodes | 0.213 dB | 0.017 dB |
+| ota_lo CMFB | 0.209 dB | 0.013 dB |
+| ota_hi | 0.151 dB | 0.119 dB |
+| ota_hi CMFB | 0.170 dB | 0.085 dB |
+| ota_hi folding sources and cascodes | 0.203 dB | 0.043 dB |
 
-| run | worst of the samples | margin | limit below the mean |
-|---|---|---|---|
-| trim bench, extracted core, 40 samples, before the tracking reference | -0.81 dB | 0.19 dB | 3.4 sigma |
-| trim bench, extracted core, 40 samples, with track_ref in the netlist (other draws) | -0.88 dB | 0.12 dB | 2.5 sigma |
-| trim bench, schematic, two draws of 40 samples | -0.85 dB | 0.15 dB | 3.3 sigma |
+The spread is shared by ota_lo's sinks and DAC branches, its string and pair, and ota_hi's CMFB.
+In ota_hi a mismatch of the CM sense pairs turns the differential output into a CM correction,
+and a mismatch of the CM tops returns part of it as a differential output conductance of
+either sign. Larger CM devices in ota_hi lowered the sigma but cost the CM loop its phase
+margin (attempts 2 and 3). Before ota_lo's units were lengthened its mirrors sat in weak
+inversion, and the same run on that design gave a sigma of 0.258 dB, with 0.104 dB from its
+sinks and DAC branches alone.
 
 ## Supply by block
 
@@ -562,7 +621,7 @@ supply_blocks bench, tt, extracted core). The sum equals the normal mode's 43.6 
 | idac | 14.9 uA |
 | meisa_core (g2, gf2) | 13.8 uA |
 | bias | 5.6 uA |
-| gin and gf1 | 1.3 uA |
+| gin and gf1 | 1.2 uA |
 | total | 43.6 uA |
 
 ## Layout
@@ -571,23 +630,25 @@ meisa_core is drawn by one Magic script, layout/meisa_core.tcl, from the kit's d
 generators. `make layout` writes build/gds/meisa_core.gds and `make layout-png` the picture.
 The two OTAs sit side by side, each in its own p+ guard ring, with the NMOS mirror array at the
 bottom, the input quad (A B B A with end dummies) and the interleaved string above it, and the
-PMOS array in the n-well at the top. C1 and C2 are rows of eight 24.84 um MIM units below the
+PMOS array in the n-well at the top. The devices on the fold and source nodes sit together at
+the left of their rows, because those nodes' capacitance sets the OTA's excess phase (Output
+resistance and peak gain). C1 and C2 are rows of eight 24.84 um MIM units below the
 OTAs, each net holding four top and four bottom plates.
 
 ![meisa_core layout](meisa_core_layout.png)
 
 | figure (signoff extract, capacitance only) | value |
 |---|---|
-| area | 37,100 um2 (218.7 x 170 um) |
-| wiring capacitance | 3.20 pF in all |
-| v1p, v1n to vss | 79.9, 79.0 fF |
-| v2p, v2n to vss | 82.6, 82.0 fF |
-| extra capacitance across C1, C2 | 504, 509 fF (about 5% of each, trimmed out) |
+| area | 48,000 um2 (279.8 x 171.5 um) |
+| wiring capacitance | 4.16 pF in all |
+| v1p, v1n to vss | 92.6, 83.6 fF |
+| v2p, v2n to vss | 93.9, 96.2 fF |
+| extra capacitance across C1, C2 | 494, 502 fF (about 5% of each, trimmed out) |
 
 signoff/meisa_core.toml signs the core off as a drawn block. In the last clean-clone run of
 .ci/run it ended SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and in Magic, an
 LVS match of 182 devices and 15 ports, and the row f0_trimmed_extracted met at tt and the four
-extremes (-0.29 to +0.12%, the section with the extracted core and its other blocks as
+extremes (-0.27 to +0.27%, the section with the extracted core and its other blocks as
 schematics).
 
 ## Planted faults
@@ -603,11 +664,11 @@ its row fail.
 | reference_startup_missing | meisa_band | the kick device of track_ref is left out, so nothing lifts its loop out of the zero-current state | startup_tracking |
 | pd_switch_on_pgate | meisa_band | the pd pull-down in bias is drawn on the PMOS master's gate instead of on iref, so the PMOS mirrors of bias run in power-down | supply_pd |
 
-The first four were caught in the last clean-clone run. With cmfb_sign the startup row failed
-at all six corners, with V1 or V2 858 to 1042 mV off vcm (powerup bench, extracted core). With
+All five were caught in the last clean-clone run. With cmfb_sign the startup row failed at all
+six corners, with V1 or V2 852 to 1054 mV off vcm (powerup bench, extracted core). With
 mim_unit_missing LVS failed on xc1b1, of 2468 um2 in the schematic against 1851 um2 drawn. With
 dac_bits_crossed the trim completes at every corner, but the model is given the ota bench's
-figures at the codes that the trim reports, so model_agreement failed at tt (-5.6%, DAC 8
-reported) and at ss_hot_cap_low (-5.0%, DAC 14 reported). With reference_startup_missing the
-startup_tracking row failed at ss_hot on a patched copy, with V2 697 mV off vcm and the
-reference at 20 pA (track_powerup bench, extracted core).
+figures at the codes that the trim reports, so model_agreement failed at two corners, worst at
+tt (-5.8%). With reference_startup_missing the startup_tracking row failed at all six corners,
+206 to 804 mV off vcm. With pd_switch_on_pgate the supply current in power-down was 11.6 uA at
+tt against 0.1 uA (supply_pd bench, extracted core).
