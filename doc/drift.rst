@@ -14,6 +14,13 @@ figure is untrimmed. f0 and the peak gain are read from the whole-decade magnitu
 (15 to 150 kHz, 400 points a decade) and not from the trim probe, because the probe's sweep
 of 47.6 to 56 kHz does not bracket an f0 that has moved by more than 7%.
 
+The tables below were run before ota_hi's output resistance, the buffer and the gin to gf1
+ratio were reworked. `make drift` was run again on the reworked design, and gave the same
+codes and changes within 0.5% of f0 (+18.84% at -40 C and -11.72% at 85 C with the iref pin,
+-0.58% and -0.75% with the tracking reference); the datasheet (Drift at fixed codes) holds
+that run. The track_drift bench of the last sign-off run gave 0.75% (tt), 1.21% (ss) and
+0.94% (ff).
+
 Results
 -------
 

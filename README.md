@@ -169,3 +169,5 @@ failures included, are kept in doc/:
 | doc/tracking_study.rst | the reference level against T, IB/Gm and reach per corner, worked out before the circuit |
 | doc/trim_range.rst, doc/calibration.rst, doc/untrimmed.rst, doc/linearity.rst, doc/drift.rst, doc/cascade.rst, doc/crossings.rst | the records outside CI |
 | records/trim_codes.csv | the codes, probes and phases of every trim of the last sign-off run |
+| records/peak_gain_sigma/ | the three attempts on the sigma of the peak gain, with their runs |
+| doc/peak_gain_budget.py, doc/sensitivity.py | the parts of the peak gain per corner from a sign-off run's model bench, and the spread of the peak gain with one group of devices' mismatch taken out |

@@ -229,17 +229,17 @@ extracted core). Untrimmed spread gives the record.
 
 | corner | f0 / 52 kHz | peak gain |
 |---|---|---|
-| tt | 0.888 | -0.18 dB |
-| ss_cold | 0.909 | -0.32 dB |
-| ss_hot | 0.663 | -0.34 dB |
-| ff_cold | 1.239 | -0.07 dB |
-| ff_hot | 0.909 | -0.10 dB |
-| ss_hot_cap_low | 0.832 | -0.34 dB |
+| tt | 0.888 | +0.02 dB |
+| ss_cold | 0.903 | -0.16 dB |
+| ss_hot | 0.663 | -0.11 dB |
+| ff_cold | 1.239 | +0.15 dB |
+| ff_hot | 0.920 | +0.18 dB |
+| ss_hot_cap_low | 0.831 | -0.05 dB |
 
 | 40 mismatch samples at ss_cold | min | mean | max | sigma |
 |---|---|---|---|---|
-| f0 / 52 kHz | 0.858 | 0.908 | 0.972 | 0.024 |
-| peak gain | -0.84 dB | -0.33 dB | +0.05 dB | 0.19 dB |
+| f0 / 52 kHz | 0.810 | 0.895 | 0.951 | 0.029 |
+| peak gain | -0.48 dB | -0.19 dB | +0.15 dB | 0.15 dB |
 
 The samples are the same 40 fixed seeds as the mismatch yield row.
 
@@ -352,18 +352,18 @@ is untrimmed and is the change of f0 from its value at 27 C and 1.8 V.
 
 | condition | iref pin | tracking reference |
 |---|---|---|
-| -40 C, 1.8 V | +19.34% | -0.57% |
-| 0 C, 1.8 V | +6.86% | -0.03% |
-| 60 C, 1.8 V | -7.21% | -0.33% |
-| 85 C, 1.8 V | -12.01% | -0.78% |
-| 27 C, 1.62 V | -0.48% | -0.73% |
-| 27 C, 1.98 V | +0.27% | +0.43% |
-| f0 at 27 C, 1.8 V | 51.85 kHz | 51.94 kHz |
+| -40 C, 1.8 V | +18.84% | -0.58% |
+| 0 C, 1.8 V | +6.68% | -0.02% |
+| 60 C, 1.8 V | -7.03% | -0.30% |
+| 85 C, 1.8 V | -11.72% | -0.75% |
+| 27 C, 1.62 V | -0.46% | -0.66% |
+| 27 C, 1.98 V | +0.26% | +0.42% |
+| f0 at 27 C, 1.8 V | 51.86 kHz | 51.94 kHz |
 
-The tracking reference holds f0 within 1.19% at the ss process and 0.85% at ff as well
-(track_drift bench at ss_cold and ff_cold, each trimmed at 27 C and 1.8 V on its own process,
-res and cap corner, drift_tracking row). Its worst point is 85 C at ss, -1.19%. The peak gain
-moves by 0.1 dB at most in either mode.
+The tracking reference holds f0 within 1.21% at the ss process and 0.94% at ff as well
+(track_drift bench at ss_cold and ff_cold in the last sign-off run, each trimmed at 27 C and
+1.8 V on its own process, res and cap corner, drift_tracking row). Its worst point is 85 C at
+ss, -1.21%. The peak gain moves by 0.05 dB at most in either mode.
 
 ![f0 against temperature at fixed codes in both modes](drift.png)
 
@@ -375,8 +375,8 @@ because R1 rises with temperature while the DAC current stays flat, and the sect
 re-trimmed after every change of about 2 K near -40 C and 3 K near 85 C. With iref_sel high the
 steepest slope is 0.02% per kelvin (ss, above 27 C), so a re-trim is needed after a change of
 about 30 K, and a trim at 27 C holds from -40 to 60 C at all three processes. Over 40 mismatch
-samples at tt the largest change is 0.68 to 2.63% (mean 1.40%, `make drift-samples`), widest
-at -40 C, so in the field the section should be re-trimmed after a change of about 15 K. The
+samples at tt the largest change was 0.68 to 2.63% (mean 1.40%, `make drift-samples`, run
+before the output-stage rework and not run again), widest at -40 C, so in the field the section should be re-trimmed after a change of about 15 K. The
 supply is not part of this interval, because the modem trims at its own supply. Drift at
 fixed codes explains the record.
 
