@@ -247,9 +247,9 @@ the covering run is not built yet and the item stands in signoff/pending.
      - minor
      - One ngspice process per trim (M5), five sign-off runs at a time, every new row
        budgeted, and a trim search that starts at string 5 and saves a probe on most trims.
-       With the output-stage, peak-gain and mode rows a clean-clone run took 27.8 minutes and
-       109 CPU minutes, against 31.5 minutes and 131 CPU minutes before them (MEISA-BAND,
-       Sign-off).
+       With the output-stage, peak-gain and mode rows two clean-clone runs took 27.8 and
+       22.5 minutes (109 and 89 CPU minutes), against 31.5 minutes and 131 CPU minutes before
+       them (MEISA-BAND, Sign-off).
      - the CI time printed by .ci/run.
    * - L8
      - With a bare PATH, .ci/run stopped at once, because pip refuses to install into a
