@@ -413,3 +413,26 @@ other kind's measures.
 
 Fix: the NMOS cascodes use the pair's kind, and the layout script says that no two kinds may
 share a device and size.
+
+Layout rows past the n-tap and a riser on a port
+------------------------------------------------
+
+With the W=6 L=12 folding sources the two PMOS rows of ota_hi grew taller, and DRC found 56
+PMOS diffusions more than 15 um from an n-tap (LU.3). The wider OTAs also moved the capacitor
+rows, which are centred under the two OTAs, so that a riser of v2n landed on a port spine of
+gf2 and the layout script stopped.
+
+Fix: an n-tap stripe between the two PMOS rows, and the capacitor rows move in 0.5 um steps,
+left and right in turn, from the centre until no riser lands on a port stub. DRC and LVS of
+meisa_core pass.
+
+Sensitivity runs outside the project's ngspice settings
+-------------------------------------------------------
+
+The first sensitivity runs over mismatch samples were decks run by hand, without the
+.spiceinit that signoff and meisa.spice.run write (HSPICE-compatible parameter handling among
+them). Their samples drew other mismatch than the same seeds in signoff and gave twice the
+spread of the peak gain (0.217 against 0.105 dB over 12 samples at ss_cold, string 4, DAC 30).
+
+Fix: doc/sensitivity.py runs the project's sweep bench through meisa.spice.run, so its samples
+are signoff's, and the records of the peak gain's sigma were measured again with it.

@@ -1,5 +1,6 @@
 """Spread of the untrimmed peak gain over mismatch samples with the mismatch of one group of
-devices taken out, at ss_cold, string 4 and DAC 30.
+devices taken out, at ss_cold, string 4 and DAC 30, from the whole-decade sweep of the trim
+range records (benches/sweep.sp).
 
 The kit draws each device's Vt offset scaled by 1/sqrt(l w mult), and its models pass mult to
 nothing else, so mult=1e12 on a device line removes its mismatch and keeps every other draw.
@@ -10,13 +11,13 @@ example that of `signoff sim signoff/meisa_band.toml supply --corner ss_cold --s
 """
 import re
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CODES = "str2=1 str1=0 str0=0 dac4=1 dac3=1 dac2=1 dac1=1 dac0=0"
+from meisa import trim
+
+CODES = (4, 30)
 GROUPS = {  # name -> (cells, device-name pattern)
     "none": ((), None),
     "ota_lo and idac": (("ota_lo", "ota_lo_unit", "idac"), r"x"),
@@ -29,24 +30,6 @@ GROUPS = {  # name -> (cells, device-name pattern)
     "ota_hi CMFB": (("ota_hi",), r"xcm"),
     "ota_hi folding sources and cascodes": (("ota_hi",), r"x(top|pdio|pref|cas)"),
 }
-PROBE = """
-.include cells.spice
-.param {codes} iref_sel=0 pd=0 buf_off=0
-.include {root}/benches/section.sp
-vdd vdd 0 {{vdd}}
-vref ref_supply 0 {{vdd}}
-iiref ref_supply iref 1u
-vinp inp_drv 0 dc 0.9 ac 0.5
-vinn inn_drv 0 dc 0.9 ac -0.5
-.control
-set num_threads=1
-optran 0 0 0 200n 40u 0
-ac lin 101 47k 57k
-let peak = db(vecmax(mag((v(outp)-v(outn))/(v(inp)-v(inn)))))
-echo "peak_gain_db = $&peak"
-.endc
-.end
-"""
 
 
 def without_mismatch(cells, subckts, pattern):
@@ -63,17 +46,14 @@ def without_mismatch(cells, subckts, pattern):
 
 
 def peak(folder, header, cells, seed):
+    """Peak gain at the codes for one sample."""
     folder.mkdir(parents=True, exist_ok=True)
+    header = re.sub(r"MC_MM_SWITCH=0", "MC_MM_SWITCH=1", header)
+    (folder / "header.spice").write_text(re.sub(r"\.option seed=\d+", f".option seed={seed}",
+                                                header))
     (folder / "cells.spice").write_text(cells)
-    head = re.sub(r"MC_MM_SWITCH=0", "MC_MM_SWITCH=1", header)
-    head = re.sub(r"\.option seed=\d+", f".option seed={seed}", head)
-    (folder / "deck.sp").write_text(head + PROBE.format(codes=CODES, root=ROOT))
-    out = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                         text=True, env={"ROOT": str(ROOT), "PATH": "/usr/bin:/bin:/usr/local/bin"})
-    found = re.findall(r"^peak_gain_db = (\S+)", out.stdout, re.M)
-    if len(found) != 1:
-        raise RuntimeError(f"{folder}: no peak gain in the ngspice output")
-    return float(found[0])
+    return trim.measure_sweep(folder / "header.spice", folder / "cells.spice", folder,
+                              *CODES)["peak_gain_db"]
 
 
 def main(run, samples, workers):

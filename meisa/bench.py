@@ -29,9 +29,8 @@ def tone(folder, figures, codes, sweep):
 
 def toneprobe(folder, figures, codes, sweep):
     t, (vin, vout) = vectors(folder / "tone.txt", 2)
-    phase = measure.fundamental(t, vout, F_TONE, PERIODS)[1] - measure.fundamental(
-        t, vin, F_TONE, PERIODS)[1]
-    return {"ac_phase_deg": codes["phase_deg"], "tone_phase_deg": (phase + 180) % 360 - 180}
+    return {"ac_phase_deg": codes["phase_deg"],
+            "tone_phase_deg": measure.phase_deg(t, vin, vout, F_TONE, PERIODS, t[-1])}
 
 
 def noise(folder, figures, codes, sweep):

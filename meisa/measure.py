@@ -110,7 +110,6 @@ def gain_db(t, vin, vout, f, periods):
     return 20 * math.log10(a_out / a_in)
 
 
-
 def until(t, v, end):
     """The record up to `end`, closed there by a point interpolated at end."""
     t = np.asarray(t, dtype=float)
@@ -129,12 +128,13 @@ def phase_deg(t, vin, vout, f, periods, end):
     phases = []
     for v in (vin, vout):
         t_w, v_w = until(t, v, end)
-        x = phasors(t_w, v_w, f, periods, 1)[0]
+        amplitude, phase = fundamental(t_w, v_w, f, periods)
         span = np.ptp(v_w[t_w >= end - periods / f])
-        if span == 0 or abs(x) < 0.005 * span:
+        if span == 0 or amplitude < 0.005 * span:
             raise ValueError(f"phase undefined: no fundamental in the window before {end:.6g} s")
-        phases.append(math.degrees(np.angle(x)))
+        phases.append(phase)
     return (phases[1] - phases[0] + 180) % 360 - 180
+
 
 def f0_from_phase(phase_deg, q, f=52e3):
     """Centre frequency of H = K/(1 + jQ(f/f0 - f0/f)) that has this phase at f.

@@ -13,8 +13,8 @@ F_TONE = 52e3
 STRINGS = 8
 DACS = 32
 SECTION = "meisa_band"
-# The string search starts where most parts cross 52 kHz at DAC 14 (at string 5 in 37 of the 46
-# trims of records/trim_codes.csv, at 6 in 7), so that one neighbour closes the bracket.
+# The string search starts where most parts cross 52 kHz at DAC 14 (at string 5 in 33 of the 46
+# trims of records/trim_codes.csv, at 6 in 11), so that one neighbour closes the bracket.
 STRING_MID = 5
 # Smallest step of tan(phase) per string code at DAC 14 taken for the first guess: 2 Q times the
 # smallest coarse step of 8.7% (Trim range). The clip at 80 degrees flattens the step measured

@@ -88,10 +88,10 @@ The project's own rows of the output stage, the peak gain and the modes:
 | peak_gain_trimmed | within 0.3 dB | -0.19 (ss_cold) to +0.27 dB (ss_hot) | trim | all six |
 | peak_gain_samples | within 0.5 dB | -0.49 to +0.23 dB | trim, 40 samples | ss_cold |
 | peak_gain_sigma | 0.12 dB at most | 0.160 dB, pending after three attempts | trim, 40 samples | ss_cold |
-| rout_ota_hi | 0.8 GOhm at least | 0.94 (ff_hot) to 1.35 GOhm at the trimmed codes | model (ota bench) | all six |
-| buffer_current | 5 uA at most | 3.9 to 4.1 uA per follower | buffer | all six |
-| buffer_gain | 0.97 at least | 0.985 to 0.986 | buffer | all six |
-| buffer_thd | -60 dBc at most | -103 dBc worst | buffer | all six |
+| rout_ota_hi | 0.8 GOhm at least | 0.94 (ff_hot) to 1.35 GOhm, schematic ota_hi at the codes of the extracted-core trim | model (ota bench) | all six |
+| buffer_current | 5 uA at most | 3.9 to 4.1 uA per follower (schematic) | buffer | all six |
+| buffer_gain | 0.97 at least | 0.985 to 0.986 (schematic) | buffer | all six |
+| buffer_thd | -60 dBc at most | -103 dBc worst (schematic) | buffer | all six |
 | supply_current_lean | 50 uA at most | 43.6 uA | supply | tt |
 | supply_buf_off | 42 uA at most | 35.1 uA | supply_buf_off | tt |
 | supply_pd, supply_pd_fast_hot | 0.1 uA, 2 uA at most | 0.00055 uA (tt), 0.030 uA (ff_hot) | supply_pd | tt, ff_hot |

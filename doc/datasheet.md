@@ -453,7 +453,8 @@ A positive excess phase is a lead of the output current. ota_lo leads because th
 capacitance of its pair bypasses its 2 MOhm string, and the lead exceeds the 0.5 deg that the
 architecture budgets at every corner but ff_cold (signoff/pending, ota_lo_phase). It biases the
 trim probe by about 0.07% of f0. ota_hi lags, mostly from its fold node (Output resistance and
-peak gain).
+peak gain). At the trimmed codes the lag exceeds the 0.1 deg that the architecture budgets at
+tt, ss_hot, ff_hot and ss_hot_cap_low (signoff/pending, ota_hi_phase).
 
 The margins are those of the output branch with each output 50 mV toward the cascode, so at
 1.62 V and -40 C (ss_cold) ota_hi keeps 0.24 V on its PMOS cascodes and 0.43 V on its NMOS
@@ -571,8 +572,9 @@ computes them from its logs):
 | ff_hot | (4, 27) | -0.20 dB | -0.06 dB | +0.15 dB (+6.6 mV) | +0.35 dB | -0.13 dB | +0.03 dB | +0.14 dB |
 | ss_hot_cap_low | (5, 22) | -0.20 dB | -0.06 dB | +0.06 dB (+2.9 mV) | +0.34 dB | -0.13 dB | +0.05 dB | +0.06 dB |
 
-The output resistance of ota_hi at the trimmed codes is 0.94 (ff_hot) to 1.35 GOhm (tt), and
-0.8 GOhm is the row rout_ota_hi. It comes from W=6 L=12 folding sources, which keep 0.18 V or
+The differential output resistance of ota_hi at the trimmed codes is 0.94 (ff_hot) to
+1.35 GOhm (tt), and 0.8 GOhm is the row rout_ota_hi. Single-ended that is 0.47 to 0.68 GOhm,
+short of the 1 GOhm of the architecture's OTA budget (signoff/pending, ota_hi_rout_single). It comes from W=6 L=12 folding sources, which keep 0.18 V or
 more of Vsd above Vdsat at ff, 85 C, and W=16 L=2 PMOS and W=4 L=2 NMOS cascodes (OTA
 figures). The fold and source nodes of g2 and gf2 lie together at the left of their rows in
 meisa_core, which cut their wiring from 70 to 43 fF and from 42 to 30 fF and with it the part
@@ -591,24 +593,24 @@ group of devices at a time (doc/sensitivity.py, schematic, this design):
 
 | mismatch taken out of | sigma | change, rms over the samples |
 |---|---|---|
-| none | 0.217 dB | 0.000 dB |
-| ota_lo and idac | 0.119 dB | 0.145 dB |
-| ota_lo sinks and bias, idac lo branches | 0.168 dB | 0.082 dB |
-| ota_lo string | 0.206 dB | 0.074 dB |
-| ota_lo pair | 0.200 dB | 0.059 dB |
-| ota_lo folding sources and cascodes | 0.213 dB | 0.017 dB |
-| ota_lo CMFB | 0.209 dB | 0.013 dB |
-| ota_hi | 0.151 dB | 0.119 dB |
-| ota_hi CMFB | 0.170 dB | 0.085 dB |
-| ota_hi folding sources and cascodes | 0.203 dB | 0.043 dB |
+| none | 0.105 dB | 0.000 dB |
+| ota_lo and idac | 0.062 dB | 0.066 dB |
+| ota_lo sinks and bias, idac lo branches | 0.099 dB | 0.066 dB |
+| ota_lo string | 0.086 dB | 0.077 dB |
+| ota_lo pair | 0.131 dB | 0.036 dB |
+| ota_lo folding sources and cascodes | 0.107 dB | 0.015 dB |
+| ota_lo CMFB | 0.103 dB | 0.008 dB |
+| ota_hi | 0.070 dB | 0.060 dB |
+| ota_hi CMFB | 0.091 dB | 0.059 dB |
+| ota_hi folding sources and cascodes | 0.101 dB | 0.032 dB |
 
-The spread is shared by ota_lo's sinks and DAC branches, its string and pair, and ota_hi's CMFB.
+The spread is shared by ota_lo's string, sinks and DAC branches and pair, and ota_hi's CMFB.
 In ota_hi a mismatch of the CM sense pairs turns the differential output into a CM correction,
 and a mismatch of the CM tops returns part of it as a differential output conductance of
-either sign. Larger CM devices in ota_hi lowered the sigma but cost the CM loop its phase
-margin (attempts 2 and 3). Before ota_lo's units were lengthened its mirrors sat in weak
-inversion, and the same run on that design gave a sigma of 0.258 dB, with 0.104 dB from its
-sinks and DAC branches alone.
+either sign. Larger CM devices in ota_hi moved the sigma of these 12 samples only from 0.105
+to 0.100 dB and cost the CM loop its phase margin (attempts 2 and 3). Before ota_lo's units
+were lengthened its mirrors sat in weak inversion, and the same 12 samples gave a sigma of
+0.146 dB (attempt 1).
 
 ## Supply by block
 
