@@ -247,8 +247,8 @@ the covering run is not built yet and the item stands in signoff/pending.
      - minor
      - One ngspice process per trim (M5), five sign-off runs at a time, every new row
        budgeted, and a trim search that starts at string 5 and saves a probe on most trims.
-       With the output-stage, peak-gain and mode rows two clean-clone runs took 27.8 and
-       22.5 minutes (109 and 89 CPU minutes), against 31.5 minutes and 131 CPU minutes before
+       With the output-stage, peak-gain and mode rows three clean-clone runs took 27.8,
+       22.5 and 24.2 minutes (109, 89 and 88 CPU minutes), against 31.5 minutes and 131 CPU minutes before
        them (MEISA-BAND, Sign-off).
      - the CI time printed by .ci/run.
    * - L8

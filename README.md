@@ -117,12 +117,12 @@ and CPU time of the whole run.
 
 ### Sign-off time
 
-The last clean-clone run (8 cores, bare PATH, empty HOME) took 22.5 minutes and 89 CPU minutes
-(5,158 s user, 157 s system). meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN,
+The last clean-clone run (8 cores, empty HOME) took 24.2 minutes and 88 CPU minutes
+(5,121 s user, 162 s system). meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN,
 because one row failed, peak_gain_sigma, which stands in signoff/pending with the three
-attempts of its out_of_reach records. Every planted fault was caught. The run before it, of the
-same design and rows, took 27.8 minutes and 109 CPU minutes, so the time of a whole run varies
-by about a fifth on this machine. The run before the output-stage, peak-gain and mode rows
+attempts of its out_of_reach records. Every planted fault was caught. Two runs before it, of the
+same design and rows, took 22.5 and 27.8 minutes (89 and 109 CPU minutes), so the time of a
+whole run varies by about a fifth on this machine. The run before the output-stage, peak-gain and mode rows
 took 31.5 minutes and 131 CPU minutes. The trim's search now starts at string 5, which saves a
 probe on most trims (4.8 probes on average over the 40 samples against 6.0) and pays for the
 new rows. records/trim_codes.csv holds the trims of the last run.
