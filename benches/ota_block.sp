@@ -1,5 +1,5 @@
-* ota_hi and ota_lo (gin's and gf1's DAC branches) at the codes str2..str0 and dac4..dac0: Gm, R1, T, excess phase, output
-* resistance, capacitance and headroom
+* ota_hi and ota_lo (gin's and gf1's DAC branches) at the codes str2..str0, dac4..dac0 and
+* gin's gain4..gain0: Gm, R1, T, excess phase, output resistance, capacitance and headroom
 .include $ROOT/cells/ota_hi.spice
 
 vdd vdd 0 {vdd}
@@ -14,6 +14,11 @@ vdac3 d3 0 {vdd*dac3}
 vdac2 d2 0 {vdd*dac2}
 vdac1 d1 0 {vdd*dac1}
 vdac0 d0 0 {vdd*dac0}
+vgain4 g4 0 {vdd*gain4}
+vgain3 g3 0 {vdd*gain3}
+vgain2 g2 0 {vdd*gain2}
+vgain1 g1 0 {vdd*gain1}
+vgain0 g0 0 {vdd*gain0}
 
 * BIAS AND DAC
 * the bias current from the iref pin or from the tracking reference, as in the section
@@ -37,14 +42,14 @@ vhin hin 0 0.9
 vlop lop 0 0.9
 vlon lon 0 0.9
 xhi vdd 0 inp inn hip hin vcm vg vbn vbp ib_hi s2 s1 s0 ota_hi
-xlo vdd 0 inp_lo inn_lo lop lon vcm vg vbn vbp ib_lo s2 s1 s0 ota_lo
+xlo vdd 0 inp_lo inn_lo lop lon vcm vg vbn vbp ib_lo s2 s1 s0 g4 g3 g2 g1 g0 ota_lo
 
-* gf1 on its own DAC branch, which differs from gin's
+* gf1 on its own DAC branch, which differs from gin's, its gain segment held at code 16
 vinp_f inp_f 0 dc 0.9 ac 0.5
 vinn_f inn_f 0 dc 0.9 ac -0.5
 vfp fp 0 0.9
 vfn fn 0 0.9
-xlof vdd 0 inp_f inn_f fp fn vcm vg vbn vbp ib_lo2 s2 s1 s0 ota_lo
+xlof vdd 0 inp_f inn_f fp fn vcm vg vbn vbp ib_lo2 s2 s1 s0 vdd 0 0 0 0 ota_lo
 
 * thermal voltage of the corner, for T
 bthermal thermal_voltage 0 v=1.380649e-23*(temper+273.15)/1.602177e-19

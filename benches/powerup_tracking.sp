@@ -1,5 +1,6 @@
 * MEISA-BAND output common mode and reference current after a 10 us supply ramp, iref_sel high
-.param str2=1 str1=0 str0=0 dac4=1 dac3=0 dac2=0 dac1=0 dac0=0 iref_sel=1 pd=0 buf_off=0
+.param str2=1 str1=0 str0=0 dac4=1 dac3=0 dac2=0 dac1=0 dac0=0
++ gain4=1 gain3=0 gain2=0 gain1=0 gain0=0 iref_sel=1 pd=0 buf_off=0
 .include $ROOT/benches/section.sp
 
 vdd vdd 0 pwl(0 0 10u {vdd})

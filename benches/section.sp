@@ -24,6 +24,19 @@ rdac2 dac2_drv dac2 1k
 rdac1 dac1_drv dac1 1k
 rdac0 dac0_drv dac0 1k
 
+* GAIN CODE PINS
+* gain_* are 0 or 1, CMOS levels through 1 kOhm
+vgain4 gain4_drv 0 {vdd*gain4}
+vgain3 gain3_drv 0 {vdd*gain3}
+vgain2 gain2_drv 0 {vdd*gain2}
+vgain1 gain1_drv 0 {vdd*gain1}
+vgain0 gain0_drv 0 {vdd*gain0}
+rgain4 gain4_drv gain4 1k
+rgain3 gain3_drv gain3 1k
+rgain2 gain2_drv gain2 1k
+rgain1 gain1_drv gain1 1k
+rgain0 gain0_drv gain0 1k
+
 * REFERENCE SELECT PIN
 * iref_sel is 0 for the iref pin, 1 for the tracking reference
 viref_sel iref_sel_drv 0 {vdd*iref_sel}
@@ -41,8 +54,8 @@ rinp inp_drv inp 1k
 rinn inn_drv inn 1k
 
 * SECTION
-xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 iref_sel
-+ pd buf_off meisa_band
+xsection vdd 0 inp inn outp outn v1p v1n vcm iref str2 str1 str0 dac4 dac3 dac2 dac1 dac0 gain4
++ gain3 gain2 gain1 gain0 iref_sel pd buf_off meisa_band
 
 * ADC INPUT LOAD
 cadcp outp 0 2p

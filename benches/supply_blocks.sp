@@ -1,6 +1,7 @@
 * MEISA-BAND idle supply current by block at the highest DAC code
 * The blocks are placed as in meisa_band, each on its own supply branch.
 .param str2=1 str1=0 str0=0 dac4=1 dac3=1 dac2=1 dac1=1 dac0=1
++ gain4=1 gain3=0 gain2=0 gain1=0 gain0=0
 
 * SUPPLY, REFERENCES AND CODES
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -16,6 +17,11 @@ vdac3 dac3 0 {vdd*dac3}
 vdac2 dac2 0 {vdd*dac2}
 vdac1 dac1 0 {vdd*dac1}
 vdac0 dac0 0 {vdd*dac0}
+vgain4 gain4 0 {vdd*gain4}
+vgain3 gain3 0 {vdd*gain3}
+vgain2 gain2 0 {vdd*gain2}
+vgain1 gain1 0 {vdd*gain1}
+vgain0 gain0 0 {vdd*gain0}
 vinp inp_drv 0 0.9
 vinn inn_drv 0 0.9
 rinp inp_drv inp 1k
@@ -32,8 +38,9 @@ vbuf vdd vdd_buf 0
 xbias vdd_bias 0 iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg 0 0 bias
 xdac vdd_dac 0 dac4 dac3 dac2 dac1 dac0 iref_dac vbn vbp ib_g2 ib_gf2 ib_gin ib_gf1 i_vg i_vs
 + 0 idac
-xgin vdd_lo 0 inp inn v1p v1n vcm vg vbn vbp ib_gin str2 str1 str0 ota_lo
-xgf1 vdd_lo 0 v1p v1n v1n v1p vcm vg vbn vbp ib_gf1 str2 str1 str0 ota_lo
+xgin vdd_lo 0 inp inn v1p v1n vcm vg vbn vbp ib_gin str2 str1 str0 gain4 gain3 gain2 gain1 gain0
++ ota_lo
+xgf1 vdd_lo 0 v1p v1n v1n v1p vcm vg vbn vbp ib_gf1 str2 str1 str0 vdd_lo 0 0 0 0 ota_lo
 xcore vdd_core 0 v1p v1n v2p v2n vcm vg vbn vbp ib_g2 ib_gf2 str2 str1 str0 meisa_core
 xbuffer vdd_buf 0 v1p v1n outp outn vbuf buffer
 cadcp outp 0 2p

@@ -1,5 +1,6 @@
 * MEISA-BAND supply current in power-down at the highest DAC code, iref_sel low, then high
-.param str2=1 str1=0 str0=0 dac4=1 dac3=1 dac2=1 dac1=1 dac0=1 iref_sel=0 pd=1 buf_off=0
+.param str2=1 str1=0 str0=0 dac4=1 dac3=1 dac2=1 dac1=1 dac0=1
++ gain4=1 gain3=0 gain2=0 gain1=0 gain0=0 iref_sel=0 pd=1 buf_off=0
 .include $ROOT/benches/section.sp
 
 vdd vdd 0 {vdd}

@@ -2,8 +2,9 @@ import sys
 from pathlib import Path
 
 from meisa import measure, spice
-from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, bits, deck_params, fresh_output, mode,
-                        parser, paths, report, swept, trim, trimmed_figures)
+from meisa.codes import bits, held, mode
+from meisa.trim import (F_TONE, ROOT, SECTION, TrimError, fresh_output, parser, paths, report,
+                        swept, trim, trimmed_figures)
 
 PERIODS = 10  # the last 10 periods of the tone deck, from 0.635 ms after power-up
 TESTER_TONE = 0.02  # peak differential trim tone, where OTA compression is under 0.1% of Gm
@@ -75,22 +76,21 @@ def run_bench(name, header, netlist, folder, tracking=False):
     template, expect, written, take, params, fixture = BENCHES[name]
     codes = trim(header, netlist, folder, fixture, mode(tracking))
     deck = spice.compose(ROOT / "benches" / f"{template}.sp", header, netlist, ROOT,
-                         deck_params(codes["string"], codes["dac"], {**params, **mode(tracking)}),
-                         fixture, SECTION)
+                         held(codes, {**params, **mode(tracking)}), fixture, SECTION)
     if written:
         fresh_output(folder, written)
     figures = spice.run(deck, folder, name, expect=expect)
 
     def sweep():
-        return swept(folder, codes["string"], codes["dac"])
+        return swept(folder, codes["string"], codes["dac"], codes["gain"])
 
     return {"string_code": codes["string"], "dac_code": codes["dac"],
-            **take(folder, figures, codes, sweep)}
+            "gain_code": codes["gain"], **take(folder, figures, codes, sweep)}
 
 
 def trimmed(codes, folder):
     """The trim bench's figures of a section at its kept codes."""
-    figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
+    figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"], codes["gain"]))
     del figures["mismatch_pass"]
     return figures
 
@@ -101,18 +101,19 @@ def run_cascade(header, netlist, folder, tracking=False):
     ideal one at both sets of codes. One ngspice process a trim, and one for the reference."""
     started = spice.started
     folder = Path(folder)
-    first = trim(header, netlist, folder, "cascade", {**mode(tracking), **bits(*NEXT_START, NEXT)})
-    held = bits(first["string"], first["dac"])
+    first = trim(header, netlist, folder, "cascade",
+                 {**mode(tracking), **bits(*NEXT_START, prefix=NEXT)})
+    kept = bits(first["string"], first["dac"], first["gain"])
     try:
-        second = trim(header, netlist, folder / "next", params={**mode(tracking), **held},
+        second = trim(header, netlist, folder / "next", params={**mode(tracking), **kept},
                       deck="probe_next", prefix=NEXT)
     except TrimError as error:
         raise TrimError(f"next section: {error}") from None
 
     # both sections at their codes
-    both = {**mode(tracking), **bits(second["string"], second["dac"], NEXT)}
+    both = {**mode(tracking), **bits(second["string"], second["dac"], second["gain"], NEXT)}
     deck = spice.compose(ROOT / "benches" / "reference.sp", header, netlist, ROOT,
-                         deck_params(first["string"], first["dac"], both), "cascade", SECTION)
+                         held(first, both), "cascade", SECTION)
     fresh_output(folder, "reference.txt")
     spice.run(deck, folder, "cascade")
 

@@ -4,9 +4,9 @@ import statistics
 import sys
 from pathlib import Path
 
-from meisa import model, spice
-from meisa.trim import (DACS, F_TONE, ROOT, STRINGS, TrimError, parser, paths, peak_of,
-                        report)
+from meisa import blocks, model, spice
+from meisa.codes import DACS, STRINGS
+from meisa.trim import F_TONE, ROOT, TrimError, parser, paths, peak_of, report
 
 CODES = tuple((s, d) for s in range(STRINGS) for d in range(DACS))
 STEP_DACS = (0, 14, 31)  # DAC codes of the string steps
@@ -159,9 +159,9 @@ def main(argv=None):
         args = parser("meisa.calibration", "f0 and peak gain of the model section at every "
                       "code, with the trim steps.").parse_args(argv)
         header, netlist, folder = paths(args)
-        buffer = model.buffer_figures(header, netlist, folder)
+        buffer = blocks.buffer_figures(header, netlist, folder)
         core = model.wiring(netlist)
-        blocks = {code: model.ota_figures(header, netlist, folder / "ota", *code,
+        blocks = {code: blocks.ota_figures(header, netlist, folder / "ota", *code,
                                           name=f"ota_{code[0]}_{code[1]}") for code in CODES}
         params = {code: model.parameters(blocks[code], buffer, core) for code in CODES}
         sections = sweep_codes(header, netlist, folder, params)

@@ -3,7 +3,8 @@ import sys
 from pathlib import Path
 
 from meisa import spice, trim
-from meisa.trim import (F_TONE, SECTION, TrimError, deck_params, measure_sweep, mode, parser,
+from meisa.codes import held, mode
+from meisa.trim import (F_TONE, SECTION, TrimError, measure_sweep, parser,
                         paths, report)
 
 TEMPERATURES = (-40, 0, 27, 60, 85)  # C, at 1.8 V
@@ -60,15 +61,15 @@ def point(header, netlist, folder, codes, temp, vdd, params=None):
     header = overridden(header, folder, temp, vdd)
     s, d = codes["string"], codes["dac"]
     deck = spice.compose(trim.ROOT / "benches" / "drift_point.sp", header, netlist, trim.ROOT,
-                         deck_params(s, d, params), "section", SECTION)
+                         held(codes, params), "section", SECTION)
     names = ("supply_v", "output_cm_v", "string_gate_v", "idd_ua")
     printed = spice.run(deck, folder, "drift_point", expect=names)
     operating = {name: printed[name] for name in names}
     check_temperature(folder / "drift_point.log", temp)
     if abs(operating["supply_v"] - vdd) > 1e-3:
         raise DriftError(f"{folder}: supply at {operating['supply_v']:g} V, {vdd:g} V was set")
-    swept = measure_sweep(header, netlist, folder, s, d, params=params)
-    check_temperature(folder / f"sweep_{s}_{d}.log", temp)
+    swept = measure_sweep(header, netlist, folder, s, d, params=params, g=codes["gain"])
+    check_temperature(folder / f"sweep_{s}_{d}_{codes['gain']}.log", temp)
     return {"f0_hz": swept["f0_hz"], "f0_error_pct": 100 * (swept["f0_hz"] / F_TONE - 1),
             "peak_gain_db": swept["peak_gain_db"], **operating}
 
@@ -97,6 +98,7 @@ def main(argv=None):
         return 1
     report("string_code", codes["string"])
     report("dac_code", codes["dac"])
+    report("gain_code", codes["gain"])
     print(f"untrimmed from here on: codes fixed at string {codes['string']}, "
           f"DAC {codes['dac']}")
 

@@ -4,7 +4,8 @@ import numpy as np
 
 from meisa import measure, spice, trim
 from meisa.bench import PERIODS, vectors
-from meisa.trim import (F_TONE, SECTION, TrimError, deck_params, fresh_output, parser, paths,
+from meisa.codes import held
+from meisa.trim import (F_TONE, SECTION, TrimError, fresh_output, parser, paths,
                         report)
 
 AMPLITUDES_MV = (20, 50, 100, 150, 200, 250, 300, 400, 500, 700, 1000)  # peak differential
@@ -44,7 +45,7 @@ def tone(header, netlist, folder, codes, amplitude_mv):
     """gain_db, phase_deg and thd_dbc at 52 kHz of one tone run at the codes, its record kept
     as tone_<amplitude>mv.txt."""
     name = f"tone_{amplitude_mv}mv"
-    params = deck_params(codes["string"], codes["dac"], {"tone_peak": amplitude_mv / 1e3})
+    params = held(codes, {"tone_peak": amplitude_mv / 1e3})
     deck = spice.compose(trim.ROOT / "benches" / "tone.sp", header, netlist, trim.ROOT, params,
                          "section", SECTION)
     out = fresh_output(folder, "tone.txt")
@@ -71,6 +72,7 @@ def main(argv=None):
         return 1
     report("string_code", codes["string"])
     report("dac_code", codes["dac"])
+    report("gain_code", codes["gain"])
 
     # tone runs
     # A run that fails is reported and the others still run, because each takes about a

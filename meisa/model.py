@@ -4,18 +4,13 @@ import sys
 from pathlib import Path
 
 from meisa import spice
-from meisa.trim import (F_TONE, ROOT, TrimError, deck_params, fresh_output, parser, paths,
-                        peak_of, report, swept, trim)
+from meisa.blocks import BUFFER_FIGURES, DEGENERATION, OTA_FIGURES, buffer_figures, ota_figures
+from meisa.trim import (F_TONE, ROOT, TrimError, fresh_output, parser, paths, peak_of, report,
+                        swept, trim)
 
 W_TONE = 2 * math.pi * F_TONE
 CORE = "meisa_core"
 PAIRS = {"v1": ("v1p", "v1n"), "v2": ("v2p", "v2n")}
-OTA_FIGURES = tuple(f"{name}_{ota}{unit}" for ota in ("hi", "lo") for name, unit in (
-    ("rout_diff", "_gohm"), ("cin", "_ff"), ("cout", "_ff"), ("excess_phase", "_deg"),
-    ("gm_cm", "_pct_mv"), ("gcm", "_uas"), ("cm_offset", "_mv")))
-OTA_FIGURES += ("gm_hi_uav", "gm_lo_nav", "gm_gf1_nav")
-BUFFER_FIGURES = ("buffer_gain", "buffer_cin_ff")
-DEGENERATION = ("degeneration_t_hi", "degeneration_t_lo")  # printed, not used by the model
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 VALUE = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpnum]?)f?$")
 
@@ -87,19 +82,6 @@ def parameters(ota, buffer, core):
     return params
 
 
-def ota_figures(header, netlist, folder, s, d, name="ota", params=None):
-    """Figures of the ota bench at the codes."""
-    deck = spice.compose(ROOT / "benches" / "ota_block.sp", header, netlist, ROOT,
-                         deck_params(s, d, params))
-    return spice.run(deck, folder, name, expect=OTA_FIGURES + DEGENERATION + ("ibias_hi_ua",))
-
-
-def buffer_figures(header, netlist, folder):
-    """Figures of the buffer bench, which the codes do not move."""
-    deck = spice.compose(ROOT / "benches" / "buffer.sp", header, netlist, ROOT, {})
-    return spice.run(deck, folder, "buffer", expect=BUFFER_FIGURES)
-
-
 def run_model(header, netlist, folder, params):
     """f0_hz and peak_gain_db of the model section."""
     out = fresh_output(folder, "model.txt")
@@ -114,9 +96,9 @@ def main(argv=None):
                       "the transistors' at the trimmed codes.").parse_args(argv)
         header, netlist, folder = paths(args)
         codes = trim(header, netlist, folder)
-        s, d = codes["string"], codes["dac"]
-        section = swept(folder, s, d)
-        ota = ota_figures(header, netlist, folder, s, d)
+        s, d, g = codes["string"], codes["dac"], codes["gain"]
+        section = swept(folder, s, d, g)
+        ota = ota_figures(header, netlist, folder, s, d, g=g)
         buffer = buffer_figures(header, netlist, folder)
         core = wiring(netlist)
         model = run_model(header, netlist, folder, parameters(ota, buffer, core))
@@ -125,6 +107,7 @@ def main(argv=None):
         return 1
     report("string_code", s)
     report("dac_code", d)
+    report("gain_code", g)
     for key in OTA_FIGURES + BUFFER_FIGURES:
         report(key, {**ota, **buffer}[key])
     for key in DEGENERATION:

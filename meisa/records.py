@@ -7,12 +7,14 @@ import tomllib
 from pathlib import Path
 
 from meisa.spice import NUMBER
-from meisa.trim import DACS, RECORD, RECORD_FIELDS, STRINGS
+from meisa.codes import DACS, GAINS, STRINGS
+from meisa.trim import RECORD, RECORD_FIELDS
 
 CONFIG = "signoff/meisa_band.toml"
 RUN = "build/signoff/meisa_band"
 OUT = "records/trim_codes.csv"
 PHASE = re.compile(rf"(\d+):(\d+):(?:{NUMBER})", re.IGNORECASE)  # nan where it was nan
+READING = re.compile(rf"(\d+):(?:{NUMBER})", re.IGNORECASE)
 
 
 class RecordError(RuntimeError):
@@ -85,15 +87,22 @@ def problems(line, corner, sample):
         wrong.append(f"phases {line['phases']!r}")
     if line["probes"] != str(len(phases)):
         wrong.append(f"probes {line['probes']!r} for {len(phases)} phases")
+    readings = [READING.fullmatch(word) for word in line["gains"].split()]
+    if not all(match and code(match[1], GAINS) is not None for match in readings):
+        wrong.append(f"gains {line['gains']!r}")
     if line["error"]:
         if line["result"] != "fail":
             wrong.append(f"result {line['result']!r} with an error")
         return wrong
+    if line["gain_probes"] != str(len(readings) - 1):
+        wrong.append(f"gain probes {line['gain_probes']!r} for {len(readings)} gain readings")
     figures = [number(line[name]) for name in ("f0_hz", "f0_error_pct", "peak_gain_db")]
-    if code(line["string_code"], STRINGS) is None or code(line["dac_code"], DACS) is None:
-        wrong.append(f"codes {line['string_code']!r} {line['dac_code']!r}")
-    if None in figures:
-        wrong.append("f0_hz, f0_error_pct or peak_gain_db is not a finite number")
+    if (code(line["string_code"], STRINGS) is None or code(line["dac_code"], DACS) is None
+            or code(line["gain_code"], GAINS) is None):
+        wrong.append(f"codes {line['string_code']!r} {line['dac_code']!r} "
+                     f"{line['gain_code']!r}")
+    if None in figures or number(line["gain_step_db"]) is None:
+        wrong.append("f0_hz, f0_error_pct, peak_gain_db or gain_step_db is not a finite number")
     elif line["result"] != ("pass" if abs(figures[1]) <= 3 and abs(figures[2]) <= 1 else "fail"):
         wrong.append(f"result {line['result']!r} for f0 error {figures[1]:.3g}% "
                      f"and peak gain {figures[2]:.3g} dB")

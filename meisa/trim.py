@@ -6,12 +6,11 @@ import re
 import sys
 from pathlib import Path
 
-from meisa import measure, spice
+from meisa import blocks, measure, spice
+from meisa.codes import DACS, GAIN_MID, GAINS, STRINGS, bits, deck_params, mode
 
 ROOT = spice.ROOT
 F_TONE = 52e3
-STRINGS = 8
-DACS = 32
 SECTION = "meisa_band"
 # The string search starts where most parts cross 52 kHz at DAC 14 (at string 5 in 33 of the 46
 # trims of records/trim_codes.csv, at 6 in 11), so that one neighbour closes the bracket.
@@ -23,11 +22,17 @@ STRING_SLOPE_MIN = 1.7
 # tan(phase) at 52 kHz per DAC code near f0: 2 Q times the 0.7% f0 step of a DAC code
 # (Trim range); only a first guess, so a corner's own step need not match it
 DAC_SLOPE = 0.14
+# gin's R1 + 2 Ut/IB in gain LSBs at gain code 16 is about this many times
+# 10 - s at string s; only a first guess, which the first gain probe measures again
+GAIN_UNITS = 24.0
+# the peak gain is read as |H|/cos(phase) near f0 only
+PHASE_READ_MAX = 45.0
 # one line per trim in its run folder; phases holds string:dac:phase_deg of each probe, in
 # probe order, and error the message of a trim that stopped
 RECORD = "trim_record.csv"
-RECORD_FIELDS = ("corner", "sample", "string_code", "dac_code", "probes", "f0_hz",
-                 "f0_error_pct", "peak_gain_db", "result", "error", "phases")
+RECORD_FIELDS = ("corner", "sample", "string_code", "dac_code", "gain_code", "probes",
+                 "gain_probes", "f0_hz", "f0_error_pct", "peak_gain_db", "gain_step_db", "result",
+                 "error", "phases", "gains")
 
 
 class TrimError(RuntimeError):
@@ -137,30 +142,59 @@ def search(probe, dac_mid=14):
     return {"string": s, "dac": d, "phase_deg": phase(s, d), "probes": len(seen)}
 
 
-def bits(s, d, prefix=""):
-    """Deck parameters str2..str0 and dac4..dac0 of the codes, each name after the prefix
-    (next_ for the following section of the cascade fixture)."""
-    if not (0 <= s < STRINGS and 0 <= d < DACS):
-        raise TrimError(f"codes out of range: string {s}, DAC {d}")
-    params = {f"{prefix}str{i}": (s >> i) & 1 for i in (2, 1, 0)}
-    params.update({f"{prefix}dac{i}": (d >> i) & 1 for i in (4, 3, 2, 1, 0)})
-    return params
+def peak_reading(figures):
+    """Peak gain in dB read from the gain and phase at 52 kHz. Near f0 a second-order
+    section gives |H| = H0 cos(phase), so the reading is |H|/cos(phase)."""
+    phase = figures["phase_deg"]
+    if not abs(phase) <= PHASE_READ_MAX:
+        raise TrimError(f"phase {phase:.3g} deg is too far from f0 to read the peak gain")
+    return figures["gain_db"] - 20 * math.log10(math.cos(math.radians(phase)))
 
 
-def deck_params(s, d, params=None, prefix=""):
-    """Parameters of a section deck at the codes of the section named by the prefix: the
-    codes, the mode pins (iref_sel 0, the iref pin, and pd and buf_off 0, the section on,
-    unless params say otherwise) and any others of params."""
-    params = dict(params or {})
-    clash = sorted(set(params) & set(bits(0, 0, prefix)))
-    if clash:
-        raise TrimError(f"parameters {', '.join(clash)} are the trim's own codes")
-    return {**bits(s, d, prefix), "iref_sel": 0, "pd": 0, "buf_off": 0, **params}
+def toward_zero(g, reading):
+    """The gain code next to g on the side of 0 dB, or None past the codes."""
+    found = g + (1 if reading < 0 else -1)
+    return found if 0 <= found < GAINS else None
 
 
-def mode(tracking):
-    """Deck parameters of the bias source: the tracking reference or the iref pin."""
-    return {"iref_sel": int(bool(tracking))}
+def gain_search(probe, s, at_mid):
+    """Gain code whose peak gain is nearest 0 dB, from at_mid, the figures of the kept probe
+    at code 16, and at most two more probes; probe(g) gives the figures at code g.
+
+    gin's Gm goes as 1/(U - (g - 16)) in gain LSBs, with U about GAIN_UNITS (10 - s). The
+    first code is computed from the reading at 16 with that U, the second with the U that the
+    first probe measured, or is the first code's neighbour toward 0 dB where both agree, so
+    that the step is measured at the landing code."""
+    readings = {GAIN_MID: peak_reading(at_mid)}
+
+    def read(g):
+        readings[g] = peak_reading(probe(g))
+        return readings[g]
+
+    def landing(units):
+        return min(GAINS - 1, max(0, GAIN_MID + round(units * (1 - 10 ** (readings[GAIN_MID] / 20)))))
+
+    first = landing(GAIN_UNITS * (10 - s))
+    if first == GAIN_MID:
+        second = toward_zero(GAIN_MID, readings[GAIN_MID])
+    else:
+        rise = read(first) - readings[GAIN_MID]
+        units = (first - GAIN_MID) / (1 - 10 ** (-rise / 20)) if rise else 0
+        second = landing(units) if units > abs(first - GAIN_MID) else None
+        if second in (None, first):
+            second = toward_zero(first, readings[first])
+    if second is not None and second not in readings:
+        read(second)
+
+    g = min(readings, key=lambda code: abs(readings[code]))
+    other = min((code for code in readings if code != g), key=lambda code: abs(code - g))
+    step = (readings[g] - readings[other]) / (g - other)
+    if g in (0, GAINS - 1) and abs(readings[g]) > abs(step) / 2:
+        where = "below" if g == GAINS - 1 else "above"
+        raise TrimError(f"out of range: the peak gain stays {where} 0 dB at gain code {g} "
+                        f"({readings[g]:.3g} dB, step {step:.3g} dB)")
+    return {"gain": g, "gain_probes": len(readings) - 1, "gain_step_db": step,
+            "gain_readings": readings}
 
 
 class Section:
@@ -183,18 +217,18 @@ class Section:
     def __exit__(self, kind, value, traceback):
         self.ngspice.__exit__(kind, value, traceback)
 
-    def probe(self, s, d):
-        """gain_db and phase_deg at 52 kHz, with the sweep kept as sweep_{s}_{d}.txt."""
+    def probe(self, s, d, g=GAIN_MID):
+        """gain_db and phase_deg at 52 kHz, with the sweep kept as sweep_{s}_{d}_{g}.txt."""
         # The last probe's vectors are destroyed first, so that an analysis that fails
         # leaves no old phase behind to be echoed again.
         levels = [f"alter v{pin} dc = {'@vdd[dc]' if bit else 0}"
-                  for pin, bit in bits(s, d, self.prefix).items()]
+                  for pin, bit in bits(s, d, g, self.prefix).items()]
         out = fresh_output(self.folder, "sweep.txt")
-        kept = fresh_output(self.folder, f"sweep_{s}_{d}.txt")
+        kept = fresh_output(self.folder, f"sweep_{s}_{d}_{g}.txt")
         figures = self.ngspice.step(["destroy all", *levels, *self.analysis],
                                     expect=("tone_hz", "gain_db", "phase_deg"))
         if abs(figures["tone_hz"] - F_TONE) > 1e-3:
-            raise spice.SpiceError(f"probe at string {s}, DAC {d}: gain and phase read at "
+            raise spice.SpiceError(f"probe at string {s}, DAC {d}, gain {g}: gain and phase read at "
                                    f"{figures['tone_hz']} Hz, not {F_TONE:.0f} Hz")
         if not out.is_file():
             raise spice.SpiceError(f"{out}: no such file")
@@ -218,37 +252,42 @@ def peak_of(path):
     return {"f0_hz": f0, "peak_gain_db": 20 * math.log10(gain)}
 
 
-def swept(folder, s, d):
+def swept(folder, s, d, g=GAIN_MID):
     """f0_hz and peak_gain_db from the narrow sweep of the probe at the codes."""
-    return peak_of(Path(folder) / f"sweep_{s}_{d}.txt")
+    return peak_of(Path(folder) / f"sweep_{s}_{d}_{g}.txt")
 
 
-def measure_sweep(header, netlist, folder, s, d, fixture="section", params=None):
+def measure_sweep(header, netlist, folder, s, d, fixture="section", params=None, g=GAIN_MID):
     """f0_hz and peak_gain_db from a whole-decade sweep at the codes (trim range records)."""
     deck = spice.compose(ROOT / "benches" / "sweep.sp", header, netlist, ROOT,
-                         deck_params(s, d, params), fixture, SECTION)
+                         deck_params(s, d, params, g=g), fixture, SECTION)
     out = fresh_output(folder, "sweep.txt")
-    spice.run(deck, folder, f"sweep_{s}_{d}")
+    spice.run(deck, folder, f"sweep_{s}_{d}_{g}")
     return peak_of(out)
 
 
 def trim(header, netlist, folder, fixture="section", params=None, probes=None, deck="probe",
-         prefix=""):
-    """Trim the section in one ngspice process: the search result with the codes. params
-    are added to the .param line of the deck, and probes, where given, keeps the answer to
-    each probe in probe order. deck and prefix name the probe bench and the code sources
-    (Section)."""
+         prefix="", extra_gains=()):
+    """Trim the section in one ngspice process: the codes of the f0 search, then the gain
+    code. params are added to the .param line of the deck, and probes, where given, keeps
+    the answer to each probe of the f0 search in probe order. deck and prefix name the probe
+    bench and the code sources (Section). extra_gains are probed last at the kept string and
+    DAC codes, for the reach of the gain code."""
     with Section(header, netlist, folder, fixture, params, deck, prefix) as section:
         tester = simulated(section)
-        return search(logged({} if probes is None else probes,
-                             lambda s, d: ask(tester, s, d)))
+        found = {} if probes is None else probes
+        codes = search(logged(found, lambda s, d: ask(tester, s, d, GAIN_MID)))
+        s, d = codes["string"], codes["dac"]
+        codes.update(gain_search(lambda g: ask(tester, s, d, g), s, found[s, d]))
+        for g in extra_gains:
+            if g not in codes["gain_readings"]:
+                ask(tester, s, d, g)
+        return codes
 
 
-def degeneration(header, netlist, folder, s, d, params=None):
+def degeneration(header, netlist, folder, s, d, params=None, g=GAIN_MID):
     """Smaller T of ota_hi and ota_lo, and IB/Gm of ota_hi, at the codes (ota bench)."""
-    from meisa import model  # the model bench builds on this module
-
-    ota = model.ota_figures(header, netlist, folder, s, d, params=params)
+    ota = blocks.ota_figures(header, netlist, folder, s, d, params=params, g=g)
     return {"degeneration_t": min(ota["degeneration_t_hi"], ota["degeneration_t_lo"]),
             "ib_over_gm_v": ota["ibias_hi_ua"] / ota["gm_hi_uav"]}
 
@@ -285,20 +324,36 @@ def logged(probes, measure):
 def trimmed_figures(codes, swept_at):
     """What the trim bench prints: the codes, probes, f0, its error, peak gain and pass."""
     error_pct = 100 * (swept_at["f0_hz"] / F_TONE - 1)
-    return {"string_code": codes["string"], "dac_code": codes["dac"], "probes": codes["probes"],
-            "f0_hz": swept_at["f0_hz"], "f0_error_pct": error_pct,
-            "peak_gain_db": swept_at["peak_gain_db"],
+    return {"string_code": codes["string"], "dac_code": codes["dac"],
+            "gain_code": codes["gain"], "probes": codes["probes"],
+            "gain_probes": codes["gain_probes"], "f0_hz": swept_at["f0_hz"],
+            "f0_error_pct": error_pct, "peak_gain_db": swept_at["peak_gain_db"],
+            "gain_step_db": codes["gain_step_db"],
             "mismatch_pass": int(abs(error_pct) <= 3 and abs(swept_at["peak_gain_db"]) <= 1)}
 
 
-def write_record(folder, corner, sample, figures, probes, error=None):
-    """folder/trim_record.csv: a header and one line for the part, whether or not it trimmed."""
+def gain_reach(folder, codes):
+    """Peak gain at gain codes 0 and 31 against 16, and the largest f0 shift of the gain
+    code, from the sweeps of the probes at the kept string and DAC codes."""
+    s, d = codes["string"], codes["dac"]
+    at = {g: swept(folder, s, d, g) for g in (0, GAIN_MID, GAINS - 1, codes["gain"])}
+    return {"gain_reach_down_db": at[0]["peak_gain_db"] - at[GAIN_MID]["peak_gain_db"],
+            "gain_reach_up_db": at[GAINS - 1]["peak_gain_db"] - at[GAIN_MID]["peak_gain_db"],
+            "gain_f0_shift_pct": max((100 * (at[g]["f0_hz"] / at[GAIN_MID]["f0_hz"] - 1)
+                                      for g in at), key=abs)}
+
+
+def write_record(folder, corner, sample, figures, probes, error=None, readings=None):
+    """folder/trim_record.csv: a header and one line for the part, whether or not it trimmed.
+    phases holds string:dac:phase_deg of each probe of the f0 search and gains
+    gain:peak_db of each reading of the gain search, both in probe order."""
     line = {name: f"{figures[name]:.10g}" for name in RECORD_FIELDS if name in figures}
     line.update(corner=corner, sample=sample, probes=len(probes),
                 result="pass" if figures.get("mismatch_pass") else "fail",
                 error=" ".join(str(error).split()) if error else "",
                 phases=" ".join(f"{s}:{d}:{measured['phase_deg']:.10g}"
-                                for (s, d), measured in probes.items()))
+                                for (s, d), measured in probes.items()),
+                gains=" ".join(f"{g}:{value:.10g}" for g, value in (readings or {}).items()))
     Path(folder).mkdir(parents=True, exist_ok=True)
     with open(Path(folder) / RECORD, "w", newline="") as out:
         writer = csv.DictWriter(out, RECORD_FIELDS, restval="")
@@ -308,19 +363,19 @@ def write_record(folder, corner, sample, figures, probes, error=None):
 
 # TESTER LINES
 # The simulated section answers the same lines as a tester, so both trims share one path.
-APPLY = re.compile(r"apply string (\d+) dac (\d+)")
+APPLY = re.compile(r"apply string (\d+) dac (\d+) gain (\d+)")
 
 
-def apply_line(s, d):
-    return f"apply string {s} dac {d}"
+def apply_line(s, d, g):
+    return f"apply string {s} dac {d} gain {g}"
 
 
 def applied(line):
-    """(s, d) of an apply line."""
+    """(s, d, g) of an apply line."""
     match = APPLY.fullmatch(line.strip())
     if not match:
         raise TrimError(f"not an apply line: {line.strip()!r}")
-    return int(match.group(1)), int(match.group(2))
+    return int(match.group(1)), int(match.group(2)), int(match.group(3))
 
 
 def answer_line(figures):
@@ -329,26 +384,27 @@ def answer_line(figures):
     return f"{float(figures['gain_db'])!r} {float(figures['phase_deg'])!r}\n"
 
 
-def read_answer(line, s, d):
+def read_answer(line, s, d, g):
     """gain_db and phase_deg of a tester's answer to the codes."""
+    codes = f"string {s}, DAC {d}, gain {g}"
     if not line:
-        raise TrimError(f"no answer to string {s}, DAC {d}: end of input")
+        raise TrimError(f"no answer to {codes}: end of input")
     words = line.split()
     try:
         if len(words) != 2:
             raise ValueError
         gain_db, phase_deg = float(words[0]), float(words[1])
     except ValueError:
-        raise TrimError(f"answer to string {s}, DAC {d} is not two numbers "
+        raise TrimError(f"answer to {codes} is not two numbers "
                         f"'gain_db phase_deg': {line.strip()!r}") from None
     if not (math.isfinite(gain_db) and math.isfinite(phase_deg)):
-        raise TrimError(f"answer to string {s}, DAC {d} is not finite: {line.strip()!r}")
+        raise TrimError(f"answer to {codes} is not finite: {line.strip()!r}")
     return {"gain_db": gain_db, "phase_deg": phase_deg}
 
 
-def ask(tester, s, d):
+def ask(tester, s, d, g):
     """gain_db and phase_deg at the codes from a tester, given one apply line."""
-    return read_answer(tester(apply_line(s, d)), s, d)
+    return read_answer(tester(apply_line(s, d, g)), s, d, g)
 
 
 def on_stdin(line):
@@ -368,25 +424,36 @@ def simulated(section):
     return tester
 
 
-def answer(s, d):
+def answer(s, d, g):
     """Print the codes to apply, read the tester's "gain_db phase_deg" at 52 kHz from stdin."""
-    return ask(on_stdin, s, d)
+    return ask(on_stdin, s, d, g)
 
 
 def on_tester():
-    """Trim a part on a tester: the same search, each probe answered on stdin."""
-    probes = {}
+    """Trim a part on a tester: the same searches, each probe answered on stdin."""
+    probes, gains = {}, {}
     try:
-        codes = search(logged(probes, answer))
+        codes = search(logged(probes, lambda s, d: answer(s, d, GAIN_MID)))
+        s, d = codes["string"], codes["dac"]
+
+        def gain_probe(g):
+            gains[g] = answer(s, d, g)
+            return gains[g]
+
+        codes.update(gain_search(gain_probe, s, probes[s, d]))
     except TrimError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
-    kept = probes[codes["string"], codes["dac"]]
-    report("string_code", codes["string"])
-    report("dac_code", codes["dac"])
+    kept = gains.get(codes["gain"], probes[s, d])
+    report("string_code", s)
+    report("dac_code", d)
+    report("gain_code", codes["gain"])
     report("probes", codes["probes"])
+    report("gain_probes", codes["gain_probes"])
     report("phase_deg", kept["phase_deg"])
     report("gain_db", kept["gain_db"])
+    report("peak_gain_db", codes["gain_readings"][codes["gain"]])
+    report("gain_step_db", codes["gain_step_db"])
     return 0
 
 
@@ -400,8 +467,10 @@ def main(argv=None):
     args = command.parse_args(argv)
     if args.tester:
         return on_tester()
-    probes, figures, error = {}, {}, None
+    probes, figures, codes, error = {}, {}, {}, None
     started = spice.started
+    # The reach of the gain code costs two probes, so it is measured at the corners only.
+    corner_run = not os.environ.get("SIGNOFF_SEED")
     try:
         header, netlist, folder = paths(args)
     except TrimError as stop:
@@ -409,13 +478,17 @@ def main(argv=None):
         return 1
     try:
         fresh_output(folder, RECORD)
-        codes = trim(header, netlist, folder, params=mode(args.tracking), probes=probes)
-        figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"]))
+        codes = trim(header, netlist, folder, params=mode(args.tracking), probes=probes,
+                     extra_gains=(0, GAINS - 1) if corner_run else ())
+        figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"],
+                                               codes["gain"]))
+        if corner_run:
+            figures.update(gain_reach(folder, codes))
         # The ota bench is a netlist of its own, so at a mismatch sample it would draw other
         # devices than the section's, and its T would not be the section's.
-        if args.tracking and not os.environ.get("SIGNOFF_SEED"):
+        if args.tracking and corner_run:
             figures.update(degeneration(header, netlist, folder, codes["string"], codes["dac"],
-                                        mode(True)))
+                                        mode(True), codes["gain"]))
         elif args.tracking:
             print("trim: T not measured at a mismatch sample", file=sys.stderr)
     except (TrimError, spice.SpiceError, ValueError, OSError) as stop:
@@ -423,7 +496,8 @@ def main(argv=None):
         print(f"trim: {error}", file=sys.stderr)
     try:
         write_record(folder, os.environ.get("SIGNOFF_CORNER", ""),
-                     os.environ.get("SIGNOFF_SEED", ""), figures, probes, error)
+                     os.environ.get("SIGNOFF_SEED", ""), figures, probes, error,
+                     codes.get("gain_readings"))
     except OSError as failure:
         print(f"trim: no trim record written: {failure}", file=sys.stderr)
         return 1

@@ -73,8 +73,8 @@ def stand_in_runs(monkeypatch, temp, supply):
         return {"supply_v": supply, "output_cm_v": 0.3, "string_gate_v": 1.3, "idd_ua": 88.0,
                 "other": 1.0}
 
-    def sweep(header, netlist, folder, s, d, params=None):
-        run("", folder, f"sweep_{s}_{d}")
+    def sweep(header, netlist, folder, s, d, params=None, g=16):
+        run("", folder, f"sweep_{s}_{d}_{g}")
         return {"f0_hz": 61880.0, "peak_gain_db": -0.05}
 
     monkeypatch.setattr(drift.spice, "run", run)
@@ -84,7 +84,7 @@ def stand_in_runs(monkeypatch, temp, supply):
 def test_point_reports_untrimmed_figures(stand_in, monkeypatch):
     stand_in_runs(monkeypatch, -40, 1.8)
     found = drift.point(stand_in / "header.sp", stand_in / "netlist.sp", stand_in / "run",
-                        {"string": 5, "dac": 12}, -40, 1.8)
+                        {"string": 5, "dac": 12, "gain": 16}, -40, 1.8)
     assert found["f0_error_pct"] == pytest.approx(19.0)
     assert set(found) == {"f0_hz", "f0_error_pct", "peak_gain_db", "supply_v", "output_cm_v",
                           "string_gate_v", "idd_ua"}
@@ -96,10 +96,10 @@ def test_point_fails_when_the_override_did_nothing(stand_in, monkeypatch):
     stand_in_runs(monkeypatch, 27, 1.8)
     with pytest.raises(DriftError, match="analysis at 27 C, -40 C was set"):
         drift.point(stand_in / "header.sp", stand_in / "netlist.sp", stand_in / "run",
-                    {"string": 5, "dac": 12}, -40, 1.8)
+                    {"string": 5, "dac": 12, "gain": 16}, -40, 1.8)
     with pytest.raises(DriftError, match="supply at 1.8 V, 1.62 V was set"):
         drift.point(stand_in / "header.sp", stand_in / "netlist.sp", stand_in / "run",
-                    {"string": 5, "dac": 12}, 27, 1.62)
+                    {"string": 5, "dac": 12, "gain": 16}, 27, 1.62)
 
 
 # largest change from the 27 C point

@@ -84,7 +84,7 @@ def stand_in(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.sp"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.sp"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    monkeypatch.setattr(linearity.trim, "trim", lambda *args: {"string": 4, "dac": 27})
+    monkeypatch.setattr(linearity.trim, "trim", lambda *args: {"string": 4, "dac": 27, "gain": 16})
     return monkeypatch
 
 
@@ -167,7 +167,7 @@ def test_tone_reads_gain_phase_and_thd(tone_root, monkeypatch):
     folder = tone_root / "run"
     folder.mkdir()
     found = linearity.tone(tone_root / "header.sp", tone_root / "netlist.sp", folder,
-                           {"string": 5, "dac": 12}, 150)
+                           {"string": 5, "dac": 12, "gain": 16}, 150)
     assert found["gain_db"] == pytest.approx(-6.02, abs=0.01)
     assert found["phase_deg"] == pytest.approx(-30, abs=0.01)
     assert found["thd_dbc"] == pytest.approx(-40, abs=0.01)
@@ -183,4 +183,4 @@ def test_tone_never_reads_an_old_record(tone_root, monkeypatch):
     monkeypatch.setattr(linearity.spice, "run", lambda deck, folder, name, expect=(): {})
     with pytest.raises(linearity.spice.SpiceError, match="tone.txt: no such file"):
         linearity.tone(tone_root / "header.sp", tone_root / "netlist.sp", folder,
-                       {"string": 5, "dac": 12}, 150)
+                       {"string": 5, "dac": 12, "gain": 16}, 150)

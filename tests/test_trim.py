@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meisa import model as model_bench
-from meisa import bench, measure, reach, records, trim
+from meisa import bench, blocks, codes, measure, reach, records, trim
+from meisa.codes import CodeError
 from meisa.trim import TrimError
 
 F = 52e3
@@ -202,12 +202,124 @@ def test_nan_phase_raises():
 
 
 def test_bits_msb_first():
-    assert trim.bits(5, 19) == {"str2": 1, "str1": 0, "str0": 1,
-                                "dac4": 1, "dac3": 0, "dac2": 0, "dac1": 1, "dac0": 1}
-    with pytest.raises(TrimError):
-        trim.bits(8, 0)
-    with pytest.raises(TrimError):
-        trim.bits(0, 32)
+    assert codes.bits(5, 19, 22) == {"str2": 1, "str1": 0, "str0": 1,
+                                     "dac4": 1, "dac3": 0, "dac2": 0, "dac1": 1, "dac0": 1,
+                                     "gain4": 1, "gain3": 0, "gain2": 1, "gain1": 1, "gain0": 0}
+    assert codes.bits(0, 0)["gain4"] == 1, "gain code 16 unless told"
+    for s, d, g in ((8, 0, 16), (0, 32, 16), (0, 0, 32), (0, 0, -1)):
+        with pytest.raises(CodeError):
+            codes.bits(s, d, g)
+
+
+# gain search on synthetic parts
+
+def gain_part(peak16_db, s, units_per_string=28):
+    """Peak gain in dB at gain code g of a part whose gin Gm goes as U/(U - (g - 16))."""
+    units = units_per_string * (10 - s)
+    return lambda g: peak16_db + 20 * math.log10(units / (units - (g - 16)))
+
+
+def gain_trimmed(peak, s, phase=0.0):
+    """Search the gain code of a part, answering gain and phase at 52 kHz; check the probes."""
+    calls = []
+
+    def answer(g):
+        return {"gain_db": peak(g) + 20 * math.log10(math.cos(math.radians(phase))),
+                "phase_deg": phase}
+
+    def probe(g):
+        assert 0 <= g <= 31
+        calls.append(g)
+        return answer(g)
+
+    result = trim.gain_search(probe, s, answer(16))
+    assert len(calls) == len(set(calls)) == result["gain_probes"] <= 2
+    assert 16 not in calls, "code 16 is read from the kept probe"
+    return result
+
+
+def test_peak_reading_takes_out_the_detuning():
+    assert trim.peak_reading({"gain_db": -0.5, "phase_deg": 30.0}) == pytest.approx(
+        -0.5 - 20 * math.log10(math.cos(math.radians(30))))
+    assert trim.peak_reading({"gain_db": -0.5, "phase_deg": -30.0}) == pytest.approx(0.7494,
+                                                                                    abs=1e-4)
+    with pytest.raises(TrimError, match="too far from f0"):
+        trim.peak_reading({"gain_db": -3.0, "phase_deg": 46.0})
+
+
+@pytest.mark.parametrize("s", [2, 5, 7])
+def test_gain_search_lands_within_half_a_step(s):
+    # the reach of the synthetic part is 0.6 dB each way on string 2
+    for peak16 in np.linspace(-0.6, 0.6, 25):
+        peak = gain_part(peak16, s)
+        g = gain_trimmed(peak, s)["gain"]
+        steps = [peak(h + 1) - peak(h) for h in (g - 1, g) if 0 <= h < 31]
+        assert abs(peak(g)) <= max(steps) / 2 + 1e-9
+
+
+def test_gain_search_moves_against_the_error_either_way():
+    high, low = gain_part(0.3, 5), gain_part(-0.3, 5)
+    assert gain_trimmed(high, 5)["gain"] < 16 < gain_trimmed(low, 5)["gain"]
+
+
+def test_gain_search_measures_the_step_at_the_landing_code():
+    peak = gain_part(-0.41, 7)
+    result = gain_trimmed(peak, 7)
+    g, readings = result["gain"], result["gain_readings"]
+    other = [h for h in readings if abs(h - g) == 1]
+    assert other, "a neighbour of the landing code is probed"
+    assert result["gain_step_db"] == pytest.approx((peak(g) - peak(other[0])) / (g - other[0]))
+    # the step on string 7 is about 2.6 times that on string 2
+    assert result["gain_step_db"] == pytest.approx(20 * math.log10(84 / 83), rel=0.15)
+
+
+@pytest.mark.parametrize("units", [14, 56])
+def test_gain_search_survives_a_nominal_step_off_by_two(units):
+    # within the 0.4 dB of reach of the part with 56 units a string
+    for peak16 in (-0.35, -0.15, 0.15, 0.35):
+        peak = gain_part(peak16, 4, units)
+        g = gain_trimmed(peak, 4)["gain"]
+        assert abs(peak(g)) <= (peak(g + 1) - peak(g - 1)) / 4 + 1e-9
+
+
+def test_gain_search_reads_the_peak_through_the_phase():
+    peak = gain_part(0.33, 5)
+    assert gain_trimmed(peak, 5, phase=20.0)["gain"] == gain_trimmed(peak, 5)["gain"]
+
+
+@pytest.mark.parametrize("peak16, where", [(2.0, "above 0 dB at gain code 0"),
+                                           (-2.0, "below 0 dB at gain code 31")])
+def test_gain_out_of_range_raises(peak16, where):
+    with pytest.raises(TrimError, match=f"out of range: the peak gain stays {where}"):
+        gain_trimmed(gain_part(peak16, 2), 2)
+
+
+def test_gain_falling_with_the_code_shows_a_negative_step():
+    result = gain_trimmed(lambda g: 0.2 - 0.05 * (g - 16), 5)
+    assert result["gain_step_db"] < 0
+
+
+def write_band_pass(path, f0, peak_db):
+    """A probe's sweep, 47.6 to 56 kHz, of a Q = 10 band-pass at f0 with its peak gain."""
+    with open(path, "w") as out:
+        for k in range(22):
+            f = 47.6e3 + 400 * k
+            h = 10 ** (peak_db / 20) / abs(complex(1, Q * (f / f0 - f0 / f)))
+            out.write(f" {f:.8e}  {h:.8e} \n")
+
+
+@pytest.mark.parametrize("shift_low, shift_high", [(0.05, -0.02), (-0.02, 0.05)])
+def test_gain_reach_reads_the_sweeps(tmp_path, shift_low, shift_high):
+    for g, peak_db, shift in ((0, -0.9, shift_low), (16, 0.1, 0.0), (31, 1.2, shift_high),
+                              (14, 0.02, 0.01)):
+        write_band_pass(tmp_path / f"sweep_5_12_{g}.txt", 51.8e3 * (1 + shift / 100), peak_db)
+    found = trim.gain_reach(tmp_path, {"string": 5, "dac": 12, "gain": 14})
+    assert found["gain_reach_down_db"] == pytest.approx(-1.0, abs=1e-3)
+    assert found["gain_reach_up_db"] == pytest.approx(1.1, abs=1e-3)
+    assert found["gain_f0_shift_pct"] == pytest.approx(0.05, abs=2e-3)
+    (tmp_path / "sweep_5_12_31.txt").unlink()
+    with pytest.raises(trim.spice.SpiceError, match="sweep_5_12_31.txt: no such file"):
+        trim.gain_reach(tmp_path, {"string": 5, "dac": 12, "gain": 14})
 
 
 # ngspice glue, against a synthetic section in a stand-in ngspice
@@ -245,8 +357,10 @@ def test_main_trims_and_reports(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
     assert trim.main([]) == 0
     out = printed(capsys.readouterr().out)
-    assert list(out) == ["string_code", "dac_code", "probes", "f0_hz", "f0_error_pct",
-                         "peak_gain_db", "mismatch_pass", "ngspice_runs"]
+    assert list(out) == ["string_code", "dac_code", "gain_code", "probes", "gain_probes",
+                         "f0_hz", "f0_error_pct", "peak_gain_db", "gain_step_db",
+                         "mismatch_pass", "gain_reach_down_db", "gain_reach_up_db",
+                         "gain_f0_shift_pct", "ngspice_runs"]
     assert out["ngspice_runs"] == 1
     f0 = model(F * 0.7)
     assert out["f0_hz"] == pytest.approx(f0(out["string_code"], out["dac_code"]), rel=1e-3)
@@ -254,8 +368,15 @@ def test_main_trims_and_reports(fake, monkeypatch, capsys):
     assert out["peak_gain_db"] == pytest.approx(0, abs=0.01)
     assert out["mismatch_pass"] == 1
     assert out["probes"] <= 15
+    # reach of the fake's gain code at its string, against code 16
+    units = 28 * (10 - out["string_code"])
+    assert out["gain_reach_down_db"] == pytest.approx(20 * math.log10(units / (units + 16)),
+                                                      abs=1e-3)
+    assert out["gain_reach_up_db"] == pytest.approx(20 * math.log10(units / (units - 15)),
+                                                    abs=1e-3)
+    assert out["gain_f0_shift_pct"] == pytest.approx(0, abs=1e-3)
     log = (fake / "run" / "probe.log").read_text()
-    assert log.count("alter vdac0 dc") == out["probes"]
+    assert log.count("alter vdac0 dc") == out["probes"] + out["gain_probes"] + 2
 
 
 def test_main_flags_win_over_environment(fake, monkeypatch, capsys):
@@ -305,7 +426,7 @@ def deck_codes(path, prefix=""):
     """(string, DAC) codes on the .param line of a deck, for the section named by prefix."""
     params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", path.read_text(),
                                                         re.M).group(1)))
-    code = {name: int(params[f"{prefix}{name}"]) for name in trim.bits(0, 0)}
+    code = {name: int(params[f"{prefix}{name}"]) for name in codes.bits(0, 0)}
     return (sum(code[f"str{i}"] << i for i in range(3)),
             sum(code[f"dac{i}"] << i for i in range(5)))
 
@@ -349,10 +470,10 @@ def test_next_section_trims_through_an_untrimmed_one(cascade, monkeypatch):
     # against the input pins would move its codes.
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_F_NEXT", str(F * 0.8))
-    codes = trim.trim(cascade / "header.sp", cascade / "netlist.sp", cascade / "run",
-                      params=trim.bits(0, 14), deck="probe_next", prefix="next_")
-    assert within_half_step(model(F * 0.8), codes["string"], codes["dac"])
-    assert abs(codes["phase_deg"]) < 5
+    found = trim.trim(cascade / "header.sp", cascade / "netlist.sp", cascade / "run",
+                      params=codes.bits(0, 14), deck="probe_next", prefix="next_")
+    assert within_half_step(model(F * 0.8), found["string"], found["dac"])
+    assert abs(found["phase_deg"]) < 5
     log = (cascade / "run" / "probe.log").read_text()
     assert "alter vnext_str2" in log and "alter vstr2" not in log
 
@@ -373,12 +494,13 @@ def test_bench_cascade_garbled_probe_deck_exits_1(cascade, monkeypatch, capsys):
 
 
 def test_prefixed_codes_name_the_next_section():
-    assert trim.bits(5, 19, "next_") == {f"next_{name}": bit
-                                         for name, bit in trim.bits(5, 19).items()}
-    params = trim.deck_params(0, 0, trim.bits(5, 19), "next_")
+    assert codes.bits(5, 19, 3, "next_") == {f"next_{name}": bit
+                                             for name, bit in codes.bits(5, 19, 3).items()}
+    params = codes.deck_params(0, 0, codes.bits(5, 19), "next_")
     assert params["str2"] == 1 and params["next_str2"] == 0 and params["buf_off"] == 0
-    with pytest.raises(TrimError, match="next_dac3"):
-        trim.deck_params(0, 0, {"next_dac3": 1}, "next_")
+    for name in ("next_dac3", "next_gain1"):
+        with pytest.raises(CodeError, match=name):
+            codes.deck_params(0, 0, {name: 1}, "next_")
 
 
 def test_bench_missing_output_exits_1(fake, monkeypatch, capsys):
@@ -395,14 +517,14 @@ def probe_once(fake, s, d):
 
 def test_probe_never_keeps_an_old_sweep(fake, monkeypatch):
     (fake / "run").mkdir()
-    for name in ("sweep.txt", "sweep_3_14.txt"):
+    for name in ("sweep.txt", "sweep_3_14_16.txt"):
         (fake / "run" / name).write_text(" 1.0e4 1.0 1.0e4 1.0\n")
     # an ngspice that prints its figures and writes nothing
     monkeypatch.setenv("FAKE_F_MID", str(F))
     monkeypatch.setenv("FAKE_NO_SWEEP", "1")
     with pytest.raises(trim.spice.SpiceError, match="sweep.txt: no such file"):
         probe_once(fake, 3, 14)
-    with pytest.raises(trim.spice.SpiceError, match="sweep_3_14.txt: no such file"):
+    with pytest.raises(trim.spice.SpiceError, match="sweep_3_14_16.txt: no such file"):
         trim.swept(fake / "run", 3, 14)
     monkeypatch.setattr(trim.spice, "run", lambda deck, folder, name, expect=(): {})
     (fake / "run" / "sweep.txt").write_text(" 1.0e4 1.0 1.0e4 1.0\n")
@@ -446,20 +568,24 @@ def test_trim_adds_parameters_to_the_deck(fake, monkeypatch):
     deck = (fake / "run" / "probe.sp").read_text().splitlines()
     params = [line.split()[1:] for line in deck if line.startswith(".param")]
     assert len(params) == 1 and "iref_sel=1" in params[0] and "dac0=0" in params[0]
-    with pytest.raises(TrimError, match="dac3"):
+    with pytest.raises(CodeError, match="dac3"):
         trim.trim(fake / "header.sp", fake / "netlist.sp", fake / "run", params={"dac3": 1})
 
 
 def test_deck_params_take_the_iref_pin_and_the_section_on_unless_told():
-    assert trim.deck_params(5, 19) == {"str2": 1, "str1": 0, "str0": 1, "dac4": 1, "dac3": 0,
-                                       "dac2": 0, "dac1": 1, "dac0": 1, "iref_sel": 0, "pd": 0,
-                                       "buf_off": 0}
-    assert trim.deck_params(0, 0, {"pd": 1})["pd"] == 1
-    assert trim.deck_params(0, 0, trim.mode(True))["iref_sel"] == 1
-    assert trim.deck_params(0, 0, trim.mode(False))["iref_sel"] == 0
-    assert trim.deck_params(0, 0, {"tone_peak": 0.1})["tone_peak"] == 0.1
-    with pytest.raises(TrimError, match="str2"):
-        trim.deck_params(0, 0, {"str2": 1})
+    assert codes.deck_params(5, 19) == {"str2": 1, "str1": 0, "str0": 1, "dac4": 1, "dac3": 0,
+                                        "dac2": 0, "dac1": 1, "dac0": 1, "gain4": 1,
+                                        "gain3": 0, "gain2": 0, "gain1": 0, "gain0": 0,
+                                        "iref_sel": 0, "pd": 0, "buf_off": 0}
+    assert codes.deck_params(0, 0, g=5)["gain0"] == 1
+    assert codes.held({"string": 5, "dac": 19, "gain": 5}) == codes.deck_params(5, 19, g=5)
+    assert codes.deck_params(0, 0, {"pd": 1})["pd"] == 1
+    assert codes.deck_params(0, 0, codes.mode(True))["iref_sel"] == 1
+    assert codes.deck_params(0, 0, codes.mode(False))["iref_sel"] == 0
+    assert codes.deck_params(0, 0, {"tone_peak": 0.1})["tone_peak"] == 0.1
+    for name in ("str2", "gain4"):
+        with pytest.raises(CodeError, match=name):
+            codes.deck_params(0, 0, {name: 1})
 
 
 def test_default_trim_deck_takes_the_iref_pin(fake, monkeypatch):
@@ -474,15 +600,15 @@ def test_tracking_trim_sets_iref_sel_and_reports_t(fake, monkeypatch, capsys):
     monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
     asked = []
 
-    def degeneration(header, netlist, folder, s, d, params=None):
-        asked.append((s, d, params))
+    def degeneration(header, netlist, folder, s, d, params=None, g=16):
+        asked.append((s, d, params, g))
         return {"degeneration_t": 3.1, "ib_over_gm_v": 0.21}
 
     monkeypatch.setattr(trim, "degeneration", degeneration)
     assert trim.main(["--tracking"]) == 0
     out = printed(capsys.readouterr().out)
     assert (out["degeneration_t"], out["ib_over_gm_v"]) == (3.1, 0.21)
-    assert asked == [(out["string_code"], out["dac_code"], {"iref_sel": 1})]
+    assert asked == [(out["string_code"], out["dac_code"], {"iref_sel": 1}, out["gain_code"])]
     deck = (fake / "run" / "probe.sp").read_text()
     assert "iref_sel=1" in deck
 
@@ -500,7 +626,7 @@ def test_tracking_trim_leaves_t_out_at_a_sample(fake, monkeypatch, capsys):
 def test_degeneration_is_the_smaller_t(monkeypatch):
     figures = {"ibias_hi_ua": 0.9, "gm_hi_uav": 3.0}
     for t_hi, t_lo in ((2.4, 3.6), (3.6, 2.4)):
-        monkeypatch.setattr(model_bench, "ota_figures", lambda *args, **kwargs: {
+        monkeypatch.setattr(blocks, "ota_figures", lambda *args, **kwargs: {
             **figures, "degeneration_t_hi": t_hi, "degeneration_t_lo": t_lo})
         found = trim.degeneration("h", "n", "f", 5, 12)
         assert found["degeneration_t"] == 2.4
@@ -514,12 +640,13 @@ def test_simulated_trim_answers_the_tester_lines(fake, monkeypatch, capsys):
     out = printed(captured.out)
     part = FakeTester(model(F * 0.7))
     assert on_tester(monkeypatch, part) == 0
-    assert (out["string_code"], out["dac_code"], out["probes"]) == (
-        printed(part.printed)["string_code"], printed(part.printed)["dac_code"],
-        printed(part.printed)["probes"])
+    on_part = printed(part.printed)
+    for name in ("string_code", "dac_code", "gain_code", "probes", "gain_probes"):
+        assert out[name] == on_part[name]
     shown = captured.err.splitlines()
     applied = [line for line in part.printed.splitlines() if line.startswith("apply")]
-    assert [line.split(":")[0] for line in shown] == applied
+    # the simulated trim also probes gain codes 0 and 31 for the reach
+    assert [line.split(":")[0] for line in shown][:-2] == applied
     assert not any(trim.spice.FIGURE.match(line) for line in shown)
 
 
@@ -545,13 +672,15 @@ def test_answer_line_round_trips_exactly():
     figures = {"gain_db": -0.0646132, "phase_deg": -3.25549242965}
     line = trim.answer_line(figures)
     assert line == "-0.0646132 -3.25549242965\n"
-    assert trim.read_answer(line, 5, 12) == figures
-    assert trim.applied(trim.apply_line(5, 12)) == (5, 12)
-    assert trim.apply_line(5, 12) == "apply string 5 dac 12"
+    assert trim.read_answer(line, 5, 12, 16) == figures
+    assert trim.applied(trim.apply_line(5, 12, 3)) == (5, 12, 3)
+    assert trim.apply_line(5, 12, 3) == "apply string 5 dac 12 gain 3"
 
 
-@pytest.mark.parametrize("line", ["apply string 5", "apply dac 12 string 5",
-                                  "apply string five dac 12", "", "apply string -1 dac 3"])
+@pytest.mark.parametrize("line", ["apply string 5", "apply dac 12 string 5 gain 16",
+                                  "apply string five dac 12 gain 16", "",
+                                  "apply string -1 dac 3 gain 16", "apply string 5 dac 12",
+                                  "apply string 5 dac 12 gain"])
 def test_garbled_apply_line_raises(line):
     with pytest.raises(TrimError, match="not an apply line"):
         trim.applied(line)
@@ -657,9 +786,11 @@ def run(tmp_path):
         if sample == 2:
             trim.write_record(folder, corner, "2", {}, probes, TrimError("out of range: f0"))
             continue
-        codes = {"string": 3, "dac": 20, "probes": 2}
-        figures = trim.trimmed_figures(codes, {"f0_hz": 52.1e3, "peak_gain_db": -0.3})
-        trim.write_record(folder, corner, "" if sample is None else str(sample), figures, probes)
+        found = {"string": 3, "dac": 20, "gain": 17, "probes": 2, "gain_probes": 2,
+                 "gain_step_db": 0.06}
+        figures = trim.trimmed_figures(found, {"f0_hz": 52.1e3, "peak_gain_db": -0.3})
+        trim.write_record(folder, corner, "" if sample is None else str(sample), figures, probes,
+                          readings={16: 0.1, 18: -0.05, 17: 0.02})
     return tmp_path
 
 
@@ -692,6 +823,8 @@ def test_records_gathers_every_corner_and_sample(run):
     assert [row["result"] for row in rows] == ["pass", "pass", "pass", "fail"]
     assert "out of range" in rows[3]["error"]
     assert rows[0]["phases"] == "3:14:-20 4:14:30"
+    assert rows[0]["gains"] == "16:0.1 18:-0.05 17:0.02" and rows[0]["gain_code"] == "17"
+    assert rows[3]["gains"] == ""
 
 
 def test_records_of_a_sim_run_are_narrowed(run):
@@ -720,9 +853,13 @@ def test_records_missing_one_fails(run, capsys):
     ("3:14:-20 ", "3:14:-20x "),                # a phase that is not a number
     ("52100", "nan"),                           # a trimmed f0 that is not a number
     (",3,20,", ",9,20,"),                       # a string code out of range
-    (",2,52100", ",3,52100"),                   # probes against the phases listed
+    (",20,17,", ",20,32,"),                     # a gain code out of range
+    (",17,2,2,", ",17,3,2,"),                   # probes against the phases listed
+    (",17,2,2,", ",17,2,1,"),                   # gain probes against the readings listed
+    ("18:-0.05 ", "18: "),                      # a gain reading without its value
+    (",0.06,", ",x,"),                          # a gain step that is not a number
     ("slow,1,", "slow,2,"),                     # another sample's record
-    ("-0.3,pass", "-1.3,pass"),                 # a pass that the rule fails
+    ("-0.3,0.06,pass", "-1.3,0.06,pass"),       # a pass that the rule fails
 ])
 def test_records_garbled_one_fails(run, capsys, old, new):
     path = run / "run" / "spec" / "trim" / "slow_sample_1" / trim.RECORD
@@ -748,11 +885,12 @@ def test_records_without_a_run_folder_fails(tmp_path, capsys):
 # tester mode, against a synthetic part on stdin and stdout
 
 class FakeTester:
-    """A tester on a part of model f0: answers each printed "apply string S dac D" with the
-    gain and phase at 52 kHz, except at probe `at`, answered with the line `bad`."""
+    """A tester on a part of model f0 and peak gain peak(s, g) in dB: answers each printed
+    "apply string S dac D gain G" with the gain and phase at 52 kHz, except at probe `at`,
+    answered with the line `bad`."""
 
-    def __init__(self, f0, bad=None, at=3):
-        self.f0, self.bad, self.at = f0, bad, at
+    def __init__(self, f0, bad=None, at=3, peak=lambda s, g: 0.0):
+        self.f0, self.bad, self.at, self.peak = f0, bad, at, peak
         self.printed, self.asked = "", []
 
     def write(self, text):
@@ -763,12 +901,14 @@ class FakeTester:
         pass
 
     def readline(self):
-        s, d = re.fullmatch(r"apply string (\d) dac (\d+)", self.printed.splitlines()[-1]).groups()
-        self.asked.append((int(s), int(d)))
+        s, d, g = map(int, re.fullmatch(r"apply string (\d) dac (\d+) gain (\d+)",
+                                        self.printed.splitlines()[-1]).groups())
+        self.asked.append((s, d, g))
         if self.bad is not None and len(self.asked) == self.at:
             return self.bad
-        phase = phase_at(self.f0(int(s), int(d)))
-        return f"{20 * math.log10(math.cos(math.radians(phase))):.6f} {phase:.6f}\n"
+        phase = phase_at(self.f0(s, d))
+        gain_db = self.peak(s, g) + 20 * math.log10(math.cos(math.radians(phase)))
+        return f"{gain_db:.6f} {phase:.6f}\n"
 
 
 def on_tester(monkeypatch, part):
@@ -783,17 +923,20 @@ def test_tester_trims_slow_and_fast_parts(monkeypatch, f_mid):
     part = FakeTester(f0)
     assert on_tester(monkeypatch, part) == 0
     out = printed(part.printed)
-    assert list(out) == ["string_code", "dac_code", "probes", "phase_deg", "gain_db"]
+    assert list(out) == ["string_code", "dac_code", "gain_code", "probes", "gain_probes",
+                         "phase_deg", "gain_db", "peak_gain_db", "gain_step_db"]
     s, d = int(out["string_code"]), int(out["dac_code"])
     assert within_half_step(f0, s, d)
     simulated = trimmed(f0)
     assert (s, d, out["probes"]) == (simulated["string"], simulated["dac"], simulated["probes"])
-    assert len(part.asked) == len(set(part.asked)) == out["probes"]
+    assert len(part.asked) == len(set(part.asked)) == out["probes"] + out["gain_probes"]
+    assert all(g == 16 for _, _, g in part.asked[:int(out["probes"])])
     applied = [line for line in part.printed.splitlines() if line.startswith("apply")]
-    assert applied == [f"apply string {s} dac {d}" for s, d in part.asked]
+    assert applied == [f"apply string {s} dac {d} gain {g}" for s, d, g in part.asked]
     assert out["phase_deg"] == pytest.approx(phase_at(f0(s, d)), abs=1e-5)
     assert out["gain_db"] == pytest.approx(20 * math.log10(math.cos(math.radians(
         out["phase_deg"]))), abs=1e-5)
+    assert out["peak_gain_db"] == pytest.approx(0, abs=1e-5)
 
 
 @pytest.mark.parametrize("f0, message", [(model(F, a=1 / 1.15), "does not rise from string 5 to 6"),
@@ -817,10 +960,10 @@ def test_tester_trim_errors_exit_1(monkeypatch, capsys, f0, message):
 def test_tester_bad_line_exits_1(monkeypatch, capsys, bad, message):
     part = FakeTester(model(F * 0.7), bad)
     assert on_tester(monkeypatch, part) == 1
-    s, d = part.asked[-1]
+    s, d, g = part.asked[-1]
     assert len(part.asked) == 3
     err = capsys.readouterr().err
-    assert message in err and f"string {s}, DAC {d}" in err
+    assert message in err and f"string {s}, DAC {d}, gain {g}" in err
     assert "string_code" not in part.printed
 
 
@@ -832,4 +975,5 @@ def test_tester_from_the_command_line(answers, message):
                               capture_output=True, text=True, cwd=trim.ROOT)
     assert done.returncode == 1
     assert message in done.stderr
-    assert done.stdout.splitlines()[:2] == ["apply string 5 dac 14", "apply string 6 dac 14"]
+    assert done.stdout.splitlines()[:2] == ["apply string 5 dac 14 gain 16",
+                                            "apply string 6 dac 14 gain 16"]

@@ -1,6 +1,7 @@
 # A synthetic section with f0(s, d) = FAKE_F_MID * 1.15^(s - 3.5) * ((72 + d)/86)^0.6,
-# Q = 10 and unit peak gain, and a next section on its outputs with FAKE_F_NEXT in place of
-# FAKE_F_MID and the next_ codes. In batch mode (-b) the deck name says what to write. In pipe
+# Q = 10 and a peak gain of FAKE_GAIN_DB (0 unless set) at gain code 16, which gain code g
+# multiplies by U/(U - (g - 16)) with U = 28 (10 - s), and a next section on its outputs
+# with FAKE_F_NEXT in place of FAKE_F_MID and the next_ codes. In batch mode (-b) the deck name says what to write. In pipe
 # mode (-p) it answers commands on stdin as ngspice does, with a prompt before each.
 
 import math
@@ -12,8 +13,8 @@ F = 52e3
 Q = 10
 
 
-def gain(f, f0):
-    return 1 / complex(1, Q * (f / f0 - f0 / f))
+def gain(f, f0, peak=1.0):
+    return peak / complex(1, Q * (f / f0 - f0 / f))
 
 
 def f0_at(pins, prefix=""):
@@ -21,6 +22,17 @@ def f0_at(pins, prefix=""):
     d = sum(pins[f"{prefix}dac{i}"] << i for i in range(5))
     mid = os.environ.get("FAKE_F_NEXT") if prefix else None
     return float(mid or os.environ["FAKE_F_MID"]) * 1.15 ** (s - 3.5) * ((72 + d) / 86) ** 0.6
+
+
+def peak_at(pins, prefix=""):
+    s = sum(pins[f"{prefix}str{i}"] << i for i in range(3))
+    g = sum(pins.get(f"{prefix}gain{i}", 0) << i for i in range(5))
+    units = 28 * (10 - s)
+    return 10 ** (float(os.environ.get("FAKE_GAIN_DB", "0")) / 20) * units / (units - (g - 16))
+
+
+def section(pins, prefix=""):
+    return lambda f, f0=f0_at(pins, prefix), peak=peak_at(pins, prefix): gain(f, f0, peak)
 
 
 # sections between the input pins and each output pair
@@ -37,7 +49,7 @@ def difference(pins, plus, minus):
     if plus not in STAGES or minus != plus[:-1] + "n":
         return None
     codes = dict(pins)
-    return lambda f: sign * math.prod(gain(f, f0_at(codes, p)) for p in STAGES[plus])
+    return lambda f: sign * math.prod(section(codes, p)(f) for p in STAGES[plus])
 
 
 def write_sweep(path, response, reference=False):
@@ -57,15 +69,15 @@ def probe_vectors(response):
 
 
 def batch(name, pins):
-    f0 = f0_at(pins)
+    response = section(pins)
     if name.startswith("probe_"):
-        vectors = probe_vectors(lambda f: gain(f, f0))
+        vectors = probe_vectors(response)
         print(f"tone_hz = {vectors['tone']:.6e}")
         print(f"gain_db = {vectors['gain']:.6e}")
         print(f"phase_deg = {vectors['phase']:.6e}")
     sweeps = name.startswith(("probe_", "sweep_"))
     if sweeps or name in ("reference", "cascade"):
-        write_sweep("sweep.txt" if sweeps else "reference.txt", lambda f: gain(f, f0),
+        write_sweep("sweep.txt" if sweeps else "reference.txt", response,
                     reference=not sweeps)
     elif name in ("tone", "toneprobe"):
         with open("tone.txt", "w") as out:
@@ -136,7 +148,7 @@ option, deck_name = sys.argv[1], sys.argv[2]
 deck = open(deck_name).read()
 params = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.param (.*)$", deck, re.M).group(1)))
 codes = {name: int(value) for name, value in params.items()
-         if re.fullmatch(r"(next_)?(str|dac)\d", name)}
+         if re.fullmatch(r"(next_)?(str|dac|gain)\d", name)}
 if option == "-p":
     pipe(codes)
 else:
