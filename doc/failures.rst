@@ -436,3 +436,19 @@ spread of the peak gain (0.217 against 0.105 dB over 12 samples at ss_cold, stri
 
 Fix: doc/sensitivity.py runs the project's sweep bench through meisa.spice.run, so its samples
 are signoff's, and the records of the peak gain's sigma were measured again with it.
+
+Gain reach on the lowest string
+-------------------------------
+
+The first gain segment took one string unit as its LSB. On string 5 at tt the trim bench gave a
+reach of -0.91 and +0.95 dB around gain code 16 (trim bench, extracted core). The step measured
+there puts gin's R1 + 2Ut/IB at about 142 string units, and on string 2, where ff_cold lands,
+at about 210, so the same segment would reach only about 0.65 dB each way there, short of the
+0.7 dB that the gain code needs. A fixed segment is a share of R1, and that share is smallest
+on the lowest string.
+
+Fix: the gain unit is the string unit made 0.46 um long, which stays in the string unit's model
+bin (W 0.42 to 0.55 um, L 0.25 to 0.5 um) and has 1.18 to 1.23 times its resistance at the
+tt, ss and ff processes from -40 to 85 C (a bench of one unit of each at a fixed gate drive).
+The reach at ff_cold on string 2 is then -0.76 and +0.78 dB, and the step at ss_hot on string 7
+is 0.10 dB at the landing code (trim bench, extracted core).

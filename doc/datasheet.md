@@ -2,7 +2,8 @@
 
 MEISA-BAND is one fully differential second-order FLF Gm-C band-pass section on SKY130,
 centred at 52 kHz with Q = 10 and 0 dB peak gain. A 3-bit string code and a 5-bit DAC code
-trim its centre frequency from the pins to within 1% of 52 kHz. The README gives the pins, the
+trim its centre frequency from the pins to within 1% of 52 kHz, and a 5-bit gain code trims its
+peak gain to within 0.15 dB. The README gives the pins, the
 main results and how to run the benches. Every figure here names its view and its bench:
 
 - "extracted core" is the section with meisa_core drawn and extracted (capacitance only) and
@@ -42,7 +43,18 @@ by the same factor, so Q and the peak gain are set by device ratios.
 C1 dV1/dt = gin Vin - gf1 V1 - gf2 V2 and C2 dV2/dt = g2 V1, so w0^2 = g2 gf2/(C1 C2),
 w0/Q = gf1/C1 and the peak gain is gin/gf1. C1 and C2 are 10 pF of cap_mim_m3_1, g2 = gf2 =
 3.27 uA/V and gf1 = 0.327 uA/V. gin runs at 0.94 of gf1's current, which gives it about 0.975 of
-gf1's Gm and centres the peak gain after trim (Output resistance and peak gain).
+gf1's Gm and centres the peak gain at gain code 16 (Output resistance and peak gain).
+
+The gain code trims gin alone. gin enters neither w0 nor Q, so the code moves the peak gain
+and leaves f0 where the string and DAC codes put it. Each string half of ota_lo gives up one of
+its ten elements to a gain segment between the two halves' centres, which holds two string
+units and 31 gain units, the string unit made 0.46 um long. A bit of 1 bypasses its part, so a
+higher code lowers gin's R1 and raises the peak gain. At code 16 the segment holds the 20 string
+units that the halves gave up. gf1 is the same cell with its gain pins held at code 16, so gin
+and gf1 carry the same string there at every string code, which is the ratio the section had
+before the gain code. The two top bits are thermometer-coded by their switches: three segments
+of 8 units are bypassed by gain3 or gain4, by gain4, and by gain3 and gain4, so every carry
+trades 8 units for 7 and cannot step backwards on a part whose units scatter.
 
 ## Modes
 
@@ -93,7 +105,7 @@ in bias. It is meant for a section inside a cascade whose v1p/v1n feed the next 
 | cell | function |
 |---|---|
 | ota_hi | degenerated folded-cascode OTA, Gm 3.27 uA/V after trim (g2, gf2) |
-| ota_lo | ota_hi at a tenth of the current, each string element ten ota_hi units in series (gin, gf1) |
+| ota_lo | ota_hi at a tenth of the current, each string element ten ota_hi units in series, with the gain segment between the halves (gin, and gf1 at gain code 16) |
 | idac | 5-bit binary current DAC, I = (72 + code) x 10 nA per OTA output, cascoded mirror tree |
 | track_ref | constant-gm reference whose current follows the law that holds f0 over temperature, with its start-up and the iref_sel switches |
 | bias | cascode gates from iref, string gate vg from the DAC-fed replicas, buffer sink gate |
@@ -252,7 +264,18 @@ parts trim, and its neighbour on the side of 52 kHz, and checks that the phase r
 lower of the two to the upper. When the DAC can reach 52 kHz from the lower of the two neighbouring string
 codes, that code is kept because it has the higher degeneration. The DAC code is then found
 and the closer of its two neighbours is kept. A part that cannot reach 52 kHz stops with an
-error.
+error. Every probe of these two searches is at gain code 16.
+
+The gain code is found last, at the kept string and DAC codes. Near f0 a second-order section
+gives |H| = H0 cos(phase), so the peak gain is read as |H|/cos(phase) from the probe that the
+DAC search kept. |H| alone would read 0.04 dB low at half a DAC step from 52 kHz. gin's Gm goes
+as U/(U - (g - 16)) at gain code g, with U, gin's R1 + 2Ut/IB in gain units, about 24 (10 - s)
+on string s. The code that brings the reading to 0 dB with that U is probed first. Its reading
+gives U again, and the second probe is at the code computed with the measured U or, where the
+two agree, at the first code's neighbour toward 0 dB, so that the step is measured at the
+landing code. Of the probed codes the one nearest 0 dB is kept. A part that stays more than
+half a step from 0 dB at code 0 or 31 stops with an error. The gain search adds one or two
+probes.
 
 Both searches narrow a bracket of codes. The next code is where tan(phase), which is near
 linear in f0 and so in the code, crosses zero. It is found between the two probed ends, or
@@ -267,25 +290,28 @@ a trim took 4 to 7 probes at the corners and 4 or 5 (4.8 on average) on the 40 m
 
 Every probe of a trim runs in one ngspice process. The probe bench is loaded once, and each
 probe sets the code sources to 0 or to the deck's vdd and runs the bench's analysis again,
-from rest. The simulated section answers the same `apply string S dac D` lines as a tester,
+from rest. The simulated section answers the same `apply string S dac D gain G` lines as a tester,
 and the trim reads its `gain_db phase_deg` answers with the same code. The trim bench prints
 ngspice_runs, the number of ngspice processes it started, which is 1.
 
 Each run of the trim bench writes trim_record.csv in its run folder, with a header and one line
-that holds the corner, the sample (signoff's seed, empty at a plain corner), the kept codes, the
-number of probes, the trimmed f0, its error, the peak gain, pass or fail (f0 within 3% and peak
-gain within 1 dB), the error message of a trim that stopped, and the phase of each probe in
-probe order as string:dac:phase_deg. A trim that stops still writes its line and exits
+that holds the corner, the sample (signoff's seed, empty at a plain corner), the three kept
+codes, the number of probes of the f0 search and of the gain search, the trimmed f0, its error,
+the peak gain, the gain step at the landing code, pass or fail (f0 within 3% and peak gain
+within 1 dB), the error message of a trim that stopped, the phase of each probe of the f0
+search in probe order as string:dac:phase_deg, and each peak gain reading of the gain search
+as gain:peak_db, code 16 first. A trim that stops still writes its line and exits
 non-zero. After `signoff run signoff/meisa_band.toml`, `make trim-records` gathers the records
 under build/signoff/meisa_band/spec/trim/ (one folder per corner, such as ss_cold, and per
 mismatch sample, such as ss_cold_sample_7) into records/trim_codes.csv, failures included. A
 missing, garbled or unexpected record stops it with an error and leaves the CSV as it was.
 
 On a tester, `python3 -m meisa.trim --tester` runs the same search. For each probe it prints a
-line such as `apply string 4 dac 14`, and the tester (or the modem) applies the codes and
-answers with one line `gain_db phase_deg`, the gain and phase of outp/outn against inp/inn at
-52 kHz. It ends by printing string_code, dac_code, probes, phase_deg and gain_db as
-`name = value`. End of input, a line that is not two numbers, a value that is not finite or a
+line such as `apply string 4 dac 14 gain 16`, and the tester (or the modem) applies the codes
+and answers with one line `gain_db phase_deg`, the gain and phase of outp/outn against inp/inn
+at 52 kHz. It ends by printing string_code, dac_code, gain_code, probes, gain_probes,
+phase_deg and gain_db at the kept codes, the peak gain read there (peak_gain_db) and the gain
+step (gain_step_db) as `name = value`. End of input, a line that is not two numbers, a value that is not finite or a
 part that cannot be trimmed stops it with a message on stderr and a non-zero exit.
 
 In the field the codes must follow the temperature, so the modem runs the same trim after each
@@ -665,6 +691,7 @@ its row fail.
 | dac_bits_crossed | meisa_band | dac4 and dac3 are crossed where meisa_band connects the DAC, outside the blocks that the ota bench simulates | model_agreement |
 | reference_startup_missing | meisa_band | the kick device of track_ref is left out, so nothing lifts its loop out of the zero-current state | startup_tracking |
 | pd_switch_on_pgate | meisa_band | the pd pull-down in bias is drawn on the PMOS master's gate instead of on iref, so the PMOS mirrors of bias run in power-down | supply_pd |
+| gain_bits_crossed | meisa_band | gain1 and gain0 are crossed where meisa_band connects gin, so the peak gain falls by one gain unit from each code 4k + 1 to the next and rises by two into and out of that pair | gain_step |
 
 All five were caught in the last clean-clone run. With cmfb_sign the startup row failed at all
 six corners, with V1 or V2 852 to 1054 mV off vcm (powerup bench, extracted core). With
