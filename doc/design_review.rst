@@ -4,10 +4,12 @@ Design review
 The architecture was reviewed before design by reading, with concrete failing cases worked
 through it. A second reading added three cases (S1 to S3), and a review of the first landing
 on transistors added L1 to L6. A review of the signed-off section and of the plan for the
-tracking reference, power-down and peak-gain work added M1 to M5, L7 and L8. Each row gives
-the case, its
-severity, the fix or the reason for none, and the run or test that covers it. "Open" means
-the covering run is not built yet and the item stands in signoff/pending.
+tracking reference, power-down and peak-gain work added M1 to M5, L7 and L8. A review of the
+section with its modes and of the plan for the gain code, the tracking law and the drawn macro
+added N1 to N4 and D1 to D5, and a review of the gain-code and tracking-law plan added G1 to
+G5. Each row gives the case, its severity, the fix or the reason for none, and the run or test
+that covers it. "Open" means the covering run is not built yet and the item stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +260,51 @@ the covering run is not built yet and the item stands in signoff/pending.
      - .ci/run installs pytest and NumPy into a virtual environment under build/ and puts it
        first on PATH for the whole run.
      - .ci/run on a clean clone with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME.
+   * - N3
+     - 40 samples at ss_cold on a seed that no run used gave a peak gain of -0.57 to +0.20 dB,
+       outside the project's own 0.5 dB row, and three attempts at sizing left its sigma at
+       0.160 dB against 0.12 dB.
+     - serious
+     - A 5-bit gain code on gin, searched last by the trim. The peak gain after trim is
+       -0.034 to +0.007 dB at the six corners, -0.024 to +0.038 dB in the tracking mode, and
+       -0.041 to +0.043 dB (sigma 0.022 dB) over the 40 samples at ss_cold, where it was
+       -0.42 to +0.15 dB (sigma 0.154 dB) at gain code 16 (trim and track_trim benches,
+       extracted core, `signoff sim`). The rows are now +-0.15 dB at the corners in both modes
+       and +-0.2 dB over the samples, and peak_gain_sigma is met.
+     - peak_gain_trimmed, peak_gain_trimmed_tracking, peak_gain_samples,
+       peak_gain_samples_tracking and peak_gain_sigma; the records of two more seeds
+       (Gain code, in the datasheet).
+   * - N4
+     - meisa/model.py imported from meisa/trim.py, and meisa/trim.py imported the ota bench
+       from meisa/model.py.
+     - minor
+     - The codes and deck parameters are in meisa/codes.py and the block benches (ota and
+       buffer) in meisa/blocks.py. codes imports nothing of the package, blocks imports codes,
+       trim imports both, and model, bench, drift and the records build on trim.
+     - Reading the imports of meisa/.
+   * - G1
+     - A fixed sub-segment is a share of R1, so its step in dB on string 2 (ff_cold) is about
+       0.4 of that on string 7 (ss_hot), and 4 bits sized for string 7 reach only about
+       0.5 dB on string 2.
+     - serious
+     - 5 bits. A first LSB of one string unit reached +-0.65 dB on string 2 by the measured
+       step, so the gain unit is the string unit made 0.46 um long, in the same model bin, at
+       1.18 to 1.23 times its resistance (Design failures, Gain reach on the lowest string).
+       The step at the landing code is 0.049 dB at ff_cold (string 2) to 0.100 dB at ss_hot
+       (string 7), and the reach -0.76/+0.78 dB at ff_cold to -1.51/+1.71 dB at ss_hot (trim
+       bench, extracted core).
+     - gain_step, gain_reach_up and gain_reach_down at the six corners, and the same rows of
+       track_trim, whose landing strings run from 2 to 7.
+   * - G2
+     - Near f0 |H| = H0 cos(phase) reads an f0 residual as a loss, and a binary carry of
+       string-size units, each spreading by about 7% (sigma), can step backwards on a part.
+     - serious
+     - The trim reads the peak gain as |H|/cos(phase) from the same probe, and measures the
+       step at the landing code. The two top bits are thermometer-coded by their switches,
+       so every carry trades 8 units for 7. Over the 40 samples at ss_cold the step at the
+       landing code is 0.043 to 0.120 dB, positive on every sample, and the reading agrees
+       with the sweep's peak within 0.005 dB at the six corners.
+     - gain_step_samples and gain_step_samples_tracking; tests/test_trim.py (the reading
+       through the phase, the step at the landing code, a part whose gain falls with the
+       code); the gain_bits_crossed fault.
+

@@ -354,6 +354,41 @@ string 4 and DAC 14 its untrimmed f0 runs from 0.69 (ss_hot) to 1.27 (ff_cold) o
 DAC step is 0.64 to 0.77% of f0 and the string steps are 8.7 to 20.1%. Its f0 is 2.5 to 4%
 higher than the calibration's because the schematic lacks the core's extracted capacitance.
 
+### Gain code
+
+The gain code changes only gin's R1, so its step follows the string code. On string s gin's
+R1 + 2Ut/IB is about 24 (10 - s) gain units at code 16, and one code moves the peak gain by
+about 8.7 dB over that. Figures at the codes of each corner's own trim, from `signoff sim` runs
+of the trim and track_trim benches (extracted core). The peak gain at code 16 is the trim's
+reading there, and the reach is the peak gain of the probe's sweep at codes 0 and 31 against
+code 16.
+
+| corner | codes (string, DAC, gain) | peak gain at code 16 | after trim | step at the landing code | reach, code 0 / code 31 |
+|---|---|---|---|---|---|
+| tt | (5, 12, 14) | +0.14 dB | -0.002 dB | 0.072 dB | -1.09 / +1.17 dB |
+| ss_cold | (4, 30, 19) | -0.19 dB | +0.005 dB | 0.064 dB | -0.95 / +1.00 dB |
+| ss_hot | (7, 6, 13) | +0.28 dB | -0.034 dB | 0.100 dB | -1.51 / +1.71 dB |
+| ff_cold | (2, 14, 15) | +0.03 dB | -0.024 dB | 0.049 dB | -0.76 / +0.78 dB |
+| ff_hot | (4, 27, 14) | +0.14 dB | +0.007 dB | 0.063 dB | -0.98 / +1.03 dB |
+| ss_hot_cap_low | (5, 22, 15) | +0.06 dB | -0.015 dB | 0.077 dB | -1.12 / +1.20 dB |
+| tt, tracking | (5, 12, 14) | +0.14 dB | -0.002 dB | 0.072 dB | -1.09 / +1.17 dB |
+| ss_cold, tracking | (6, 24, 16) | +0.04 dB | +0.038 dB | 0.086 dB | -1.20 / +1.31 dB |
+| ss_hot, tracking | (6, 27, 15) | +0.08 dB | -0.012 dB | 0.091 dB | -1.31 / +1.45 dB |
+| ff_cold, tracking | (2, 24, 16) | -0.01 dB | -0.008 dB | 0.050 dB | -0.76 / +0.79 dB |
+| ff_hot, tracking | (2, 26, 16) | -0.02 dB | -0.024 dB | 0.053 dB | -0.81 / +0.83 dB |
+| ss_hot_cap_low, tracking | (5, 16, 15) | +0.06 dB | -0.015 dB | 0.077 dB | -1.12 / +1.20 dB |
+
+The rows hold the step to 0.15 dB and the reach to 0.7 dB each way. The thinnest margin is the
+reach on string 2 (ff_cold and ff_hot), where gin's R1 is longest. The f0 moved by at most
+0.018% between gain codes 0, 16, 31 and the kept code, against the 0.1% of gain_f0_shift. The
+gain search took one or two probes after the reading at code 16.
+
+Over the 40 mismatch samples at ss_cold (trim bench, extracted core, `signoff sim`), the peak
+gain at code 16 ran from -0.42 to +0.15 dB with a sigma of 0.154 dB, and after the gain search
+from -0.041 to +0.043 dB with a sigma of 0.022 dB. The parts landed on gain codes 14 to 22,
+with a step of 0.043 to 0.120 dB at the landing code, positive on every sample, in 1.65 probes
+on average.
+
 ## Cascade
 
 A section inside a cascade has no input pins of its own, because its inp/inn are the v1p/v1n
@@ -572,8 +607,9 @@ f0 was 0.95% low at ss_cold (Design failures, Model f0 off at ss, -40 C).
 ## Output resistance and peak gain
 
 The peak gain is gin/gf1 for ideal OTAs. On transistors it has five more parts, listed per
-corner below from the model bench of the last clean-clone sign-off run (doc/peak_gain_budget.py
-computes them from its logs):
+corner below at what is now gain code 16, from the model bench of the clean-clone sign-off run
+before the gain code (doc/peak_gain_budget.py computes them from its logs). The gain code
+trims their sum to 0 dB (Gain code).
 
 - The ratio gin/gf1. gin runs at 0.94 of gf1's current, so its Gm is about 0.975 of gf1's.
 - The output resistances. Across C1 the outputs of gf2, gin and gf1 add 1/R(ota_hi) +
@@ -606,16 +642,18 @@ figures). The fold and source nodes of g2 and gf2 lie together at the left of th
 meisa_core, which cut their wiring from 70 to 43 fF and from 42 to 30 fF and with it the part
 of the excess phase that follows the codes.
 
-| figure (trim bench, extracted core) | result | limit | row |
+| figure (trim bench, extracted core, `signoff sim`) | result | limit | row |
 |---|---|---|---|
-| peak gain after trim, six corners | -0.19 (ss_cold) to +0.27 dB (ss_hot) | within 0.3 dB | peak_gain_trimmed |
-| peak gain of the 40 samples at ss_cold | -0.49 to +0.23 dB, mean -0.15 dB | within 0.5 dB | peak_gain_samples |
-| sigma of the 40 samples | 0.160 dB | 0.12 dB at most | peak_gain_sigma, pending |
-| worst sample to the 1 dB limit of mismatch_yield | 0.51 dB | | |
+| peak gain after trim, six corners | -0.034 (ss_hot) to +0.007 dB (ff_hot) | within 0.15 dB | peak_gain_trimmed |
+| the same, tracking mode | -0.024 to +0.038 dB | within 0.15 dB | peak_gain_trimmed_tracking |
+| peak gain of the 40 samples at ss_cold | -0.041 to +0.043 dB | within 0.2 dB | peak_gain_samples |
+| sigma of the 40 samples | 0.022 dB | 0.12 dB at most | peak_gain_sigma |
+| worst sample to the 1 dB limit of mismatch_yield | 0.96 dB | | |
 
-The sigma misses its budget after three recorded attempts (records/peak_gain_sigma/). A
-sensitivity run over 12 samples at ss_cold, string 4 and DAC 30, takes the mismatch out of one
-group of devices at a time (doc/sensitivity.py, schematic, this design):
+Before the gain code the sigma was 0.160 dB and missed its budget after three recorded
+attempts at sizing (records/peak_gain_sigma/). A sensitivity run over 12 samples at ss_cold,
+string 4 and DAC 30, took the mismatch out of one group of devices at a time
+(doc/sensitivity.py, schematic, the design before the gain code):
 
 | mismatch taken out of | sigma | change, rms over the samples |
 |---|---|---|
@@ -636,7 +674,8 @@ and a mismatch of the CM tops returns part of it as a differential output conduc
 either sign. Larger CM devices in ota_hi moved the sigma of these 12 samples only from 0.105
 to 0.100 dB and cost the CM loop its phase margin (attempts 2 and 3). Before ota_lo's units
 were lengthened its mirrors sat in weak inversion, and the same 12 samples gave a sigma of
-0.146 dB (attempt 1).
+0.146 dB (attempt 1). Because the spread comes from many groups, each part's peak gain is now
+trimmed by the gain code instead.
 
 ## Supply by block
 
