@@ -98,7 +98,7 @@ model:
 layout-png: layout
 	$(PYTHON_EXE) layout/meisa_core_png.py build/gds/meisa_core.gds doc/meisa_core_layout.png
 
-.PHONY: linearity drift drift-samples
+.PHONY: linearity drift drift-samples drift-codes
 
 # gain, THD and 1 dB compression against the tone amplitude at tt and ss_cold, the two
 # corners at once, recorded in doc/linearity.rst
@@ -136,6 +136,18 @@ drift-samples:
 	mkdir -p build/records
 	signoff sim records/meisa_band.toml track_drift --corner tt --samples 40 -j 6 \
 		--out build/records/track_drift_samples
+
+# the tracking drift with the codes forced at strings 2 to 7 and DAC 0, 16 and 31 at tt, with
+# the operating figures and T beside each point, recorded in doc/drift.rst
+DRIFT_CODES_LOG := build/records/drift_codes/spec/drift_codes/tt/command.log
+drift-codes:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml drift_codes --corner tt --samples 0 \
+		--out build/records/drift_codes > build/records/drift_codes.out 2>&1; \
+	status=$$?; \
+	cat build/records/drift_codes.out; \
+	sed -n '/^f0 change from/,$$p' $(DRIFT_CODES_LOG); \
+	test $$status = 0
 
 .PHONY: calibration untrimmed
 

@@ -52,6 +52,7 @@ bthermal thermal_voltage 0 v=1.380649e-23*(temper+273.15)/1.602177e-19
 .control
 set num_threads=1
 op
+echo "supply_v = $&v(vdd)"
 let overdrive = v(vg) - v(xbias.vs_rep) - @m.xbias.xstring1.msky130_fd_pr__nfet_01v8[vth]
 echo "vg_v = $&v(vg)"
 echo "vg_overdrive_v = $&overdrive"

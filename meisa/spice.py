@@ -108,6 +108,7 @@ class Interactive:
         self.log = open(folder / f"{name}.log", "w")
         self.buffer = b""
         self.steps = 0
+        self.output = []  # lines of the last step
         global started
         try:
             self.process = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=folder,
@@ -138,7 +139,8 @@ class Interactive:
             self.process.stdin.flush()
         except OSError:
             pass  # the process is gone, which the read reports
-        lines = self.read_to(mark)
+        self.output = []
+        lines = self.output = self.read_to(mark)
         errors = error_lines(lines)
         if errors:
             raise SpiceError(f"ngspice error on {self.deck}, step {self.steps}: {errors[0]}")
