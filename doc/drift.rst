@@ -131,23 +131,218 @@ Gm falls by the factor 1.35 from -40 to 85 C, and f0 at fixed codes by 1.36. The
 f0 at ss_cold and ss_hot, which differ only in temperature, shows the same factor (0.930 and
 0.687 of 52 kHz at string 4, DAC 14, reach bench, Trim range).
 
-Temperature and supply inside one run
--------------------------------------
+Temperature and supply inside one process
+-----------------------------------------
 
-The header that signoff writes for tt ends with `.temp 27` and `.param vdd=1.8`. For each
-point the bench writes a copy of that header with a later `.temp` and `.param vdd` appended,
-and ngspice takes the last of each. Note that `.options temp=` does not work here: in a test
-deck with `.options temp=85` after the header, ngspice still reported the analysis at 27 C,
-because the header's `.temp` wins. An override of that kind would have recorded a flat line.
+The bench runs every point of one set of codes in one ngspice process in pipe mode, so that
+the kit's netlist expansion is paid once for the codes and not twice a point. The deck
+(benches/drift.sp) holds the operating point (optran, then op) and the whole-decade sweep,
+whose ac analysis finds its operating point again in the same way. The process starts from
+a copy of the corner's header with `.temp 27` and `.param vdd=1.8` appended, and each point
+is one step of commands: the temperature, every source that follows the supply, their read-back,
+then the analyses.
 
-Each point is checked in the same run and stops with an error on a mismatch:
+.. list-table::
+   :header-rows: 1
 
-- every "Doing analysis at TEMP" line of the ngspice log of the sweep and of the operating
-  point must give the set temperature
-- the supply read back at the operating point (v(vdd)) must be within 1 mV of the set value
+   * - points
+     - temperature
+     - supply
+     - labels
+   * - temperature
+     - -40, 0, 27, 60, 85 C
+     - 1.8 V
+     - m40c, 0c, 27c, 60c, 85c
+   * - supply
+     - 27 C
+     - 1.62, 1.98 V
+     - 1v62, 1v98
+   * - crossings
+     - -40, 85 C
+     - 1.62, 1.98 V
+     - m40c_1v62, m40c_1v98, 85c_1v62, 85c_1v98
+
+The temperature is set by the `option temp=T` command between points. Note that `.options
+temp=` as a line of the deck does not work: in a test deck with `.options temp=85` after the
+header, ngspice still reported the analysis at 27 C, because the header's `.temp` wins. The
+command of a running process does, and the next analysis is done at the new temperature. On a
+test circuit of one nfet_01v8 and a res_high_po, `option temp=85` and `option temp=-40` after
+a `.temp 27` header gave the same operating point to seven digits as separate runs with `.temp
+85` and `.temp -40`. The kit's 1.8 V devices and poly resistors take their temperature from the
+simulator, and none of their parameters is an expression of `temper` evaluated when the
+netlist is read, which would stay at 27 C.
+
+Every voltage source whose value follows the vdd parameter, as `{vdd}` or `{vdd*pin}`, is
+found in the deck and in every file it includes, and set with `alter` at each point. These are
+the supply, the iref pin's supply, the eight code pins and the iref_sel, pd and buf_off pins.
+Any other expression of vdd stops the bench with an error, because such a source (at
+`{vdd/2}`, say) would stay at the header's supply.
+
+Each point is checked in the same step and fails with an error on a mismatch:
+
+- every "Doing analysis at TEMP" line of the step's output must give the set temperature, and
+  there must be at least one
+- v(vdd) at the operating point must be within 1 mV of the set supply
+- every source that follows the supply, read back as `@source[dc]`, must be within 1 mV of
+  its set value
+- every device that the operating figures read must exist. The device paths are kept in one
+  group of the deck, and ngspice reports a path that is gone as an error, which stops the point
+
+The trim and the ota bench each run in processes of their own, from a header copy with the
+point's `.temp` and `.param vdd` appended, and ngspice takes the last of each. Their logs are
+checked in the same way, with v(vdd) echoed by the ota bench.
 
 The operating point moves as expected with temperature. The output common mode rises by
 64 mV from -40 to 85 C as the follower's Vgs falls, and vg rises by 58 mV.
+
+Figures
+~~~~~~~
+
+Each point prints these figures, the name ending in `_at_` and the point's label:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - f0_hz, f0_error_pct, peak_gain_db
+     - from the whole-decade sweep, the error against 52 kHz
+   * - supply_v
+     - v(vdd) at the operating point
+   * - output_cm_v
+     - output common mode
+   * - string_gate_v, string_overdrive_v
+     - the string gate vg, and vg less the replica string's source and the Vt of its bottom unit
+   * - idd_ua
+     - supply current at the operating point
+   * - reference_ua
+     - output current of track_ref, which is off (about 10 pA) with iref_sel low
+   * - replica_vg_ua, replica_vs_ua
+     - the DAC's i_vg and i_vs replica currents
+   * - degeneration_t_hi
+     - T of ota_hi from the ota bench at the point, with `--ota` only
+
+Then come f0_change_pct_at_ each point but 27c, the largest |f0 change| over every point
+(f0_drift_pct) and the signed f0 change at 27 C from 1.8 to 1.62 V (f0_supply_pct). With forced
+codes every name ends in the codes as well (f0_change_pct_at_m40c_7_7, f0_drift_pct_7_7), and
+f0_drift_pct is the largest over every code and point, f0_supply_pct the code's figure of the
+largest magnitude, with its sign. A table of the changes and of the operating figures at -40,
+27 and 85 C follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - effect
+   * - `--tracking`
+     - iref_sel high
+   * - `--codes S:D,...`
+     - no trim, the sets of codes given (string 0 to 7, DAC 0 to 31), each in its own ngspice
+       process
+   * - `--jobs N`
+     - sets of codes run side by side, 2 unless given
+   * - `--supply-only`
+     - the trim, then only the points 27 C at 1.8 and 1.62 V
+   * - `--ota`
+     - T of ota_hi at every point, one ota bench run of about 20 s a point. It is refused at a
+       mismatch sample, where the ota bench would draw other devices than the section's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - configuration
+     - command
+   * - drift
+     - records
+     - `python3 -m meisa.drift`
+   * - track_drift
+     - sign-off
+     - `python3 -m meisa.drift --tracking`
+   * - track_drift_codes
+     - sign-off
+     - `python3 -m meisa.drift --tracking --codes 7:7,2:31`
+   * - drift_supply
+     - sign-off
+     - `python3 -m meisa.drift --supply-only`
+   * - drift_codes (`make drift-codes`)
+     - records
+     - `python3 -m meisa.drift --tracking --ota --codes` with strings 2 to 7 at DAC 0, 16 and 31
+
+One process against separate runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the eleven points at string 5, DAC 12 at tt in the tracking mode both ways, at the same
+time on the shared host: in one process, and in two processes a point (operating point, then
+sweep) from header copies, as the bench did before. The extracted core was simulated with
+schematic leaves in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - f0, separate runs
+     - f0, one process
+     - difference
+   * - -40 C, 1.8 V
+     - 51633.02 Hz
+     - 51633.02 Hz
+     - 0.0000%
+   * - 0 C, 1.8 V
+     - 51925.93 Hz
+     - 51925.93 Hz
+     - 0.0000%
+   * - 27 C, 1.8 V
+     - 51936.24 Hz
+     - 51936.24 Hz
+     - 0.0000%
+   * - 60 C, 1.8 V
+     - 51781.40 Hz
+     - 51781.40 Hz
+     - 0.0000%
+   * - 85 C, 1.8 V
+     - 51545.17 Hz
+     - 51545.17 Hz
+     - 0.0000%
+   * - 27 C, 1.62 V
+     - 51595.60 Hz
+     - 51595.60 Hz
+     - 0.0000%
+   * - 27 C, 1.98 V
+     - 52155.01 Hz
+     - 52153.91 Hz
+     - -0.0021%
+   * - -40 C, 1.62 V
+     - 51308.87 Hz
+     - 51308.87 Hz
+     - 0.0000%
+   * - -40 C, 1.98 V
+     - 51870.79 Hz
+     - 51870.23 Hz
+     - -0.0011%
+   * - 85 C, 1.62 V
+     - 51055.98 Hz
+     - 51055.98 Hz
+     - 0.0000%
+   * - 85 C, 1.98 V
+     - 51767.69 Hz
+     - 51766.68 Hz
+     - -0.0019%
+
+At 1.8 and 1.62 V every figure agrees to the digits printed. At 1.98 V f0 agrees within 0.0021%,
+the output common mode and vg to six digits, and idd_ua differs by 0.1 to 0.8% (42.66 against
+42.99 uA at 27 C). The difference follows the `alter` of the supply source and not the order of
+the points: a process that starts at 1.98 V and alters vdd to the same value gives the one-
+process figures, and the same process without the alter gives those of a separate run. The
+reference and replica currents agree to six digits either way, also after a 400 us transient, so
+only the supply current still settles at the end of the transient operating point. idd_ua is
+therefore not the idle current, which the supply benches take from a transient (Sign-off,
+ngspice and kit notes, ngspice).
+
+The eleven points took 166 s of CPU in one process and 220 s as 22 separate runs. ngspice
+spends about 3 s reading and expanding the netlist (2.4 to 2.6 s of subcircuit and parameter
+expansion), and each of the two transient operating points of a point takes 5 to 6 s on this
+host, so the expansion is about a quarter of the separate runs' time.
 
 Conclusion
 ----------
@@ -169,12 +364,13 @@ Tracking mode
 With iref_sel high the bias comes from track_ref, whose current follows the law that holds
 f0 at fixed codes. The track_drift bench trims at 27 C and 1.8 V whatever its corner (the
 header's `.temp` and `vdd` are overridden as above for the trim too), holds the codes and
-runs the same seven points. It prints f0 at each point, its change from the 27 C, 1.8 V point
+runs the same eleven points. It prints f0 at each point, its change from the 27 C, 1.8 V point
 and the largest change (f0_drift_pct), which the drift_tracking row holds to 3% with a
 stretch row at 1.5%. In the sign-off it runs at tt, ss_cold and ff_cold, for the three
 processes with their res and cap corners.
 
-Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core):
+Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core, before the
+crossings were added):
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +411,130 @@ Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core
 The reference's law error is 1.3 to 2.1% in current (track_ref bench), which at 0.65% of f0
 per percent of current accounts for most of these figures. The supply moves f0 a little more
 than with iref, because the reference moves by 0.36 to 0.45% over 1.62 to 1.98 V.
+
+Crossings and the supply term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the crossings the track_drift bench at tt (string 5, DAC 12, extracted core, schematic
+leaves) gives the figures below. Its other points now give -0.58% at -40 C, -0.02% at 0 C,
+-0.30% at 60 C, -0.75% at 85 C, -0.66% at 1.62 V and +0.42% at 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f0 change
+     - peak gain
+     - reference current
+     - vg overdrive
+   * - -40 C, 1.62 V
+     - -1.21%
+     - +0.06 dB
+     - 0.757 uA
+     - 0.152 V
+   * - -40 C, 1.98 V
+     - -0.13%
+     - +0.18 dB
+     - 0.761 uA
+     - 0.155 V
+   * - 85 C, 1.62 V
+     - -1.69%
+     - +0.08 dB
+     - 1.208 uA
+     - 0.294 V
+   * - 85 C, 1.98 V
+     - -0.33%
+     - +0.17 dB
+     - 1.215 uA
+     - 0.299 V
+
+f0_drift_pct is now 1.69%, at 85 C and 1.62 V, which meets the drift_tracking row (3%) and
+misses its stretch row (1.5%). The low supply takes f0 down at both ends, so it adds to the
+fall at 85 C and takes back the rise at -40 C. f0_supply_pct is -0.66% in the tracking mode
+(track_drift, tt) and -0.46% with the iref pin (drift_supply, tt, the same codes), both above
+the 0.3% of the tracking-drift budget (Architecture, Tracking law at every trim code).
+
+Forced codes
+~~~~~~~~~~~~
+
+track_drift_codes holds the extreme codes where parts land, the highest string at its lowest
+DAC code (7, 7) and the lowest string at its highest (2, 31), without a trim. At tt (extracted
+core, schematic leaves):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - (7, 7)
+     - (2, 31)
+   * - -40 C, 1.8 V
+     - -2.63%
+     - +1.31%
+   * - 0 C, 1.8 V
+     - -0.70%
+     - +0.61%
+   * - 60 C, 1.8 V
+     - +0.36%
+     - -0.90%
+   * - 85 C, 1.8 V
+     - +0.31%
+     - -1.68%
+   * - 27 C, 1.62 V
+     - -0.74%
+     - -0.71%
+   * - 27 C, 1.98 V
+     - +0.52%
+     - +0.39%
+   * - -40 C, 1.62 V
+     - -3.36%
+     - +0.72%
+   * - -40 C, 1.98 V
+     - -2.07%
+     - +1.77%
+   * - 85 C, 1.62 V
+     - -0.64%
+     - -2.98%
+   * - 85 C, 1.98 V
+     - +0.81%
+     - -1.27%
+   * - largest change
+     - 3.36%
+     - 2.98%
+
+The two codes tilt the law in opposite directions. At (7, 7) f0 falls toward -40 C and at
+(2, 31) toward 85 C, while the reference current is the same at both codes (0.759 uA at -40 C,
+1.002 uA at 27 C and 1.21 uA at 85 C). The string overdrive is 0.148 to 0.288 V at (7, 7) and
+0.174 to 0.330 V at (2, 31) from -40 to 85 C.
+
+Run time
+~~~~~~~~
+
+Wall and CPU time of `signoff sim signoff/meisa_band.toml BENCH --corner tt --samples 0` on the
+shared 8-core host, at a load average of 3 to 6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - points
+     - wall
+     - CPU
+   * - track_drift
+     - trim, then 11 in one process
+     - 209 s
+     - 209 s
+   * - track_drift_codes
+     - 11 for each of two codes, side by side
+     - 163 s
+     - 300 s
+   * - drift_supply
+     - trim, then 2 in one process
+     - 70 s
+     - 71 s
+
+The trim took 27 s of track_drift's time at a light load and 49 s at this one, so the times
+move with the load of the host by nearly a factor of 2. The comparison of the two ways above
+was run side by side for that reason.
 
 Over mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~

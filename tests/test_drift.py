@@ -75,10 +75,10 @@ def test_followers_of_a_deck_and_its_includes():
         "vstr0": 1, "vpd": 0, "vdd": 1, "vref": 1}
 
 
-def test_followers_of_the_drift_deck(tmp_path):
+def test_followers_of_the_drift_deck():
     values = drift.deck_params(5, 12, drift.mode(True))
-    deck = spice.compose(drift.ROOT / "benches" / "drift.sp", HEADER, CASES / "drift_netlist.sp",
-                         drift.ROOT, values, "section", drift.SECTION)
+    deck = spice.compose(drift.ROOT / "benches" / "drift.sp", HEADER,
+                         CASES / "drift_netlist.sp", drift.ROOT, values, "section", drift.SECTION)
     assert drift.followers(drift.deck_lines(deck, HEADER), values) == TRACKING_5_12
 
 
