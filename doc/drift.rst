@@ -189,8 +189,8 @@ Each point is checked in the same step and fails with an error on a mismatch:
   group of the deck, and ngspice reports a path that is gone as an error, which stops the point
 
 The trim and the ota bench each run in processes of their own, from a header copy with the
-point's `.temp` and `.param vdd` appended, and ngspice takes the last of each. Their logs are
-checked in the same way, with v(vdd) echoed by the ota bench.
+point's `.temp` and `.param vdd` appended, and ngspice takes the last of each. The trim's log
+is checked for its temperature, and the ota bench's for its temperature and its v(vdd).
 
 The operating point moves as expected with temperature. The output common mode rises by
 64 mV from -40 to 85 C as the follower's Vgs falls, and vg rises by 58 mV.
@@ -506,11 +506,86 @@ The two codes tilt the law in opposite directions. At (7, 7) f0 falls toward -40
 1.002 uA at 27 C and 1.21 uA at 85 C). The string overdrive is 0.148 to 0.288 V at (7, 7) and
 0.174 to 0.330 V at (2, 31) from -40 to 85 C.
 
+Drift against code
+~~~~~~~~~~~~~~~~~~
+
+`make drift-codes` runs the drift_codes bench of the records configuration at tt in the tracking
+mode, with the codes forced at every string where parts land (2 to 7) at DAC 0, 16 and 31, the
+eleven points of each code in one process and T of ota_hi from the ota bench at every point.
+It took 2373 s of wall time and 4744 s of CPU with two codes side by side.
+
+Change of f0 from its value at 27 C and 1.8 V (drift_codes bench, tt, extracted core, schematic
+leaves):
+
+.. csv-table::
+   :header: "codes", "f0 at 27 C", "largest", "-40 C", "85 C", "1.62 V", "-40 C, 1.62 V", "85 C, 1.62 V"
+
+   "(2, 0)", 33.33 kHz, 1.97%, +0.50%, -1.25%, -0.53%, +0.01%, -1.97%
+   "(2, 16)", 37.61 kHz, 2.49%, +0.98%, -1.51%, -0.62%, +0.43%, -2.49%
+   "(2, 31)", 41.24 kHz, 2.98%, +1.31%, -1.68%, -0.71%, +0.72%, -2.98%
+   "(3, 0)", 36.89 kHz, 1.82%, +0.15%, -1.06%, -0.56%, -0.37%, -1.82%
+   "(3, 16)", 41.69 kHz, 2.37%, +0.62%, -1.35%, -0.66%, +0.02%, -2.37%
+   "(3, 31)", 45.76 kHz, 2.89%, +0.99%, -1.55%, -0.75%, +0.35%, -2.89%
+   "(4, 0)", 41.44 kHz, 1.54%, -0.39%, -0.81%, -0.53%, -0.91%, -1.54%
+   "(4, 16)", 46.91 kHz, 2.07%, +0.11%, -1.10%, -0.63%, -0.47%, -2.07%
+   "(4, 31)", 51.56 kHz, 2.60%, +0.50%, -1.31%, -0.71%, -0.12%, -2.60%
+   "(5, 0)", 47.13 kHz, 1.56%, -0.98%, -0.51%, -0.59%, -1.56%, -1.30%
+   "(5, 16)", 53.46 kHz, 1.84%, -0.47%, -0.83%, -0.69%, -1.10%, -1.84%
+   "(5, 31)", 58.85 kHz, 2.38%, -0.06%, -1.06%, -0.77%, -0.74%, -2.38%
+   "(6, 0)", 54.74 kHz, 2.45%, -1.81%, -0.09%, -0.62%, -2.45%, -0.88%
+   "(6, 16)", 62.28 kHz, 1.94%, -1.27%, -0.41%, -0.71%, -1.94%, -1.43%
+   "(6, 31)", 68.72 kHz, 1.97%, -0.84%, -0.67%, -0.79%, -1.55%, -1.97%
+   "(7, 0)", 65.15 kHz, 3.62%, -2.87%, +0.47%, -0.71%, -3.62%, -0.42%
+   "(7, 16)", 74.43 kHz, 3.08%, -2.33%, +0.12%, -0.80%, -3.08%, -0.97%
+   "(7, 31)", 82.37 kHz, 2.67%, -1.88%, -0.15%, -0.88%, -2.67%, -1.52%
+
+T of ota_hi (ota bench at each point), string overdrive and the DAC's i_vg current at 1.8 V
+(drift_codes bench, tt, schematic leaves):
+
+.. csv-table::
+   :header: "codes", "T at -40 C", "T at 27 C", "T at 85 C", "overdrive at -40 C", "overdrive at 85 C", "i_vg at -40 C", "i_vg at 85 C"
+
+   "(2, 0)", 5.22, 5.56, 5.80, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(2, 16)", 5.74, 6.13, 6.40, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(2, 31)", 6.20, 6.63, 6.93, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(3, 0)", 4.58, 4.88, 5.09, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(3, 16)", 5.04, 5.38, 5.62, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(3, 31)", 5.44, 5.82, 6.09, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(4, 0)", 3.92, 4.18, 4.36, 0.140 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(4, 16)", 4.32, 4.61, 4.82, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(4, 31)", 4.66, 4.99, 5.22, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(5, 0)", 3.28, 3.50, 3.65, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(5, 16)", 3.61, 3.86, 4.03, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(5, 31)", 3.90, 4.17, 4.37, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(6, 0)", 2.63, 2.80, 2.92, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(6, 16)", 2.89, 3.09, 3.23, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(6, 31)", 3.12, 3.35, 3.51, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(7, 0)", 1.98, 2.12, 2.21, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(7, 16)", 2.18, 2.34, 2.45, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(7, 31)", 2.36, 2.53, 2.65, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+
+The reference current is the same at every code to 0.03% (0.759 uA at -40 C, 1.002 uA at 27 C
+and 1.211 uA at 85 C), and the string overdrive and the replica currents follow the DAC code
+alone. T follows mostly the string code, from 6.6 at (2, 31) to 2.1 at (7, 0) at 27 C. The
+drift follows T:
+
+- at -40 C f0 rises by 1.31% at (2, 31) and falls by 2.87% at (7, 0), and at each DAC code
+  the change falls from string to string as T falls
+- at 85 C the order is the reverse, -1.68% at (2, 31) against +0.47% at (7, 0)
+- at one T a higher DAC code gives the higher f0 at -40 C. (4, 0) and (5, 31) both have T =
+  4.18 at 27 C and change by -0.39% and -0.06%, so the overdrive or the current is a second term
+- the supply term is -0.53 to -0.88% at every code, largest at the highest DAC code of each
+  string, and every code misses the 0.3% of the tracking-drift budget
+
+No code meets the 1.5% of the budget at the crossings. The smallest largest change is 1.54% at
+(4, 0), and (7, 0) reaches 3.62% at -40 C and 1.62 V. The peak gain stays within -0.23 to
++0.50 dB over every code and point.
+
 Run time
 ~~~~~~~~
 
 Wall and CPU time of `signoff sim signoff/meisa_band.toml BENCH --corner tt --samples 0` on the
-shared 8-core host, at a load average of 3 to 6:
+shared 8-core host, at a load average of 2 to 6:
 
 .. list-table::
    :header-rows: 1
@@ -531,6 +606,10 @@ shared 8-core host, at a load average of 3 to 6:
      - trim, then 2 in one process
      - 70 s
      - 71 s
+   * - drift_codes (records)
+     - 11 for each of 18 codes, with T, two codes side by side
+     - 2373 s
+     - 4744 s
 
 The trim took 27 s of track_drift's time at a light load and 49 s at this one, so the times
 move with the load of the host by nearly a factor of 2. The comparison of the two ways above

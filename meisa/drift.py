@@ -349,6 +349,7 @@ def main(argv=None):
         else:
             codes = trim.trim(overridden(header, folder / "trim", *REFERENCE), netlist, folder,
                               params=params)
+            check_temperature((folder / "probe.log").read_text(), REFERENCE[0], "trim")
             sets = {"": codes}
     except (DriftError, TrimError, spice.SpiceError, ValueError, OSError) as error:
         print(f"drift: {error}", file=sys.stderr)

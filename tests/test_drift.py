@@ -373,14 +373,28 @@ def test_the_worst_code_sets_the_overall_figures(stand_in, capsys, codes):
     assert printed["f0_supply_pct"] == pytest.approx(printed["f0_supply_pct_2_31"])
 
 
+def trimmed_at(temp):
+    """A stand-in for the trim that lands on string 4, DAC 14 and logs an analysis at temp."""
+    def trim(header, netlist, folder, params=None):
+        (folder / "probe.log").write_text(f"Doing analysis at TEMP = {temp:f}\n")
+        return {"string": 4, "dac": 14, "phase_deg": 0.2, "probes": 3}
+    return trim
+
+
 def test_supply_only_after_the_trim(stand_in, monkeypatch, capsys):
-    monkeypatch.setattr(drift.trim, "trim", lambda *args, **kwargs: {"string": 4, "dac": 14})
+    monkeypatch.setattr(drift.trim, "trim", trimmed_at(27))
     assert drift.main(command(stand_in / "run", "--supply-only")) == 0
     printed = spice.parse_figures(capsys.readouterr().out)
     assert printed["string_code"] == 4 and printed["dac_code"] == 14
     assert printed["f0_supply_pct"] == pytest.approx(-0.1125, abs=0.01)
     assert "f0_drift_pct" not in printed and "f0_hz_at_m40c" not in printed
     assert "alter viref_sel dc = 0" in (stand_in / "run" / "points" / "drift.log").read_text()
+
+
+def test_a_trim_at_another_temperature_fails(stand_in, monkeypatch, capsys):
+    monkeypatch.setattr(drift.trim, "trim", trimmed_at(-40))
+    assert drift.main(command(stand_in / "run", "--supply-only")) == 1
+    assert "trim: analysis at -40 C, 27 C was set" in capsys.readouterr().err
 
 
 def test_ota_figures_beside_each_point(stand_in, monkeypatch, capsys):
