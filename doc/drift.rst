@@ -329,13 +329,13 @@ schematic leaves in both.
      - 51766.68 Hz
      - -0.0019%
 
-At 1.8 and 1.62 V every figure agrees to the digits printed. At 1.98 V f0 agrees within 0.0021%,
-the output common mode and vg to six digits, and idd_ua differs by 0.1 to 0.8% (42.66 against
-42.99 uA at 27 C). The difference follows the `alter` of the supply source and not the order of
-the points: a process that starts at 1.98 V and alters vdd to the same value gives the one-
-process figures, and the same process without the alter gives those of a separate run. The
-reference and replica currents agree to six digits either way, also after a 400 us transient, so
-only the supply current still settles at the end of the transient operating point. idd_ua is
+At 1.8 and 1.62 V every figure agrees to the digits printed. At 1.98 V f0 agrees within
+0.0021%, the output common mode and vg to six digits, and idd_ua differs by 0.1 to 0.8% (42.66
+against 42.99 uA at 27 C). The difference follows the `alter` of the supply source and not the
+order of the points. A process that starts at 1.98 V and alters vdd to the same value gives the
+one-process figures, and the same process without the alter gives those of a separate run. The
+reference and replica currents agree to six digits either way, also after a 400 us transient,
+so only the supply current still settles at the end of the transient operating point. idd_ua is
 therefore not the idle current, which the supply benches take from a transient (Sign-off,
 ngspice and kit notes, ngspice).
 
