@@ -335,9 +335,10 @@ against 42.99 uA at 27 C). The difference follows the `alter` of the supply sour
 order of the points. A process that starts at 1.98 V and alters vdd to the same value gives the
 one-process figures, and the same process without the alter gives those of a separate run. The
 reference and replica currents agree to six digits either way, also after a 400 us transient,
-so only the supply current still settles at the end of the transient operating point. idd_ua is
-therefore not the idle current, which the supply benches take from a transient (Sign-off,
-ngspice and kit notes, ngspice).
+so the difference lies in the supply current alone, which the transient operating point leaves
+unsettled (it still moves by 0.05 to 0.07 uA from 40 to 400 us). idd_ua is therefore not the
+idle current, which the supply benches take from a transient (Sign-off, ngspice and kit notes,
+ngspice).
 
 The eleven points took 166 s of CPU in one process and 220 s as 22 separate runs. ngspice
 spends about 3 s reading and expanding the netlist (2.4 to 2.6 s of subcircuit and parameter
