@@ -340,10 +340,11 @@ unsettled (it still moves by 0.05 to 0.07 uA from 40 to 400 us). idd_ua is there
 idle current, which the supply benches take from a transient (Sign-off, ngspice and kit notes,
 ngspice).
 
-The eleven points took 166 s of CPU in one process and 220 s as 22 separate runs. ngspice
-spends about 3 s reading and expanding the netlist (2.4 to 2.6 s of subcircuit and parameter
-expansion), and each of the two transient operating points of a point takes 5 to 6 s on this
-host, so the expansion is about a quarter of the separate runs' time.
+The eleven points took 166 s of CPU in one process and 220 s as 22 separate runs, and 183 s
+against 237 s when we ran both ways side by side a second time. ngspice spends about 3 s
+reading and expanding the netlist (2.4 to 2.6 s of subcircuit and parameter expansion), and
+each of the two transient operating points of a point takes 5 to 6 s on this host, so the
+expansion is about a quarter of the separate runs' time.
 
 Conclusion
 ----------
