@@ -541,8 +541,8 @@ leaves):
    "(7, 16)", 74.43 kHz, 3.08%, -2.33%, +0.12%, -0.80%, -3.08%, -0.97%
    "(7, 31)", 82.37 kHz, 2.67%, -1.88%, -0.15%, -0.88%, -2.67%, -1.52%
 
-T of ota_hi (ota bench at each point), string overdrive and the DAC's i_vg current at 1.8 V
-(drift_codes bench, tt, schematic leaves):
+T of ota_hi (ota bench at each point, on the schematic of ota_hi), string overdrive and the
+DAC's i_vg current at 1.8 V (drift_codes bench, tt, extracted core, schematic leaves):
 
 .. csv-table::
    :header: "codes", "T at -40 C", "T at 27 C", "T at 85 C", "overdrive at -40 C", "overdrive at 85 C", "i_vg at -40 C", "i_vg at 85 C"
@@ -574,8 +574,9 @@ drift follows T:
 - at -40 C f0 rises by 1.31% at (2, 31) and falls by 2.87% at (7, 0), and at each DAC code
   the change falls from string to string as T falls
 - at 85 C the order is the reverse, -1.68% at (2, 31) against +0.47% at (7, 0)
-- at one T a higher DAC code gives the higher f0 at -40 C. (4, 0) and (5, 31) both have T =
-  4.18 at 27 C and change by -0.39% and -0.06%, so the overdrive or the current is a second term
+- at one T a higher DAC code gives the higher f0 at -40 C. (4, 0) and (5, 31) both have T
+  near 4.18 at 27 C and change by -0.39% and -0.06%, so the overdrive or the current is a
+  second term
 - the supply term is -0.53 to -0.88% at every code, largest at the highest DAC code of each
   string, and every code misses the 0.3% of the tracking-drift budget
 
