@@ -131,23 +131,220 @@ Gm falls by the factor 1.35 from -40 to 85 C, and f0 at fixed codes by 1.36. The
 f0 at ss_cold and ss_hot, which differ only in temperature, shows the same factor (0.930 and
 0.687 of 52 kHz at string 4, DAC 14, reach bench, Trim range).
 
-Temperature and supply inside one run
--------------------------------------
+Temperature and supply inside one process
+-----------------------------------------
 
-The header that signoff writes for tt ends with `.temp 27` and `.param vdd=1.8`. For each
-point the bench writes a copy of that header with a later `.temp` and `.param vdd` appended,
-and ngspice takes the last of each. Note that `.options temp=` does not work here: in a test
-deck with `.options temp=85` after the header, ngspice still reported the analysis at 27 C,
-because the header's `.temp` wins. An override of that kind would have recorded a flat line.
+The bench runs every point of one set of codes in one ngspice process in pipe mode, so that
+the kit's netlist expansion is paid once for the codes and not twice a point. The deck
+(benches/drift.sp) holds the operating point (optran, then op) and the whole-decade sweep,
+whose ac analysis finds its operating point again in the same way. The process starts from
+a copy of the corner's header with `.temp 27` and `.param vdd=1.8` appended, and each point
+is one step of commands: the temperature, every source that follows the supply, their read-back,
+then the analyses.
 
-Each point is checked in the same run and stops with an error on a mismatch:
+.. list-table::
+   :header-rows: 1
 
-- every "Doing analysis at TEMP" line of the ngspice log of the sweep and of the operating
-  point must give the set temperature
-- the supply read back at the operating point (v(vdd)) must be within 1 mV of the set value
+   * - points
+     - temperature
+     - supply
+     - labels
+   * - temperature
+     - -40, 0, 27, 60, 85 C
+     - 1.8 V
+     - m40c, 0c, 27c, 60c, 85c
+   * - supply
+     - 27 C
+     - 1.62, 1.98 V
+     - 1v62, 1v98
+   * - crossings
+     - -40, 85 C
+     - 1.62, 1.98 V
+     - m40c_1v62, m40c_1v98, 85c_1v62, 85c_1v98
+
+The temperature is set by the `option temp=T` command between points. Note that `.options
+temp=` as a line of the deck does not work: in a test deck with `.options temp=85` after the
+header, ngspice still reported the analysis at 27 C, because the header's `.temp` wins. The
+command of a running process does, and the next analysis is done at the new temperature. On a
+test circuit of one nfet_01v8 and a res_high_po, `option temp=85` and `option temp=-40` after
+a `.temp 27` header gave the same operating point to seven digits as separate runs with `.temp
+85` and `.temp -40`. The kit's 1.8 V devices and poly resistors take their temperature from the
+simulator, and none of their parameters is an expression of `temper` evaluated when the
+netlist is read, which would stay at 27 C.
+
+Every voltage source whose value follows the vdd parameter, as `{vdd}` or `{vdd*pin}`, is
+found in the deck and in every file it includes, and set with `alter` at each point. These are
+the supply, the iref pin's supply, the eight code pins and the iref_sel, pd and buf_off pins.
+Any other expression of vdd stops the bench with an error, because such a source (at
+`{vdd/2}`, say) would stay at the header's supply.
+
+Each point is checked in the same step and fails with an error on a mismatch:
+
+- every "Doing analysis at TEMP" line of the step's output must give the set temperature, and
+  there must be at least one
+- v(vdd) at the operating point must be within 1 mV of the set supply
+- every source that follows the supply, read back as `@source[dc]`, must be within 1 mV of
+  its set value
+- every device that the operating figures read must exist. The device paths are kept in one
+  group of the deck, and ngspice reports a path that is gone as an error, which stops the point
+
+The trim and the ota bench each run in processes of their own, from a header copy with the
+point's `.temp` and `.param vdd` appended, and ngspice takes the last of each. The trim's log
+is checked for its temperature, and the ota bench's for its temperature and its v(vdd).
 
 The operating point moves as expected with temperature. The output common mode rises by
 64 mV from -40 to 85 C as the follower's Vgs falls, and vg rises by 58 mV.
+
+Figures
+~~~~~~~
+
+Each point prints these figures, the name ending in `_at_` and the point's label:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - f0_hz, f0_error_pct, peak_gain_db
+     - from the whole-decade sweep, the error against 52 kHz
+   * - supply_v
+     - v(vdd) at the operating point
+   * - output_cm_v
+     - output common mode
+   * - string_gate_v, string_overdrive_v
+     - the string gate vg, and vg less the replica string's source and the Vt of its bottom unit
+   * - idd_ua
+     - supply current at the operating point
+   * - reference_ua
+     - output current of track_ref, which is off (about 10 pA) with iref_sel low
+   * - replica_vg_ua, replica_vs_ua
+     - the DAC's i_vg and i_vs replica currents
+   * - degeneration_t_hi
+     - T of ota_hi from the ota bench at the point, with `--ota` only
+
+Then come f0_change_pct_at_ each point but 27c, the largest |f0 change| over every point
+(f0_drift_pct) and the signed f0 change at 27 C from 1.8 to 1.62 V (f0_supply_pct). With forced
+codes every name ends in the codes as well (f0_change_pct_at_m40c_7_7, f0_drift_pct_7_7), and
+f0_drift_pct is the largest over every code and point, f0_supply_pct the code's figure of the
+largest magnitude, with its sign. A table of the changes and of the operating figures at -40,
+27 and 85 C follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - effect
+   * - `--tracking`
+     - iref_sel high
+   * - `--codes S:D,...`
+     - no trim, the sets of codes given (string 0 to 7, DAC 0 to 31), each in its own ngspice
+       process
+   * - `--jobs N`
+     - sets of codes run side by side, 2 unless given
+   * - `--supply-only`
+     - the trim, then only the points 27 C at 1.8 and 1.62 V
+   * - `--ota`
+     - T of ota_hi at every point, one ota bench run of about 20 s a point. It is refused at a
+       mismatch sample, where the ota bench would draw other devices than the section's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - configuration
+     - command
+   * - drift
+     - records
+     - `python3 -m meisa.drift`
+   * - track_drift
+     - sign-off
+     - `python3 -m meisa.drift --tracking`
+   * - track_drift_codes
+     - sign-off
+     - `python3 -m meisa.drift --tracking --codes 7:7,2:31`
+   * - drift_supply
+     - sign-off
+     - `python3 -m meisa.drift --supply-only`
+   * - drift_codes (`make drift-codes`)
+     - records
+     - `python3 -m meisa.drift --tracking --ota --codes` with strings 2 to 7 at DAC 0, 16 and 31
+
+One process against separate runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran the eleven points at string 5, DAC 12 at tt in the tracking mode both ways, at the same
+time on the shared host: in one process, and in two processes a point (operating point, then
+sweep) from header copies, as the bench did before. The extracted core was simulated with
+schematic leaves in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - f0, separate runs
+     - f0, one process
+     - difference
+   * - -40 C, 1.8 V
+     - 51633.02 Hz
+     - 51633.02 Hz
+     - 0.0000%
+   * - 0 C, 1.8 V
+     - 51925.93 Hz
+     - 51925.93 Hz
+     - 0.0000%
+   * - 27 C, 1.8 V
+     - 51936.24 Hz
+     - 51936.24 Hz
+     - 0.0000%
+   * - 60 C, 1.8 V
+     - 51781.40 Hz
+     - 51781.40 Hz
+     - 0.0000%
+   * - 85 C, 1.8 V
+     - 51545.17 Hz
+     - 51545.17 Hz
+     - 0.0000%
+   * - 27 C, 1.62 V
+     - 51595.60 Hz
+     - 51595.60 Hz
+     - 0.0000%
+   * - 27 C, 1.98 V
+     - 52155.01 Hz
+     - 52153.91 Hz
+     - -0.0021%
+   * - -40 C, 1.62 V
+     - 51308.87 Hz
+     - 51308.87 Hz
+     - 0.0000%
+   * - -40 C, 1.98 V
+     - 51870.79 Hz
+     - 51870.23 Hz
+     - -0.0011%
+   * - 85 C, 1.62 V
+     - 51055.98 Hz
+     - 51055.98 Hz
+     - 0.0000%
+   * - 85 C, 1.98 V
+     - 51767.69 Hz
+     - 51766.68 Hz
+     - -0.0019%
+
+At 1.8 and 1.62 V every figure agrees to the digits printed. At 1.98 V f0 agrees within
+0.0021%, the output common mode and vg to six digits, and idd_ua differs by 0.1 to 0.8% (42.66
+against 42.99 uA at 27 C). The difference follows the `alter` of the supply source and not the
+order of the points. A process that starts at 1.98 V and alters vdd to the same value gives the
+one-process figures, and the same process without the alter gives those of a separate run. The
+reference and replica currents agree to six digits either way, also after a 400 us transient,
+so the difference lies in the supply current alone, which the transient operating point leaves
+unsettled (it still moves by 0.05 to 0.07 uA from 40 to 400 us). idd_ua is therefore not the
+idle current, which the supply benches take from a transient (Sign-off, ngspice and kit notes,
+ngspice).
+
+The eleven points took 166 s of CPU in one process and 220 s as 22 separate runs, and 183 s
+against 237 s when we ran both ways side by side a second time. ngspice spends about 3 s
+reading and expanding the netlist (2.4 to 2.6 s of subcircuit and parameter expansion), and
+each of the two transient operating points of a point takes 5 to 6 s on this host, so the
+expansion is about a quarter of the separate runs' time.
 
 Conclusion
 ----------
@@ -169,12 +366,13 @@ Tracking mode
 With iref_sel high the bias comes from track_ref, whose current follows the law that holds
 f0 at fixed codes. The track_drift bench trims at 27 C and 1.8 V whatever its corner (the
 header's `.temp` and `vdd` are overridden as above for the trim too), holds the codes and
-runs the same seven points. It prints f0 at each point, its change from the 27 C, 1.8 V point
+runs the same eleven points. It prints f0 at each point, its change from the 27 C, 1.8 V point
 and the largest change (f0_drift_pct), which the drift_tracking row holds to 3% with a
 stretch row at 1.5%. In the sign-off it runs at tt, ss_cold and ff_cold, for the three
 processes with their res and cap corners.
 
-Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core):
+Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core, before the
+crossings were added):
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +413,210 @@ Change of f0 from its value at 27 C and 1.8 V (track_drift bench, extracted core
 The reference's law error is 1.3 to 2.1% in current (track_ref bench), which at 0.65% of f0
 per percent of current accounts for most of these figures. The supply moves f0 a little more
 than with iref, because the reference moves by 0.36 to 0.45% over 1.62 to 1.98 V.
+
+Crossings and the supply term
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the crossings the track_drift bench at tt (string 5, DAC 12, extracted core, schematic
+leaves) gives the figures below. Its other points now give -0.58% at -40 C, -0.02% at 0 C,
+-0.30% at 60 C, -0.75% at 85 C, -0.66% at 1.62 V and +0.42% at 1.98 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - f0 change
+     - peak gain
+     - reference current
+     - vg overdrive
+   * - -40 C, 1.62 V
+     - -1.21%
+     - +0.06 dB
+     - 0.757 uA
+     - 0.152 V
+   * - -40 C, 1.98 V
+     - -0.13%
+     - +0.18 dB
+     - 0.761 uA
+     - 0.155 V
+   * - 85 C, 1.62 V
+     - -1.69%
+     - +0.08 dB
+     - 1.208 uA
+     - 0.294 V
+   * - 85 C, 1.98 V
+     - -0.33%
+     - +0.17 dB
+     - 1.215 uA
+     - 0.299 V
+
+f0_drift_pct is now 1.69%, at 85 C and 1.62 V, which meets the drift_tracking row (3%) and
+misses its stretch row (1.5%). The low supply takes f0 down at both ends, so it adds to the
+fall at 85 C and takes back the rise at -40 C. f0_supply_pct is -0.66% in the tracking mode
+(track_drift, tt) and -0.46% with the iref pin (drift_supply, tt, the same codes), both above
+the 0.3% of the tracking-drift budget (Architecture, Tracking law at every trim code).
+
+Forced codes
+~~~~~~~~~~~~
+
+track_drift_codes holds the extreme codes where parts land, the highest string at its lowest
+DAC code (7, 7) and the lowest string at its highest (2, 31), without a trim. At tt (extracted
+core, schematic leaves):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - (7, 7)
+     - (2, 31)
+   * - -40 C, 1.8 V
+     - -2.63%
+     - +1.31%
+   * - 0 C, 1.8 V
+     - -0.70%
+     - +0.61%
+   * - 60 C, 1.8 V
+     - +0.36%
+     - -0.90%
+   * - 85 C, 1.8 V
+     - +0.31%
+     - -1.68%
+   * - 27 C, 1.62 V
+     - -0.74%
+     - -0.71%
+   * - 27 C, 1.98 V
+     - +0.52%
+     - +0.39%
+   * - -40 C, 1.62 V
+     - -3.36%
+     - +0.72%
+   * - -40 C, 1.98 V
+     - -2.07%
+     - +1.77%
+   * - 85 C, 1.62 V
+     - -0.64%
+     - -2.98%
+   * - 85 C, 1.98 V
+     - +0.81%
+     - -1.27%
+   * - largest change
+     - 3.36%
+     - 2.98%
+
+The two codes tilt the law in opposite directions. At (7, 7) f0 falls toward -40 C and at
+(2, 31) toward 85 C, while the reference current is the same at both codes (0.759 uA at -40 C,
+1.002 uA at 27 C and 1.21 uA at 85 C). The string overdrive is 0.148 to 0.288 V at (7, 7) and
+0.174 to 0.330 V at (2, 31) from -40 to 85 C.
+
+Drift against code
+~~~~~~~~~~~~~~~~~~
+
+`make drift-codes` runs the drift_codes bench of the records configuration at tt in the tracking
+mode, with the codes forced at every string where parts land (2 to 7) at DAC 0, 16 and 31, the
+eleven points of each code in one process and T of ota_hi from the ota bench at every point.
+It took 2373 s of wall time and 4744 s of CPU with two codes side by side.
+
+Change of f0 from its value at 27 C and 1.8 V (drift_codes bench, tt, extracted core, schematic
+leaves):
+
+.. csv-table::
+   :header: "codes", "f0 at 27 C", "largest", "-40 C", "85 C", "1.62 V", "-40 C, 1.62 V", "85 C, 1.62 V"
+
+   "(2, 0)", 33.33 kHz, 1.97%, +0.50%, -1.25%, -0.53%, +0.01%, -1.97%
+   "(2, 16)", 37.61 kHz, 2.49%, +0.98%, -1.51%, -0.62%, +0.43%, -2.49%
+   "(2, 31)", 41.24 kHz, 2.98%, +1.31%, -1.68%, -0.71%, +0.72%, -2.98%
+   "(3, 0)", 36.89 kHz, 1.82%, +0.15%, -1.06%, -0.56%, -0.37%, -1.82%
+   "(3, 16)", 41.69 kHz, 2.37%, +0.62%, -1.35%, -0.66%, +0.02%, -2.37%
+   "(3, 31)", 45.76 kHz, 2.89%, +0.99%, -1.55%, -0.75%, +0.35%, -2.89%
+   "(4, 0)", 41.44 kHz, 1.54%, -0.39%, -0.81%, -0.53%, -0.91%, -1.54%
+   "(4, 16)", 46.91 kHz, 2.07%, +0.11%, -1.10%, -0.63%, -0.47%, -2.07%
+   "(4, 31)", 51.56 kHz, 2.60%, +0.50%, -1.31%, -0.71%, -0.12%, -2.60%
+   "(5, 0)", 47.13 kHz, 1.56%, -0.98%, -0.51%, -0.59%, -1.56%, -1.30%
+   "(5, 16)", 53.46 kHz, 1.84%, -0.47%, -0.83%, -0.69%, -1.10%, -1.84%
+   "(5, 31)", 58.85 kHz, 2.38%, -0.06%, -1.06%, -0.77%, -0.74%, -2.38%
+   "(6, 0)", 54.74 kHz, 2.45%, -1.81%, -0.09%, -0.62%, -2.45%, -0.88%
+   "(6, 16)", 62.28 kHz, 1.94%, -1.27%, -0.41%, -0.71%, -1.94%, -1.43%
+   "(6, 31)", 68.72 kHz, 1.97%, -0.84%, -0.67%, -0.79%, -1.55%, -1.97%
+   "(7, 0)", 65.15 kHz, 3.62%, -2.87%, +0.47%, -0.71%, -3.62%, -0.42%
+   "(7, 16)", 74.43 kHz, 3.08%, -2.33%, +0.12%, -0.80%, -3.08%, -0.97%
+   "(7, 31)", 82.37 kHz, 2.67%, -1.88%, -0.15%, -0.88%, -2.67%, -1.52%
+
+T of ota_hi (ota bench at each point, on the schematic of ota_hi), string overdrive and the
+DAC's i_vg current at 1.8 V (drift_codes bench, tt, extracted core, schematic leaves):
+
+.. csv-table::
+   :header: "codes", "T at -40 C", "T at 27 C", "T at 85 C", "overdrive at -40 C", "overdrive at 85 C", "i_vg at -40 C", "i_vg at 85 C"
+
+   "(2, 0)", 5.22, 5.56, 5.80, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(2, 16)", 5.74, 6.13, 6.40, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(2, 31)", 6.20, 6.63, 6.93, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(3, 0)", 4.58, 4.88, 5.09, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(3, 16)", 5.04, 5.38, 5.62, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(3, 31)", 5.44, 5.82, 6.09, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(4, 0)", 3.92, 4.18, 4.36, 0.140 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(4, 16)", 4.32, 4.61, 4.82, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(4, 31)", 4.66, 4.99, 5.22, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(5, 0)", 3.28, 3.50, 3.65, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(5, 16)", 3.61, 3.86, 4.03, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(5, 31)", 3.90, 4.17, 4.37, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(6, 0)", 2.63, 2.80, 2.92, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(6, 16)", 2.89, 3.09, 3.23, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(6, 31)", 3.12, 3.35, 3.51, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+   "(7, 0)", 1.98, 2.12, 2.21, 0.139 V, 0.274 V, 0.564 uA, 0.888 uA
+   "(7, 16)", 2.18, 2.34, 2.45, 0.158 V, 0.304 V, 0.690 uA, 1.085 uA
+   "(7, 31)", 2.36, 2.53, 2.65, 0.174 V, 0.330 V, 0.808 uA, 1.269 uA
+
+The reference current is the same at every code to 0.03% (0.759 uA at -40 C, 1.002 uA at 27 C
+and 1.211 uA at 85 C), and the string overdrive and the replica currents follow the DAC code
+alone. T follows mostly the string code, from 6.6 at (2, 31) to 2.1 at (7, 0) at 27 C. The
+drift follows T:
+
+- at -40 C f0 rises by 1.31% at (2, 31) and falls by 2.87% at (7, 0), and at each DAC code
+  the change falls from string to string as T falls
+- at 85 C the order is the reverse, -1.68% at (2, 31) against +0.47% at (7, 0)
+- at one T a higher DAC code gives the higher f0 at -40 C. (4, 0) and (5, 31) both have T
+  near 4.18 at 27 C and change by -0.39% and -0.06%, so the overdrive or the current is a
+  second term
+- the supply term is -0.53 to -0.88% at every code, largest at the highest DAC code of each
+  string, and every code misses the 0.3% of the tracking-drift budget
+
+No code meets the 1.5% of the budget at the crossings. The smallest largest change is 1.54% at
+(4, 0), and (7, 0) reaches 3.62% at -40 C and 1.62 V. The peak gain stays within -0.23 to
++0.50 dB over every code and point.
+
+Run time
+~~~~~~~~
+
+Wall and CPU time of `signoff sim signoff/meisa_band.toml BENCH --corner tt --samples 0` on the
+shared 8-core host, at a load average of 2 to 6:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - points
+     - wall
+     - CPU
+   * - track_drift
+     - trim, then 11 in one process
+     - 209 s
+     - 209 s
+   * - track_drift_codes
+     - 11 for each of two codes, side by side
+     - 163 s
+     - 300 s
+   * - drift_supply
+     - trim, then 2 in one process
+     - 70 s
+     - 71 s
+   * - drift_codes (records)
+     - 11 for each of 18 codes, with T, two codes side by side
+     - 2373 s
+     - 4744 s
+
+The trim took 27 s of track_drift's time at a light load and 49 s at this one, so the times
+move with the load of the host by nearly a factor of 2. The comparison of the two ways above
+was run side by side for that reason.
 
 Over mismatch samples
 ~~~~~~~~~~~~~~~~~~~~~

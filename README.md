@@ -5,8 +5,10 @@ powerline-communication modem. It is one fully differential second-order follow-
 feedback (FLF) section, centred at 52 kHz with Q = 10 and 0 dB peak gain, and it is one of
 the eight sections of a 45 to 60 kHz, 16th-order elliptic band-pass. Its centre frequency is
 trimmed to within 1% from the pins by a 3-bit string code (coarse) and a 5-bit DAC code
-(fine). Each transconductor is a degenerated folded-cascode OTA, and a DAC step scales every
-Gm by the same factor, so Q and the peak gain are set by device ratios. The datasheet
+(fine), and its peak gain to within 0.15 dB by a 5-bit gain code. Each transconductor is a
+degenerated folded-cascode OTA, and a DAC step scales every Gm by the same factor, so Q and the
+peak gain are set by device ratios. The gain code shortens the degeneration of gin alone, which
+enters neither w0 nor Q. The datasheet
 (doc/datasheet.md) gives the section, the cells and every figure.
 
 ```
@@ -15,6 +17,7 @@ Gm by the same factor, so Q and the peak gain are set by device ratios. The data
  track_ref ┘ (on-chip reference, follows temperature)
  dac4..0 ──► idac ──► ib (g2, gf2, gin, gf1) and the vg replica currents
  str2..0 ──► string switches of every OTA
+ gain4..0 ──► gain segment of gin's string
  pd ──► track_ref, bias and idac off, and with them every current
  buf_off ──► bias ──► vbuf to vss, followers off
 
@@ -41,6 +44,7 @@ Gm by the same factor, so Q and the peak gain are set by device ratios. The data
 | buf_off | digital input | high turns the two output followers off |
 | str2..str0 | digital input | string code, a higher code raises f0 |
 | dac4..dac0 | digital input | DAC code, a higher code raises f0 |
+| gain4..gain0 | digital input | gain code, a higher code raises the peak gain, code 16 gives gin the string of gf1 |
 
 Every digital input takes CMOS levels through 1 kOhm. iref_sel, pd and buf_off low give
 normal operation.
@@ -129,8 +133,8 @@ new rows. records/trim_codes.csv holds the trims of the last run.
 
 ## Production trim
 
-`make trim` trims the section at typical and prints its codes, the trimmed f0, the peak gain
-and the number of probes. signoff shows a bench's output only when the bench ends, so the job
+`make trim` trims the section at typical and prints its three codes, the trimmed f0, the peak
+gain, the gain step and the number of probes. signoff shows a bench's output only when the bench ends, so the job
 also follows the bench's log and shows each probe's codes, phase and gain as it runs.
 
     make trim
