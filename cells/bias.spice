@@ -1,8 +1,10 @@
 .subckt bias vdd vss iref vcm i_vg i_vs vbn vbp vbuf iref_dac vg pd buf_off
 
 * REFERENCE INPUT
-xref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit, long for matching and output resistance
-xref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+* The diode is built as the master sink below, a self-cascode, so that the two match.
+xref1 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit, long for matching and output resistance
+xref2 ref_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xref_top iref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 16 times the W/L of the units below, long against DIBL
 
 * POWER-DOWN
 * pd holds the reference gate at vss and pgate at vdd, which stops every mirror here, the
@@ -13,10 +15,13 @@ xpd_ref iref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=
 xpd_pgate pgate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long, so that it leaks little into the master
 
 * PMOS MASTER
-* The master sink has no cascode on purpose. The vbn generator runs on this current, so a
-* vbn cascode here would give the bias a stable state with no current at all.
-xmaster_sink1 pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
-xmaster_sink2 pgate iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+* The master sink takes no vbn cascode on purpose. The vbn generator runs on this current,
+* so a vbn cascode here would give the bias a stable state with no current at all. Its drain
+* sits one Vsg below vdd, so a plain sink moved every DAC current by 0.56% from 1.8 to
+* 1.62 V. A self-cascode (a short wide device on the same gate) needs no bias of its own.
+xmaster_sink1 master_sink_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xmaster_sink2 master_sink_mid iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 0.5 uA unit
+xmaster_sink_top pgate iref master_sink_mid vss sky130_fd_pr__nfet_01v8 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; as xref_top
 xmaster_cas pgate vbp master_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.25 uA/um
 xmaster1 master_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit, 64 um2 for about 3% match
 xmaster2 master_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.5 uA unit

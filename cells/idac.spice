@@ -176,7 +176,12 @@ xhi2_src hi2_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.6
 xhi2_cas ib_hi2 vbp hi2_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.26 uA/um
 xvs_src vs_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; output unit
 xvs_cas i_vs vbp vs_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode at 0.26 uA/um
-xvg_src i_vg sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; output unit with no cascode, vg is too close to vdd
+* vg sits too close to vdd for a vbp cascode, and with none i_vg moved by 1.3% from 1.8 to
+* 1.62 V. A short wide device on the same gate holds the unit's drain instead. In weak
+* inversion that leaves the unit only about 2 Ut of Vsd, which costs about 11% of its
+* current, so the unit is made 18 um wide to give it back.
+xvg_src vg_mid sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; output unit, widened for its self-cascode
+xvg_top i_vg sum vg_mid vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6 ; 8 times the W/L of the unit, long against DIBL
 xlo1_1 lo1_1 sum vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; gin's source at 0.94 of gf1's, which centres the peak gain over the corners
 xlo1_2 lo1_2 sum lo1_1 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece
 xlo1_3 lo1_3 sum lo1_2 vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=8 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; series piece

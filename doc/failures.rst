@@ -452,3 +452,46 @@ bin (W 0.42 to 0.55 um, L 0.25 to 0.5 um) and has 1.18 to 1.23 times its resista
 tt, ss and ff processes from -40 to 85 C (a bench of one unit of each at a fixed gate drive).
 The reach at ff_cold on string 2 is then -0.76 and +0.78 dB, and the step at ss_hot on string 7
 is 0.10 dB at the landing code (trim bench, extracted core).
+
+Supply through the master sink
+------------------------------
+
+From 1.8 to 1.62 V every DAC current moved by 0.56% (a block deck of bias, DAC, reference and
+one ota_hi at tt), because the master sink of bias takes its drain voltage from pgate, one Vsg
+below vdd, and it takes no vbn cascode (the vbn generator runs on its current). i_vg, whose
+source has no room for a vbp cascode, moved by 1.3%. f0 fell by 0.5% with the iref pin and
+0.7% with the tracking reference (drift bench, tt, extracted core).
+
+Fix: the master sink and the reference diode that it mirrors are self-cascodes, a long top
+device on the same gate over the W=2 L=8 units, and so is the i_vg source. A top device of
+L=1 removed only half of the term through its own DIBL, so the tops are L=4. In weak
+inversion the top device left the i_vg unit about 2 Ut of Vsd and 11% less current, which
+raised R1 by 7%, moved every trim about eight DAC codes up and put the tracking trim at
+ss_hot on string 7 with T at 2.44, under its 2.5 row (track_trim bench, extracted core). The
+i_vg unit is now 18 um wide in place of 16, which gives the overdrive back (0.230 V at tt,
+string 4, DAC 14, ota bench, schematic). f0 now moves by +0.02% (tt), -0.07% (ss) and +0.02%
+(ff) with the iref pin and by -0.22%, -0.35% and -0.19% with the tracking reference from 1.8
+to 1.62 V (drift_supply and track_drift benches, extracted core).
+
+Tracking law following the code
+-------------------------------
+
+With the codes forced at tt in the tracking mode, f0 moved by -2.63% at string 7, DAC 7 and
++1.31% at string 2, DAC 31 from 27 to -40 C (drift point bench, extracted core), nearly in
+proportion to T. The string's R1 fell by 4.4% from 27 to -40 C while the pair's share of 1/Gm
+rose by 7 to 10% (ota bench), and the codes set the weights of the two. With ideal current laws
+on the bench, the pair's share holds only if IB goes as 0.872 and 1.127 of its 27 C value at
+-40 and 85 C, and R1 only if i_vg goes as 0.736 and 1.247, while one DAC code feeds both.
+
+Three attempts (records/tracking_law/) tried to give R1 the steeper law from one current: a
+replica foot one resistor drop down, whose sinks left saturation at 85 C; a flat step of short
+LVT devices under a 144-unit replica with the reference near weak inversion, which lowered the
+spread over the codes at -40 C but cost every code 1.2 to 2.3% at 85 C; and the balance of
+the two ends with the stack's length, the loop's inversion level and a share that rises with
+temperature, which only traded one end for the other.
+
+Fix: none kept for the code term. With the self-cascodes of the entry above the drift with
+the crossings is 2.91% at (7, 7) and 2.98% at (2, 31) (track_drift_codes bench, tt, extracted
+core), against 3.36% and 2.98% before, and 1.60% (tt), 2.45% (ss) and 2.06% (ff) at each
+process's own codes (track_drift bench). The nominal drift stays over its 1.5% budget and is
+listed in signoff/pending with these figures.
