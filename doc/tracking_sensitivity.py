@@ -2,7 +2,7 @@
 with the mismatch of one group of devices taken out, at tt, 1.8 V and codes (5, 12), from the
 whole-decade sweep of the trim range records (benches/sweep.sp).
 
-    python3 doc/tracking_sensitivity.py RUN_FOLDER SAMPLES WORKERS
+    PYTHONPATH=. python3 doc/tracking_sensitivity.py RUN_FOLDER SAMPLES WORKERS
 RUN_FOLDER is a schematic run folder of a plain deck at tt (run.sp and cells.spice), for
 example that of `signoff sim signoff/meisa_band.toml supply --corner tt --schematic`, so that
 ota_hi's string units keep their names.
