@@ -308,3 +308,70 @@ signoff/pending.
        through the phase, the step at the landing code, a part whose gain falls with the
        code); the gain_bits_crossed fault.
 
+   * - N1
+     - In the tracking mode the drift after one trim at 27 C depends on the code and on the
+       part: at ss two of ten samples that landed on string 7, DAC 7 fell by 3.5 and 3.7% at
+       -40 C, and the nominal part at tt with the codes forced at (7, 7) drifted by 2.63%.
+     - serious
+     - The code term is the weight of R1 against the pairs' share of 1/Gm, which follow
+       different laws under one reference current (R1 -4.4% and the rest +7 to +10% from 27
+       to -40 C, ota bench). Three recorded attempts to give R1 a law of its own did not hold
+       both ends, and none was kept (Tracking law at every trim code). The drift at the
+       extreme codes is 2.91% at (7, 7) and 2.98% at (2, 31) with the crossings, against
+       1.5%. The part's term has a sigma of 1.09% at -40 C over 12 samples, against 0.5%.
+     - Open: drift_tracking_codes (track_drift_codes bench) and the sigma stand in
+       signoff/pending; `make drift-codes` records the whole grid of codes and
+       doc/tracking_sensitivity.py the part's term.
+   * - N2
+     - The drift bench varied temperature and supply one at a time, two crossing labels
+       collided, and from 1.8 to 1.62 V f0 fell by 0.5% (iref pin) and 0.6 to 1.0% (tracking).
+     - serious
+     - The drift bench runs the four crossings with labels of their own, every point of a set
+       of codes in one ngspice process. The master sink of bias, its reference diode and the
+       i_vg source are self-cascodes (Design failures, Supply through the master sink). From
+       1.8 to 1.62 V f0 now moves by -0.07 to +0.02% with the iref pin and by -0.19 to
+       -0.35% with the tracking reference at the tt, ss and ff processes. With the crossings
+       the nominal tracking drift is 1.60% (tt), 2.45% (ss) and 2.06% (ff).
+     - supply_term (met), supply_term_tracking (met at tt and ff, open at ss),
+       drift_tracking (3%, met) and drift_tracking_nominal (1.5%, open), all in signoff/pending
+       where open; tests/test_drift.py.
+   * - G3
+     - The tracking budgets did not add up: a nominal 3% and a sigma of 0.5% let a part drift
+       4%, and the 85 C, 1.62 V crossing already reached -2.57% at ss.
+     - serious
+     - The rows follow the budget: the nominal drift at every process with the crossings and
+       at the extreme landing codes at 1.5% or less, the supply term at 0.3% or less in both
+       modes, and the sigma at each end at 0.5% or less as a record. The drift_tracking row at
+       3% stays as it was met.
+     - drift_tracking_nominal and drift_tracking_codes (open, with three attempts),
+       supply_term and supply_term_tracking; the sigma in signoff/pending.
+   * - G4
+     - The part's own drift was put down by reading to the offset between the strings'
+       overdrive and the seven-unit vg replica's, and no run had separated the terms.
+     - serious
+     - The sensitivity run takes the mismatch out of one group at a time. On the cells before
+       the self-cascodes the replica was the largest share (1.30 to 0.85% at -40 C over 14
+       samples); on the cells as built no group dominates (1.09% at -40 C, 0.76% without
+       track_ref's mismatch, 12 samples). The strings alone give about 0.57% at string 5, so
+       the 0.5% budget needs more or larger string units, which change ota_hi and meisa_core.
+       A replica of 63 units lowered the sigma to 0.98% but moved the mean by -0.9% and was
+       not kept.
+     - doc/tracking_sensitivity.py (Tracking law at every trim code); the sigma stands in
+       signoff/pending.
+   * - G5
+     - The new rows cost CI time: two more probes in each of about 95 trims, and the drift
+       points with the crossings.
+     - minor
+     - The gain search adds one or two probes (1.65 on average over the 40 samples), the reach
+       probes run at the corners only, every point of a drift run shares one ngspice process
+       (about 25% less CPU than separate runs), and the forced codes run side by side.
+     - the CI time printed by .ci/run (MEEISA_CI_TIME).
+   * - D1 to D5
+     - Cases of the plan for the drawn leaves and macro: the faults on track_ref and bias must
+       patch their layout scripts, the macro's schematic must hold no ideal loads, each
+       configuration needs its locked limits file and CI time, the area budget, and the
+       mismatch samples that every drawn leaf draws anew.
+     - serious
+     - Taken up with the drawing of the leaves. The locked limits files of the leaves are
+       copied into signoff/.
+     - Open: every leaf but meisa_core stands in signoff/pending as not drawn.
