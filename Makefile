@@ -1,7 +1,6 @@
 CONFIG := signoff/meisa_band.toml
 BENCH ?= trim
 CORNER ?= tt
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 comma := ,
 
 .PHONY: trim test sim blocks reach toneprobe cascade crossings plots lock layout layout-png model trim-records supply-blocks
@@ -17,10 +16,17 @@ trim:
 	wait $$sim
 
 # unit tests, then every sign-off configuration on the drawn core
-# Five runs at a time: eight at once took twice the CPU time here for no shorter run.
+# The two configurations do not depend on each other, so they run side by side, five and two
+# runs at a time: eight at once took twice the CPU time here for no shorter run. The core's
+# report follows the section's.
 test: layout model
 	python3 -m pytest -q tests
-	for config in $(CONFIGS); do signoff run -j 5 $$config || exit 1; done
+	mkdir -p build
+	signoff run -j 2 signoff/meisa_core.toml > build/meisa_core.run.log 2>&1 & core=$$!; \
+	signoff run -j 5 signoff/meisa_band.toml; band=$$?; \
+	wait $$core; core_status=$$?; \
+	cat build/meisa_core.run.log; \
+	test $$band = 0 && test $$core_status = 0
 
 # one bench at one corner, e.g. make sim BENCH=tone CORNER=ss_hot
 sim:

@@ -12,7 +12,7 @@ vinn inn_drv 0 0.9
 .control
 set num_threads=1
 * operating point as in the trim probe (Design failures, Trim cost)
-optran 0 0 0 200n 40u 0
+optran 0 0 0 200n 60u 0
 alter vvcm acmag=1
 ac dec 40 10k 200meg
 

@@ -11,7 +11,7 @@ vinn inn_drv 0 dc 0.9 ac -0.5
 .control
 set num_threads=1
 * operating point as in the trim probe (Design failures, Section operating point)
-optran 0 0 0 200n 40u 0
+optran 0 0 0 200n 60u 0
 op
 
 * DEVICES READ

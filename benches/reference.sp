@@ -19,7 +19,7 @@ cr2 r2 0 10p
 .control
 set num_threads=1
 * operating point as in the trim probe (Design failures, Trim cost)
-optran 0 0 0 200n 40u 0
+optran 0 0 0 200n 60u 0
 ac dec 400 35k 70k
 let vin = v(inp)-v(inn)
 let gain = mag((v(outp)-v(outn))/vin)

@@ -25,7 +25,7 @@ let fall_end = pd_fall + 100n
 alter @vpd[pwl] = [ 0 0 $&pd_rise 0 $&rise_end $&supply $&pd_fall $&supply $&fall_end 0 ]
 
 * The operating point comes from a transient from rest, as in the probe bench.
-optran 0 0 0 200n 40u 0
+optran 0 0 0 200n 60u 0
 save v(inp) v(inn) v(outp) v(outn) v(pd) vdd#branch
 tran 100n $&after_end 0 200n
 let vin = v(inp)-v(inn)

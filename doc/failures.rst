@@ -495,3 +495,22 @@ the crossings is 2.91% at (7, 7) and 2.98% at (2, 31) (track_drift_codes bench, 
 core), against 3.36% and 2.98% before, and 1.60% (tt), 2.45% (ss) and 2.06% (ff) at each
 process's own codes (track_drift bench). The nominal drift stays over its 1.5% budget and is
 listed in signoff/pending with these figures.
+
+Probe operating point in the tracking mode
+------------------------------------------
+
+In a clean-clone sign-off run, one of the 20 mismatch samples at ss_cold in the tracking mode
+stopped its trim. On string 7 at DAC 9 and below the probe read the section at -120 dB with
+a phase of -137 deg, while string 7 at DAC 14 read -1.5 dB. The 40 us transient that gives the
+probe its operating point had not settled: the tracking reference starts by about 9 us, vg
+rises at about 18 us, and ota_lo's bias node, 21 gates of W=1 L=20 charged by a DAC branch of
+about 60 nA, holds its CM loop off until about 30 us. The loop then slews, the fold nodes of
+gin and gf1 fall to about 0.05 V for a few microseconds, and they recover by about 42 us (a
+transient from rest of that sample at (7, 9), extracted core). With the bias and DAC of
+before the self-cascodes the same sample recovered by about 39 us, so the margin was already
+thin.
+
+Fix: every deck that takes its operating point from a transient from rest runs it for 60 us,
+in steps of at most 200 ns, in place of 40 us. The fold nodes at 60 us then agree with a
+400 us run within 0.1 mV at (7, 0) and (7, 9) of that sample, and the probe at tt, (5, 12)
+moves by 0.0015 deg. A probe takes about 11% more time.

@@ -113,7 +113,8 @@ the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every f
 listed in signoff/pending with its reason.
 
 `make test` draws the core, compiles the model, runs the unit tests and then `signoff run` on
-every configuration in signoff/, five runs at a time. .ci/run is the CI job. It installs the
+both configurations in signoff/ side by side, the section five runs at a time and the drawn core
+two. .ci/run is the CI job. It installs the
 Python packages into a virtual environment under build/, runs `make test` and prints the wall
 and CPU time of the whole run.
 
