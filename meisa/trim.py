@@ -172,7 +172,8 @@ def gain_search(probe, s, at_mid):
         return readings[g]
 
     def landing(units):
-        return min(GAINS - 1, max(0, GAIN_MID + round(units * (1 - 10 ** (readings[GAIN_MID] / 20)))))
+        code = GAIN_MID + round(units * (1 - 10 ** (readings[GAIN_MID] / 20)))
+        return min(GAINS - 1, max(0, code))
 
     first = landing(GAIN_UNITS * (10 - s))
     if first == GAIN_MID:
@@ -228,8 +229,8 @@ class Section:
         figures = self.ngspice.step(["destroy all", *levels, *self.analysis],
                                     expect=("tone_hz", "gain_db", "phase_deg"))
         if abs(figures["tone_hz"] - F_TONE) > 1e-3:
-            raise spice.SpiceError(f"probe at string {s}, DAC {d}, gain {g}: gain and phase read at "
-                                   f"{figures['tone_hz']} Hz, not {F_TONE:.0f} Hz")
+            raise spice.SpiceError(f"probe at string {s}, DAC {d}, gain {g}: gain and phase "
+                                   f"read at {figures['tone_hz']} Hz, not {F_TONE:.0f} Hz")
         if not out.is_file():
             raise spice.SpiceError(f"{out}: no such file")
         out.rename(kept)

@@ -321,8 +321,9 @@ def ota_stand_in(monkeypatch, temp, supply):
 
 def test_degeneration_at_the_point(tmp_path, monkeypatch):
     ota_stand_in(monkeypatch, -40, 1.62)
-    assert drift.degeneration(HEADER, CASES / "drift_netlist.sp", tmp_path,
-                              {"string": 5, "dac": 12, "gain": 16}, -40, 1.62, {"iref_sel": 1}) == 3.1
+    codes = {"string": 5, "dac": 12, "gain": 16}
+    assert drift.degeneration(HEADER, CASES / "drift_netlist.sp", tmp_path, codes, -40, 1.62,
+                              {"iref_sel": 1}) == 3.1
     assert (tmp_path / "m40c_1v62" / "header.spice").read_text().endswith(
         ".temp -40\n.param vdd=1.62\n")
 
