@@ -16,14 +16,14 @@ trim:
 	wait $$sim
 
 # unit tests, then every sign-off configuration on the drawn core
-# The two configurations do not depend on each other, so they run side by side, five and two
-# runs at a time: eight at once took twice the CPU time here for no shorter run. The core's
-# report follows the section's.
+# The two configurations do not depend on each other, so they run side by side, seven and one
+# runs at a time, eight in all: 24 probes took 41 s five at a time and 27 s eight at a time on
+# this 8-core host (Design failures, Trim cost in CI). The core's report follows the section's.
 test: layout model
 	python3 -m pytest -q tests
 	mkdir -p build
-	signoff run -j 2 signoff/meisa_core.toml > build/meisa_core.run.log 2>&1 & core=$$!; \
-	signoff run -j 5 signoff/meisa_band.toml; band=$$?; \
+	signoff run -j 1 signoff/meisa_core.toml > build/meisa_core.run.log 2>&1 & core=$$!; \
+	signoff run -j 7 signoff/meisa_band.toml; band=$$?; \
 	wait $$core; core_status=$$?; \
 	cat build/meisa_core.run.log; \
 	test $$band = 0 && test $$core_status = 0

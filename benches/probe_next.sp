@@ -11,7 +11,12 @@ vinn inn_drv 0 dc 0.9 ac -0.5
 .control
 set num_threads=1
 * operating point and sweep as in the trim probe (benches/probe.sp)
-optran 0 0 0 200n 60u 0
+option klu
+if @viref_sel[dc] > 0
+  optran 0 0 0 200n 60u 0
+else
+  optran 0 0 0 200n 40u 0
+end
 * outp/outn is the V1 that drives the next gin, through a follower identical to the one
 * behind next_outp/next_outn, so the ratio is the next section's own response
 ac lin 22 47.6k 56k

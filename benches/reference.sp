@@ -18,8 +18,14 @@ cr2 r2 0 10p
 
 .control
 set num_threads=1
-* operating point as in the trim probe (Design failures, Trim cost)
-optran 0 0 0 200n 60u 0
+* operating point as in the trim probe (benches/probe.sp): a transient from rest, 40 us
+* long with the iref pin and 60 us with the tracking reference
+option klu
+if @viref_sel[dc] > 0
+  optran 0 0 0 200n 60u 0
+else
+  optran 0 0 0 200n 40u 0
+end
 ac dec 400 35k 70k
 let vin = v(inp)-v(inn)
 let gain = mag((v(outp)-v(outn))/vin)

@@ -24,8 +24,13 @@ let rise_end = pd_rise + 100n
 let fall_end = pd_fall + 100n
 alter @vpd[pwl] = [ 0 0 $&pd_rise 0 $&rise_end $&supply $&pd_fall $&supply $&fall_end 0 ]
 
-* The operating point comes from a transient from rest, as in the probe bench.
-optran 0 0 0 200n 60u 0
+* operating point as in the trim probe (benches/probe.sp): a transient from rest, 40 us
+* long with the iref pin and 60 us with the tracking reference
+if @viref_sel[dc] > 0
+  optran 0 0 0 200n 60u 0
+else
+  optran 0 0 0 200n 40u 0
+end
 save v(inp) v(inn) v(outp) v(outn) v(pd) vdd#branch
 tran 100n $&after_end 0 200n
 let vin = v(inp)-v(inn)

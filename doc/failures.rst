@@ -514,3 +514,36 @@ Fix: every deck that takes its operating point from a transient from rest runs i
 in steps of at most 200 ns, in place of 40 us. The fold nodes at 60 us then agree with a
 400 us run within 0.1 mV at (7, 0) and (7, 9) of that sample, and the probe at tt, (5, 12)
 moves by 0.0015 deg. A probe takes about 11% more time.
+
+Trim cost in CI
+---------------
+
+A clean-clone run of .ci/run took 44.8 minutes (2,689 s wall, 11,576 s user CPU) on the
+8-core host, against 30. About 95 trims of seven to nine probes each made most of it, and
+after the entry above every probe ran a 60 us transient, which only the tracking mode needs.
+Five and two sign-off runs at a time left cores idle: 24 copies of one probe (ss_cold, codes
+(4, 29), gain 19) took 41 s five at a time, 36 s six, 29 s seven and 27 s eight, so eight at
+once do more work in the hour although each takes about 1.4 times its time alone.
+
+One probe alone at ss_cold, codes (4, 29), gain 19, extracted core (user CPU):
+
+==========================  ===========  ===========  ============
+transient                   solver       CPU (s)      phase (deg)
+==========================  ===========  ===========  ============
+200 ns steps, 60 us         Sparse 1.3   9.7          0.1676
+200 ns steps, 60 us         KLU          9.1          0.1691
+200 ns steps, 40 us         Sparse 1.3   6.6 to 7.4   0.1686
+200 ns steps, 40 us         KLU          6.1 to 6.8   0.1690
+==========================  ===========  ===========  ============
+
+With the iref pin the 40 us transient settles: at ss_cold, codes (7, 0), (7, 9) and (4, 29)
+on the nominal part and on samples 5, 17 and 33, it reads the phase of a 400 us run within
+0.02 deg wherever the phase is within 80 deg, and within 0.07 deg at 10 deg and 0.22 deg at
+-28 deg, far from f0, where a phase error of 0.2 deg is an f0 error of 0.02%.
+
+Fix: the decks that take their operating point from a transient from rest run it 40 us with
+the iref pin and 60 us with the tracking reference, chosen in the deck by the iref_sel
+source, and the decks of the probe, the sweeps, the reference bench, the drift points and the
+CM loop use KLU. The trim bench at ss_cold went from 92 s to 52 s (nine probes, alone on the
+machine, extracted core), with the same codes, f0 within 0.0001% and peak gain within
+0.0002 dB. The section's configuration runs seven at a time and the core's one, side by side.
