@@ -537,9 +537,10 @@ transient                   solver       CPU (s)      phase (deg)
 ==========================  ===========  ===========  ============
 
 With the iref pin the 40 us transient settles: at ss_cold, codes (7, 0), (7, 9) and (4, 29)
-on the nominal part and on samples 5, 17 and 33, it reads the phase of a 400 us run within
-0.02 deg wherever the phase is within 80 deg, and within 0.07 deg at 10 deg and 0.22 deg at
--28 deg, far from f0, where a phase error of 0.2 deg is an f0 error of 0.02%.
+on the nominal part and on samples 5, 17 and 33 (KLU), it reads the phase of a 400 us run
+within 0.0004 deg at 0.17 deg (nominal part, (4, 29)), 0.016 deg at 76 to 82 deg, 0.07 deg
+at 10 deg and 0.22 deg at -28 deg; far from f0 a phase error of 0.2 deg is an f0 error of
+about 0.02%, and no probe settled to a wrong state.
 
 Fix: the decks that take their operating point from a transient from rest run it 40 us with
 the iref pin and 60 us with the tracking reference, chosen in the deck by the iref_sel
