@@ -104,7 +104,7 @@ model:
 layout-png: layout
 	$(PYTHON_EXE) layout/meisa_core_png.py build/gds/meisa_core.gds doc/meisa_core_layout.png
 
-.PHONY: linearity drift drift-samples drift-codes
+.PHONY: linearity drift drift-samples drift-samples-cold drift-codes trim-seeds
 
 # gain, THD and 1 dB compression against the tone amplitude at tt and ss_cold, the two
 # corners at once, recorded in doc/linearity.rst
@@ -140,8 +140,32 @@ drift:
 # the tracking drift over 40 mismatch samples at tt, recorded in doc/drift.rst
 drift-samples:
 	mkdir -p build/records
-	signoff sim records/meisa_band.toml track_drift --corner tt --samples 40 -j 6 \
+	signoff sim records/meisa_band.toml track_drift --corner tt --samples 40 -j 8 \
 		--out build/records/track_drift_samples
+
+# the tracking drift over 10 mismatch samples at ss_cold on a draw that the sign-off does not
+# use (signoff's --seed), recorded in doc/drift.rst
+drift-samples-cold:
+	mkdir -p build/records
+	signoff sim records/meisa_band.toml track_drift --corner ss_cold --samples 10 --seed 7 -j 8 \
+		--out build/records/track_drift_samples_cold
+
+# the trim over 40 mismatch samples at ss_cold in both modes on two draws that the sign-off
+# does not use (signoff's --seed), with the step of the carry into the top gain bit, recorded
+# in the datasheet (Gain code)
+SEEDS := 7 11
+trim-seeds:
+	mkdir -p build/records
+	failed=0; \
+	for seed in $(SEEDS); do \
+		for bench in trim_carry track_trim_carry; do \
+			signoff sim records/meisa_band.toml $$bench --corner ss_cold --samples 40 \
+				--seed $$seed -j 8 --out build/records/$${bench}_seed$$seed \
+				> build/records/$${bench}_seed$$seed.out 2>&1 || failed=1; \
+			echo "seed $$seed:"; grep mismatch build/records/$${bench}_seed$$seed.out; \
+		done; \
+	done; \
+	test $$failed = 0
 
 # the tracking drift with the codes forced at strings 2 to 7 and DAC 0, 16 and 31 at tt, with
 # the operating figures and T beside each point, recorded in doc/drift.rst

@@ -344,6 +344,14 @@ def gain_reach(folder, codes):
                                       for g in at), key=abs)}
 
 
+def carry_step(folder, codes):
+    """Peak gain step from gain code 15 to 16, the carry into the top bit, from the sweeps of
+    the probes at the kept string and DAC codes; positive where the gain rises."""
+    s, d = codes["string"], codes["dac"]
+    return {"gain_carry_step_db": swept(folder, s, d, GAIN_MID)["peak_gain_db"]
+            - swept(folder, s, d, GAIN_MID - 1)["peak_gain_db"]}
+
+
 def write_record(folder, corner, sample, figures, probes, error=None, readings=None):
     """folder/trim_record.csv: a header and one line for the part, whether or not it trimmed.
     phases holds string:dac:phase_deg of each probe of the f0 search and gains
@@ -465,6 +473,9 @@ def main(argv=None):
                               "from a tester on stdin")
     command.add_argument("--tracking", action="store_true",
                          help="iref_sel high, and T and IB/Gm of the OTAs at the trimmed codes")
+    command.add_argument("--carry", action="store_true",
+                         help="probe gain code 15 too and print the step of the carry into "
+                              "the top gain bit")
     args = command.parse_args(argv)
     if args.tester:
         return on_tester()
@@ -479,12 +490,17 @@ def main(argv=None):
         return 1
     try:
         fresh_output(folder, RECORD)
+        extra_gains = (0, GAINS - 1) if corner_run else ()
+        if args.carry:
+            extra_gains += (GAIN_MID - 1,)
         codes = trim(header, netlist, folder, params=mode(args.tracking), probes=probes,
-                     extra_gains=(0, GAINS - 1) if corner_run else ())
+                     extra_gains=extra_gains)
         figures = trimmed_figures(codes, swept(folder, codes["string"], codes["dac"],
                                                codes["gain"]))
         if corner_run:
             figures.update(gain_reach(folder, codes))
+        if args.carry:
+            figures.update(carry_step(folder, codes))
         # The ota bench is a netlist of its own, so at a mismatch sample it would draw other
         # devices than the section's, and its T would not be the section's.
         if args.tracking and corner_run:

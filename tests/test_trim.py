@@ -322,6 +322,20 @@ def test_gain_reach_reads_the_sweeps(tmp_path, shift_low, shift_high):
         trim.gain_reach(tmp_path, {"string": 5, "dac": 12, "gain": 14})
 
 
+@pytest.mark.parametrize("low, high", [(-0.03, 0.05), (0.05, -0.03)])
+def test_carry_step_is_code_16_against_15(tmp_path, low, high):
+    write_band_pass(tmp_path / "sweep_5_12_15.txt", 51.8e3, low)
+    write_band_pass(tmp_path / "sweep_5_12_16.txt", 51.9e3, high)
+    found = trim.carry_step(tmp_path, {"string": 5, "dac": 12, "gain": 14})
+    assert found["gain_carry_step_db"] == pytest.approx(high - low, abs=1e-3)
+    (tmp_path / "sweep_5_12_15.txt").write_text("51800 garbled\n")
+    with pytest.raises(trim.spice.SpiceError, match="not numeric"):
+        trim.carry_step(tmp_path, {"string": 5, "dac": 12, "gain": 14})
+    (tmp_path / "sweep_5_12_15.txt").unlink()
+    with pytest.raises(trim.spice.SpiceError, match="sweep_5_12_15.txt: no such file"):
+        trim.carry_step(tmp_path, {"string": 5, "dac": 12, "gain": 14})
+
+
 # ngspice glue, against a synthetic section in a stand-in ngspice
 
 @pytest.fixture
@@ -377,6 +391,17 @@ def test_main_trims_and_reports(fake, monkeypatch, capsys):
     assert out["gain_f0_shift_pct"] == pytest.approx(0, abs=1e-3)
     log = (fake / "run" / "probe.log").read_text()
     assert log.count("alter vdac0 dc") == out["probes"] + out["gain_probes"] + 2
+
+
+def test_main_carry_probes_code_15_and_reports_its_step(fake, monkeypatch, capsys):
+    monkeypatch.setenv("FAKE_F_MID", str(F * 0.7))
+    assert trim.main(["--carry"]) == 0
+    out = printed(capsys.readouterr().out)
+    units = 28 * (10 - out["string_code"])
+    assert out["gain_carry_step_db"] == pytest.approx(20 * math.log10((units + 1) / units),
+                                                      abs=1e-3)
+    kept = f"sweep_{out['string_code']:.0f}_{out['dac_code']:.0f}_15.txt"
+    assert (fake / "run" / kept).is_file()
 
 
 def test_main_flags_win_over_environment(fake, monkeypatch, capsys):
