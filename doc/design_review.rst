@@ -266,14 +266,17 @@ signoff/pending.
        0.160 dB against 0.12 dB.
      - serious
      - A 5-bit gain code on gin, searched last by the trim. The peak gain after trim is
-       -0.034 to +0.007 dB at the six corners, -0.024 to +0.038 dB in the tracking mode, and
-       -0.041 to +0.043 dB (sigma 0.022 dB) over the 40 samples at ss_cold, where it was
-       -0.42 to +0.15 dB (sigma 0.154 dB) at gain code 16 (trim and track_trim benches,
-       extracted core, `signoff sim`). The rows are now +-0.15 dB at the corners in both modes
-       and +-0.2 dB over the samples, and peak_gain_sigma is met.
+       -0.027 to +0.022 dB at the six corners, -0.018 to +0.020 dB in the tracking mode, and
+       -0.033 to +0.043 dB (sigma 0.022 dB) over the 40 samples at ss_cold, where it was
+       -0.35 to +0.21 dB (sigma 0.14 dB) at gain code 16 (trim and track_trim benches,
+       extracted core, last clean-clone sign-off run). On two draws of 40 samples at ss_cold
+       that no sign-off run uses (`make trim-seeds`, seeds 7 and 11) every part trimmed to
+       -0.036 to +0.039 dB with the iref pin and -0.052 to +0.052 dB in the tracking mode.
+       The rows are now +-0.15 dB at the corners in both modes and +-0.2 dB over the samples,
+       and peak_gain_sigma is met.
      - peak_gain_trimmed, peak_gain_trimmed_tracking, peak_gain_samples,
-       peak_gain_samples_tracking and peak_gain_sigma; the records of two more seeds
-       (Gain code, in the datasheet).
+       peak_gain_samples_tracking and peak_gain_sigma; `make trim-seeds`, the records of two
+       more seeds (Gain code, in the datasheet).
    * - N4
      - meisa/model.py imported from meisa/trim.py, and meisa/trim.py imported the ota bench
        from meisa/model.py.
@@ -290,9 +293,9 @@ signoff/pending.
      - 5 bits. A first LSB of one string unit reached +-0.65 dB on string 2 by the measured
        step, so the gain unit is the string unit made 0.46 um long, in the same model bin, at
        1.18 to 1.23 times its resistance (Design failures, Gain reach on the lowest string).
-       The step at the landing code is 0.049 dB at ff_cold (string 2) to 0.100 dB at ss_hot
-       (string 7), and the reach -0.76/+0.78 dB at ff_cold to -1.51/+1.71 dB at ss_hot (trim
-       bench, extracted core).
+       The step at the landing code is 0.049 dB at ff_cold (string 2) to 0.099 dB at ss_hot
+       (string 7), and the reach -0.76/+0.78 dB at ff_cold to -1.50/+1.69 dB at ss_hot (trim
+       bench, extracted core, last clean-clone sign-off run).
      - gain_step, gain_reach_up and gain_reach_down at the six corners, and the same rows of
        track_trim, whose landing strings run from 2 to 7.
    * - G2
@@ -302,9 +305,13 @@ signoff/pending.
      - The trim reads the peak gain as |H|/cos(phase) from the same probe, and measures the
        step at the landing code. The two top bits are thermometer-coded by their switches,
        so every carry trades 8 units for 7. Over the 40 samples at ss_cold the step at the
-       landing code is 0.043 to 0.120 dB, positive on every sample, and the reading agrees
-       with the sweep's peak within 0.005 dB at the six corners.
-     - gain_step_samples and gain_step_samples_tracking; tests/test_trim.py (the reading
+       landing code is 0.052 to 0.095 dB, positive on every sample (last clean-clone sign-off
+       run), and the reading agrees with the sweep's peak within 0.005 dB at the six corners.
+       On the two draws of `make trim-seeds` the step of the carry into the top bit, code 15
+       to 16, is 0.024 to 0.117 dB with the iref pin and 0.015 to 0.165 dB in the tracking
+       mode, positive on all 160 parts; the one part over 0.15 dB landed on code 10.
+     - gain_step_samples and gain_step_samples_tracking; the carry step of `make trim-seeds`
+       (Gain code, in the datasheet); tests/test_trim.py (the reading
        through the phase, the step at the landing code, a part whose gain falls with the
        code); the gain_bits_crossed fault.
 
@@ -317,8 +324,8 @@ signoff/pending.
        different laws under one reference current (R1 -4.4% and the rest +7 to +10% from 27
        to -40 C, ota bench). Three recorded attempts to give R1 a law of its own did not hold
        both ends, and none was kept (Tracking law at every trim code). The drift at the
-       extreme codes is 2.91% at (7, 7) and 2.98% at (2, 31) with the crossings, against
-       1.5%. The part's term has a sigma of 1.09% at -40 C over 12 samples, against 0.5%.
+       extreme codes is 2.78% at (7, 7) and 2.88% at (2, 31) with the crossings, against
+       1.5% (track_drift_codes bench, tt, last clean-clone sign-off run). The part's term has a sigma of 1.09% at -40 C over 12 samples, against 0.5%.
      - Open: drift_tracking_codes (track_drift_codes bench) and the sigma stand in
        signoff/pending; `make drift-codes` records the whole grid of codes and
        doc/tracking_sensitivity.py the part's term.
@@ -329,12 +336,12 @@ signoff/pending.
      - The drift bench runs the four crossings with labels of their own, every point of a set
        of codes in one ngspice process. The master sink of bias, its reference diode and the
        i_vg source are self-cascodes (Design failures, Supply through the master sink). From
-       1.8 to 1.62 V f0 now moves by -0.07 to +0.02% with the iref pin and by -0.19 to
-       -0.35% with the tracking reference at the tt, ss and ff processes. With the crossings
-       the nominal tracking drift is 1.60% (tt), 2.45% (ss) and 2.06% (ff).
-     - supply_term (met), supply_term_tracking (met at tt and ff, open at ss),
-       drift_tracking (3%, met) and drift_tracking_nominal (1.5%, open), all in signoff/pending
-       where open; tests/test_drift.py.
+       1.8 to 1.62 V f0 now moves by -0.07 to +0.02% with the iref pin and by -0.11 to
+       -0.20% with the tracking reference at the tt, ss and ff processes (drift_supply and
+       track_drift benches, last clean-clone sign-off run). With the crossings the nominal
+       tracking drift is 1.49% (tt), 2.30% (ss) and 2.04% (ff), worst at 85 C and 1.62 V.
+     - supply_term and supply_term_tracking (met), drift_tracking (3%, met) and
+       drift_tracking_nominal (1.5%, open, in signoff/pending); tests/test_drift.py.
    * - G3
      - The tracking budgets did not add up: a nominal 3% and a sigma of 0.5% let a part drift
        4%, and the 85 C, 1.62 V crossing already reached -2.57% at ss.
@@ -344,7 +351,7 @@ signoff/pending.
        modes, and the sigma at each end at 0.5% or less as a record. The drift_tracking row at
        3% stays as it was met.
      - drift_tracking_nominal and drift_tracking_codes (open, with three attempts),
-       supply_term and supply_term_tracking; the sigma in signoff/pending.
+       supply_term and supply_term_tracking (met); the sigma in signoff/pending.
    * - G4
      - The part's own drift was put down by reading to the offset between the strings'
        overdrive and the seven-unit vg replica's, and no run had separated the terms.
@@ -362,10 +369,14 @@ signoff/pending.
      - The new rows cost CI time: two more probes in each of about 95 trims, and the drift
        points with the crossings.
      - minor
-     - The gain search adds one or two probes (1.65 on average over the 40 samples), the reach
+     - The gain search adds one or two probes (1.8 on average over the 40 samples), the reach
        probes run at the corners only, every point of a drift run shares one ngspice process
        (about 25% less CPU than separate runs), and the forced codes run side by side.
-     - the CI time printed by .ci/run (MEEISA_CI_TIME).
+       The transient operating point runs 40 us with the iref pin and 60 us only with the
+       tracking reference, the probe decks use KLU, and eight sign-off runs go at a time
+       (Design failures, Trim cost in CI): a clean-clone .ci/run took 18.9 minutes (5,977 s
+       user CPU), where the run before these changes took 44.8.
+     - the CI time printed by .ci/run (README, Sign-off time).
    * - D1 to D5
      - Cases of the plan for the drawn leaves and macro: the faults on track_ref and bias must
        patch their layout scripts, the macro's schematic must hold no ideal loads, each

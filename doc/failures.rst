@@ -471,7 +471,9 @@ ss_hot on string 7 with T at 2.44, under its 2.5 row (track_trim bench, extracte
 i_vg unit is now 18 um wide in place of 16, which gives the overdrive back (0.230 V at tt,
 string 4, DAC 14, ota bench, schematic). f0 now moves by +0.02% (tt), -0.07% (ss) and +0.02%
 (ff) with the iref pin and by -0.22%, -0.35% and -0.19% with the tracking reference from 1.8
-to 1.62 V (drift_supply and track_drift benches, extracted core).
+to 1.62 V (drift_supply and track_drift benches, extracted core, `signoff sim`, 40 us transient
+operating point); the last clean-clone sign-off run gave -0.11%, -0.20% and -0.12% with the
+tracking reference, within the 0.3% of supply_term_tracking at all three.
 
 Tracking law following the code
 -------------------------------
@@ -493,8 +495,10 @@ temperature, which only traded one end for the other.
 Fix: none kept for the code term. With the self-cascodes of the entry above the drift with
 the crossings is 2.91% at (7, 7) and 2.98% at (2, 31) (track_drift_codes bench, tt, extracted
 core), against 3.36% and 2.98% before, and 1.60% (tt), 2.45% (ss) and 2.06% (ff) at each
-process's own codes (track_drift bench). The nominal drift stays over its 1.5% budget and is
-listed in signoff/pending with these figures.
+process's own codes (track_drift bench, `signoff sim`, 40 us transient operating point); the
+last clean-clone sign-off run gave 2.78%, 2.88%, 1.49%, 2.30% and 2.04% (Tracking law at every
+trim code, What was kept). The nominal drift stays over its 1.5% budget and is listed in
+signoff/pending.
 
 Probe operating point in the tracking mode
 ------------------------------------------

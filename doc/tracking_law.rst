@@ -133,7 +133,8 @@ self-cascodes on the master sink of bias, on the reference diode that it mirrors
 i_vg source of the DAC, whose unit is 18 um wide to make up for the self-cascode's drop.
 
 f0 change from 27 C and 1.8 V in the tracking mode, codes held from a trim at 27 C and 1.8 V
-on each process (track_drift and track_drift_codes benches, extracted core, `signoff sim`):
+on each process (track_drift and track_drift_codes benches, extracted core, last clean-clone
+sign-off run, string, DAC and gain codes as trimmed):
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +143,32 @@ on each process (track_drift and track_drift_codes benches, extracted core, `sig
      - largest change, crossings included
      - 1.62 V at 27 C
      - before the self-cascodes
-   * - tt, (5, 12)
-     - 1.60%
-     - -0.22%
+   * - tt, (5, 12, 14)
+     - 1.49%
+     - -0.11%
      - 1.69% and -0.66%
-   * - ss, (6, 22)
-     - 2.45%
-     - -0.35%
+   * - ss, (6, 22, 14)
+     - 2.30%
+     - -0.20%
      - 2.57% and -0.92%
-   * - ff, (2, 25)
-     - 2.06%
-     - -0.19%
+   * - ff, (2, 26, 16)
+     - 2.04%
+     - -0.12%
      - 2.22% and -0.69%
    * - tt, forced (7, 7)
-     - 2.91%
-     - -0.31%
+     - 2.78%
+     - -0.20%
      - 3.36%
    * - tt, forced (2, 31)
+     - 2.88%
+     - -0.14%
      - 2.98%
-     - -0.25%
-     - 2.98%
+
+The first `signoff sim` runs of the self-cascoded cells gave 1.60, 2.45 and 2.06% at the
+three processes, 2.91 and 2.98% at the forced codes, and -0.22, -0.35 and -0.19% at 1.62 V,
+while the transient operating point was still 40 us long; the tracking mode's transient now
+runs 60 us (Design failures, Probe operating point in the tracking mode). What part of the
+difference the longer transient makes was not run apart.
 
 The largest changes are at 85 C and 1.62 V for the processes' own codes and for (2, 31), and
 at -40 C for (7, 7). With the iref pin, f0 moves by +0.02% (tt), -0.07% (ss) and +0.02% (ff)

@@ -62,48 +62,59 @@ The datasheet (Modes) gives the supply current of each mode.
 
 ## Results
 
-The figures below are from the last clean-clone run of .ci/run (Sign-off), with meisa_core
+The figures below are from the last clean-clone run of .ci/run (Sign-off time), with meisa_core
 drawn and extracted (capacitance only) and the other blocks as schematics. Every trimmed figure
 is taken after the bench's own trim from the pins. The datasheet gives the corners, the rows of
 the tracking mode and the figures behind each row.
 
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| f0_trimmed | within 1% | -0.27 to +0.27% | trim | all six |
-| reference_match | 1 dB at most | 0.55 dB | reference | tt |
-| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.37 to +0.37%, peak gain -0.49 to +0.23 dB) | trim, 40 samples | ss_cold |
-| thd | -35 dBc at most | -59.3 dBc worst (ss_hot) | tone | all six |
-| thd_typical_stretch | -45 dBc at most | -62.5 dBc | tone | tt |
+| f0_trimmed | within 1% | -0.31 (ff_cold) to +0.28% (ss_hot) | trim | all six |
+| reference_match | 1 dB at most | 0.66 dB | reference | tt |
+| mismatch_yield | 38 of 40 | 40 of 40 (f0 -0.35 to +0.34%, peak gain -0.033 to +0.043 dB) | trim, 40 samples | ss_cold |
+| thd | -35 dBc at most | -58.3 dBc worst (ss_hot) | tone | all six |
+| thd_typical_stretch | -45 dBc at most | -62.1 dBc | tone | tt |
 | noise_typical | 400 uVrms at most | 257 uVrms | noise | tt |
-| noise_slow_hot | 400 uVrms at most | 234 uVrms | noise | ss_hot |
-| noise_slow_hot_cap_low | 400 uVrms at most | 313 uVrms | noise | ss_hot_cap_low |
-| supply_current | 300 uA at most | 43.6 uA at DAC 31 | supply | tt |
-| function | within 1 dB | -0.43 (ss_hot) to +0.12 dB | tone | all six |
-| function_typical | within 1 dB | -0.23 dB | tone | tt |
-| cm_stability | 45 deg at least | 57.9 deg worst (ff_hot) | cmloop | all six |
-| startup | 50 mV at most | 7.3 mV worst (ff_hot) | powerup | all six |
-| f0_trimmed_extracted | within 1% | -0.27 to +0.27% | trim (signoff/meisa_core.toml) | tt and the four extremes |
-| model_agreement | within 1% | -0.046 to -0.005% (model against the transistors at the trimmed codes) | model | all six |
+| noise_slow_hot | 400 uVrms at most | 233 uVrms | noise | ss_hot |
+| noise_slow_hot_cap_low | 400 uVrms at most | 312 uVrms | noise | ss_hot_cap_low |
+| supply_current | 300 uA at most | 43.1 uA at DAC 31 | supply | tt |
+| function | within 1 dB | -0.43 (ss_hot) to -0.10 dB (ff_hot) | tone | all six |
+| function_typical | within 1 dB | -0.34 dB | tone | tt |
+| cm_stability | 45 deg at least | 58.0 deg worst (ff_hot) | cmloop | all six |
+| startup | 50 mV at most | 8.1 mV worst (ff_hot) | powerup | all six |
+| f0_trimmed_extracted | within 1% | -0.31 to +0.28% | trim (signoff/meisa_core.toml) | tt and the four extremes |
+| model_agreement | within 1% | -0.034 to -0.004% (model against the transistors at the trimmed codes) | model | all six |
 
-The project's own rows of the output stage, the peak gain and the modes:
+The project's own rows of the gain code, the output stage, the peak gain, the supply term and
+the modes:
 
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| peak_gain_trimmed | within 0.3 dB | -0.19 (ss_cold) to +0.27 dB (ss_hot) | trim | all six |
-| peak_gain_samples | within 0.5 dB | -0.49 to +0.23 dB | trim, 40 samples | ss_cold |
-| peak_gain_sigma | 0.12 dB at most | 0.160 dB, pending after three attempts | trim, 40 samples | ss_cold |
-| rout_ota_hi | 0.8 GOhm at least | 0.94 (ff_hot) to 1.35 GOhm, schematic ota_hi at the codes of the extracted-core trim | model (ota bench) | all six |
-| buffer_current | 5 uA at most | 3.9 to 4.1 uA per follower (schematic) | buffer | all six |
+| peak_gain_trimmed | within 0.15 dB | -0.027 (ff_hot) to +0.022 dB (ss_cold) | trim | all six |
+| peak_gain_samples | within 0.2 dB | -0.033 to +0.043 dB | trim, 40 samples | ss_cold |
+| peak_gain_sigma | 0.12 dB at most | 0.022 dB | trim, 40 samples | ss_cold |
+| gain_step | 0 to 0.15 dB | 0.049 (ff_cold) to 0.099 dB (ss_hot) at the landing code | trim | all six |
+| gain_step_samples | 0 to 0.15 dB | 0.052 to 0.095 dB | trim, 40 samples | ss_cold |
+| gain_reach_up, gain_reach_down | +0.7 dB, -0.7 dB at least | +0.78 / -0.76 dB (ff_cold) to +1.69 / -1.50 dB (ss_hot) | trim | all six |
+| gain_f0_shift | within 0.1% | 0.003% at most | trim | all six |
+| gain_probes | 2 at most | 1 or 2 | trim | all six |
+| rout_ota_hi | 0.8 GOhm at least | 1.10 (ss_cold) to 1.49 GOhm (tt), schematic ota_hi at the codes of the extracted-core trim | model (ota bench) | all six |
+| buffer_current | 5 uA at most | 3.9 to 4.0 uA per follower (schematic) | buffer | all six |
 | buffer_gain | 0.97 at least | 0.985 to 0.986 (schematic) | buffer | all six |
 | buffer_thd | -60 dBc at most | -103 dBc worst (schematic) | buffer | all six |
-| supply_current_lean | 50 uA at most | 43.6 uA | supply | tt |
-| supply_buf_off | 42 uA at most | 35.1 uA | supply_buf_off | tt |
+| supply_current_lean | 50 uA at most | 43.1 uA | supply | tt |
+| supply_buf_off | 42 uA at most | 34.7 uA | supply_buf_off | tt |
 | supply_pd, supply_pd_fast_hot | 0.1 uA, 2 uA at most | 0.00055 uA (tt), 0.030 uA (ff_hot) | supply_pd | tt, ff_hot |
-| wakeup | 50 mV at most | 7.3 mV worst (ff_hot) | wakeup | all six |
-| wakeup_f0 | within 0.1% | -0.0015% | wakeup_tone | tt |
+| supply_term | within 0.3% | -0.07 to +0.02% (f0 from 1.8 to 1.62 V at 27 C, iref pin) | drift_supply | tt, ss_cold, ff_cold |
+| wakeup | 50 mV at most | 8.1 mV worst (ff_hot) | wakeup | all six |
+| wakeup_f0 | within 0.1% | +0.0002% | wakeup_tone | tt |
 
-The datasheet gives the rows of the tracking mode and of power-down with iref_sel high, which
-were all met.
+The datasheet (Tracking mode) gives the rows of the tracking mode and of power-down with
+iref_sel high. All are met but two drift rows at 1.5%: drift_tracking_nominal, 1.49% (tt),
+2.30% (ss) and 2.04% (ff) at each process's own codes, and drift_tracking_codes, 2.78% at
+string 7, DAC 7 and 2.88% at string 2, DAC 31 (track_drift and track_drift_codes benches, with
+the four crossings of temperature and supply). Both stand in signoff/pending after three
+recorded attempts; the drift_tracking row at 3% is met at 2.30%.
 
 ## Sign-off
 
@@ -113,24 +124,23 @@ the last line of `signoff run`, is signed off. `SIGNOFF OPEN` means that every f
 listed in signoff/pending with its reason.
 
 `make test` draws the core, compiles the model, runs the unit tests and then `signoff run` on
-both configurations in signoff/ side by side, the section five runs at a time and the drawn core
-two. .ci/run is the CI job. It installs the
-Python packages into a virtual environment under build/, runs `make test` and prints the wall
-and CPU time of the whole run.
+both configurations in signoff/ side by side, the section seven runs at a time and the drawn
+core one. .ci/run is the CI job. It installs the Python packages into a virtual environment
+under build/, runs `make test` and prints the wall and CPU time of the whole run.
 
     make test
 
 ### Sign-off time
 
-The last clean-clone run (8 cores, empty HOME) took 24.2 minutes and 88 CPU minutes
-(5,121 s user, 162 s system). meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN,
-because one row failed, peak_gain_sigma, which stands in signoff/pending with the three
-attempts of its out_of_reach records. Every planted fault was caught. Two runs before it, of the
-same design and rows, took 22.5 and 27.8 minutes (89 and 109 CPU minutes), so the time of a
-whole run varies by about a fifth on this machine. The run before the output-stage, peak-gain and mode rows
-took 31.5 minutes and 131 CPU minutes. The trim's search now starts at string 5, which saves a
-probe on most trims (4.8 probes on average over the 40 samples against 6.0) and pays for the
-new rows. records/trim_codes.csv holds the trims of the last run.
+The last clean-clone run (8 cores, empty HOME) took 18.9 minutes (1,135 s wall) and 5,977 s
+user and 166 s system CPU. meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN: its
+spec check took 792 s and its planted faults 328 s, all five caught, and the two rows that
+failed, drift_tracking_nominal and drift_tracking_codes, stand in signoff/pending with three
+recorded attempts each. The run before it, of the same rows with every transient operating
+point 60 us long, Sparse 1.3 and five and two runs at a time, took 44.8 minutes (2,689 s wall,
+11,576 s user CPU) and ended SIGNOFF FAIL on a pending row under which nothing failed any
+more. Design failures, Trim cost in CI, gives what changed. About 95 trims run in a sign-off,
+each of 5 to 12 probes with the gain search and, at the corners, the reach of the gain code; records/trim_codes.csv holds the trims of a sign-off run.
 
 ## Production trim
 
@@ -157,6 +167,9 @@ failures included, are kept in doc/:
 | `make linearity` | gain and THD against amplitude, 1 dB compression, at tt and ss_cold | Linearity |
 | `make drift` | f0 and peak gain at fixed codes over temperature and supply, in both modes, at tt | Drift at fixed codes |
 | `make drift-samples` | the tracking drift over 40 mismatch samples at tt | Drift at fixed codes |
+| `make drift-samples-cold` | the tracking drift over 10 mismatch samples at ss_cold on a draw that the sign-off does not use | Drift at fixed codes |
+| `make drift-codes` | the tracking drift at every string where parts land, DAC 0, 16 and 31, at tt | Drift at fixed codes |
+| `make trim-seeds` | the trim of 40 mismatch samples at ss_cold in both modes on two draws that the sign-off does not use, with the step of the carry into the top gain bit | datasheet (Gain code) |
 | `make toneprobe` | the 20 mV tester tone against the AC probe at tt | Design review, S1 |
 | `make cascade` | the trim of a second section through the first, at tt | Cascade trim |
 | `make crossings` | the shortest benches at two more crossings of the ranges | Crossings |

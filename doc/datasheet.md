@@ -124,14 +124,14 @@ is on the extracted core, from the last clean-clone sign-off run, by the bench n
 
 Each corner after its own trim:
 
-| corner | codes (string, DAC) | probes | f0 error | peak gain | gain at 52 kHz | THD | CM margin | CM error | model f0 error |
+| corner | codes (string, DAC, gain) | probes (f0 + gain) | f0 error | peak gain | gain at 52 kHz | THD | CM margin | CM error | model f0 error |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | (5, 12) | 5 | -0.27% | +0.14 dB | -0.23 dB | -62.5 dBc | 61.3 deg | 3.9 mV | -0.010% |
-| ss_cold | (4, 30) | 4 | -0.09% | -0.19 dB | -0.32 dB | -65.9 dBc | 65.8 deg | 0.7 mV | -0.015% |
-| ss_hot | (7, 6) | 7 | -0.24% | +0.27 dB | -0.43 dB | -59.3 dBc | 63.9 deg | 3.1 mV | -0.005% |
-| ff_cold | (2, 14) | 7 | -0.04% | +0.03 dB | -0.18 dB | -64.2 dBc | 59.4 deg | 4.7 mV | -0.015% |
-| ff_hot | (4, 27) | 5 | +0.27% | +0.14 dB | +0.12 dB | -65.3 dBc | 57.9 deg | 7.3 mV | -0.046% |
-| ss_hot_cap_low | (5, 22) | 5 | +0.03% | +0.06 dB | -0.00 dB | -66.1 dBc | 61.4 deg | 3.1 mV | -0.018% |
+| tt | (5, 12, 14) | 5 + 2 | -0.20% | +0.021 dB | -0.34 dB | -62.1 dBc | 61.5 deg | 4.5 mV | -0.009% |
+| ss_cold | (4, 29, 19) | 5 + 2 | -0.01% | +0.022 dB | -0.12 dB | -64.7 dBc | 65.9 deg | 1.0 mV | -0.008% |
+| ss_hot | (7, 6, 13) | 7 + 2 | +0.28% | -0.025 dB | -0.43 dB | -58.3 dBc | 64.1 deg | 3.6 mV | -0.004% |
+| ff_cold | (2, 15, 15) | 8 + 2 | -0.31% | +0.006 dB | -0.35 dB | -64.0 dBc | 59.5 deg | 5.4 mV | -0.013% |
+| ff_hot | (4, 28, 13) | 5 + 2 | +0.05% | -0.027 dB | -0.10 dB | -65.4 dBc | 58.0 deg | 8.1 mV | -0.034% |
+| ss_hot_cap_low | (5, 21, 15) | 5 + 1 | -0.11% | -0.002 dB | -0.12 dB | -65.9 dBc | 61.8 deg | 3.6 mV | -0.023% |
 
 The benches are trim, tone, cmloop, powerup and model in that order of columns. The peak gain
 is read from the trim's AC sweep at the kept codes, and the gain at 52 kHz and the THD from the
@@ -146,16 +146,20 @@ The extraction adds about 5% across C1 and C2, so the trim moves to higher codes
 schematic. ss_hot needs the top string code, where DAC 6 leaves 25 codes of reach above.
 
 Over 40 mismatch samples at ss_cold (trim bench), every sample trimmed to within 3% in f0 and
-1 dB in peak gain (40 of 40 against at least 38), on strings 4 and 5 with DAC codes 10 to 31:
+1 dB in peak gain (40 of 40 against at least 38), on strings 4 and 5 with DAC codes 10 to 31
+and gain codes 14 to 21:
 
 | figure | min | mean | max | sigma |
 |---|---|---|---|---|
-| centre frequency error | -0.37% | +0.04% | +0.37% | 0.19% |
-| peak gain | -0.49 dB | -0.15 dB | +0.23 dB | 0.16 dB |
-| probes | 4 | 4.8 | 5 | |
+| centre frequency error | -0.35% | -0.04% | +0.34% | 0.19% |
+| peak gain at gain code 16, before the gain search | -0.35 dB | -0.11 dB | +0.21 dB | 0.14 dB |
+| peak gain after trim | -0.033 dB | -0.001 dB | +0.043 dB | 0.022 dB |
+| probes of the f0 search | 4 | 4.8 | 6 | |
+| probes of the gain search | 1 | 1.8 | 2 | |
 
 Every device added to the netlist before another changes that device's mismatch draw, so these
-samples are other draws than in the sign-off runs before the modes were added. Output
+samples are other draws than in the sign-off runs before the gain code and the self-cascodes
+of bias and idac were added. Output
 resistance and peak gain gives the margin of the worst sample to the limit.
 
 ![Trimmed response at every corner](response.png)
@@ -204,35 +208,47 @@ iref_sel high, the track_ref schematic and the extracted core:
 
 | row | limit | result (extracted core) | bench | corners |
 |---|---|---|---|---|
-| f0_trimmed_tracking | within 1% | -0.12 to +0.15% | track_trim | all six |
-| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.31 to +0.38%, peak gain -0.38 to +0.40 dB) | track_trim, 20 samples | ss_cold |
-| degeneration_tracking | T 2.5 at least | 3.02 (ss_cold) to 6.51 | track_trim (ota bench at the trimmed codes) | all six |
-| drift_tracking | 3% at most | 0.75% (tt), 1.21% (ss), 0.94% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
-| drift_tracking_stretch | 1.5% at most | 1.21% worst | track_drift | as above |
-| function_tracking_slow_cold | within 1 dB | -0.82 dB | track_tone | ss_cold |
-| thd_tracking_slow_cold | -35 dBc at most | -57.4 dBc | track_tone | ss_cold |
-| startup_tracking | 50 mV at most | 7.4 mV worst (ff_hot) | track_powerup | all six |
+| f0_trimmed_tracking | within 1% | -0.30 (ff_cold) to +0.31% (ss_cold) | track_trim | all six |
+| mismatch_yield_tracking | 19 of 20 | 20 of 20 (f0 -0.33 to +0.32%, peak gain -0.030 to +0.036 dB) | track_trim, 20 samples | ss_cold |
+| peak_gain_trimmed_tracking | within 0.15 dB | -0.018 (ff_cold) to +0.020 dB (tt) | track_trim | all six |
+| peak_gain_samples_tracking | within 0.2 dB | -0.030 to +0.036 dB | track_trim, 20 samples | ss_cold |
+| gain_step_tracking | 0 to 0.15 dB | 0.050 (ff_cold) to 0.091 dB (ss_hot) | track_trim | all six |
+| gain_step_samples_tracking | 0 to 0.15 dB | 0.049 to 0.118 dB | track_trim, 20 samples | ss_cold |
+| gain_reach_up_tracking, gain_reach_down_tracking | +0.7 dB, -0.7 dB at least | +0.78 / -0.76 dB (ff_cold) to +1.44 / -1.30 dB (ss_hot) | track_trim | all six |
+| degeneration_tracking | T 2.5 at least | 2.95 (ss_cold) to 6.56 | track_trim (ota bench at the trimmed codes) | all six |
+| drift_tracking | 3% at most | 1.49% (tt), 2.30% (ss), 2.04% (ff) | track_drift | tt, ss_cold, ff_cold processes, trimmed at 27 C and 1.8 V |
+| drift_tracking_nominal | 1.5% at most | the same, open (signoff/pending) | track_drift | as above |
+| drift_tracking_codes | 1.5% at most | 2.78% at (7, 7), 2.88% at (2, 31), open (signoff/pending) | track_drift_codes | tt |
+| supply_term_tracking | within 0.3% | -0.11% (tt), -0.20% (ss), -0.12% (ff) | track_drift | tt, ss_cold, ff_cold |
+| function_tracking_slow_cold | within 1 dB | -0.80 dB | track_tone | ss_cold |
+| thd_tracking_slow_cold | -35 dBc at most | -56.6 dBc | track_tone | ss_cold |
+| startup_tracking | 50 mV at most | 8.1 mV worst (ff_hot) | track_powerup | all six |
 | reference_startup_tracking | 1% at most | 0.00% | track_powerup | all six |
 | reference_stability | 1 mV at most | 0 mV | track_ref (block, 50 ns steps) | all six |
-| noise_tracking | 400 uVrms at most | 257 uVrms (tt), 313 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
-| supply_added_tracking | 5 uA at most | 2.8 uA (43.6 to 46.4 uA at DAC 31) | track_supply | tt |
+| noise_tracking | 400 uVrms at most | 257 uVrms (tt), 312 uVrms (ss_hot_cap_low) | track_noise | tt, ss_hot_cap_low |
+| supply_added_tracking | 5 uA at most | 2.8 uA (43.1 to 45.9 uA at DAC 31) | track_supply | tt |
+
+The drift rows hold the largest f0 change over -40 and 85 C, 1.62 and 1.98 V and their four
+crossings, with the codes of a trim at 27 C and 1.8 V. Drift at fixed codes gives the points.
 
 Each corner after its own trim in the tracking mode (track_trim and track_powerup benches,
 extracted core, T and IB/Gm from the ota bench at the trimmed codes):
 
-| corner | codes (string, DAC) | f0 error | peak gain | T | IB/Gm | CM error |
+| corner | codes (string, DAC, gain) | f0 error | peak gain | T | IB/Gm | CM error |
 |---|---|---|---|---|---|---|
-| tt | (5, 12) | -0.12% | +0.14 dB | 3.66 | 0.24 V | 3.9 mV |
-| ss_cold | (6, 24) | -0.11% | +0.04 dB | 3.02 | 0.17 V | 1.8 mV |
-| ss_hot | (6, 27) | +0.01% | +0.08 dB | 3.29 | 0.27 V | 3.2 mV |
-| ff_cold | (2, 24) | +0.15% | -0.01 dB | 6.00 | 0.28 V | 4.6 mV |
-| ff_hot | (2, 26) | +0.13% | -0.02 dB | 6.51 | 0.46 V | 7.4 mV |
-| ss_hot_cap_low | (5, 16) | -0.04% | +0.06 dB | 3.87 | 0.30 V | 3.2 mV |
+| tt | (5, 12, 14) | -0.10% | +0.020 dB | 3.68 | 0.24 V | 4.5 mV |
+| ss_cold | (6, 23, 15) | +0.31% | -0.006 dB | 2.95 | 0.17 V | 1.1 mV |
+| ss_hot | (6, 26, 15) | -0.19% | -0.011 dB | 3.29 | 0.27 V | 3.7 mV |
+| ff_cold | (2, 25, 15) | -0.30% | -0.018 dB | 5.99 | 0.28 V | 5.4 mV |
+| ff_hot | (2, 28, 16) | +0.24% | -0.015 dB | 6.56 | 0.46 V | 8.1 mV |
+| ss_hot_cap_low | (5, 15, 15) | -0.07% | -0.012 dB | 3.84 | 0.30 V | 3.7 mV |
 
-The function row at ss_cold holds by 0.18 dB. After the trim at ss_cold the reference gives
+The function row at ss_cold holds by 0.20 dB. After the trim at ss_cold the reference gives
 IB/Gm of 0.17 V, against 0.35 V with iref, and the 100 mV tone sits near the section's
-compression (Tracking reference study). Of the 20 mismatch samples at ss_cold, 16 trimmed on
-string 6 and 4 on string 7, and their peak gain has a sigma of 0.21 dB (0.16 dB with iref).
+compression (Tracking reference study). Of the 20 mismatch samples at ss_cold, 17 trimmed on
+string 6 and 3 on string 7, on gain codes 12 to 18. Their peak gain at gain code 16 ran from
+-0.19 to +0.42 dB (sigma 0.14 dB), and after the gain search from -0.030 to +0.036 dB (sigma
+0.020 dB).
 
 ## Untrimmed spread
 
@@ -284,9 +300,10 @@ the first two strings probed, or 1.7 where that step is smaller because the phas
 80 degrees. A guess that neither halves the bracket nor halves the smallest |tan(phase)| at
 its ends is a miss, and two misses in a row are followed by a halving. In simulation each probe
 is one operating point and one AC sweep of 22 points from 47.6 to 56 kHz, which gives the phase
-at 52 kHz and, at the kept codes, the centre frequency and peak gain. In the last sign-off run
-a trim took 4 to 7 probes at the corners and 4 or 5 (4.8 on average) on the 40 mismatch samples
-(trim bench, extracted core). Design failures, Trim cost, gives the time of a probe.
+at 52 kHz and, at the kept codes, the centre frequency and peak gain. In the last clean-clone
+sign-off run the f0 search took 5 to 8 probes at the corners and 4 to 6 (4.8 on average) on
+the 40 mismatch samples, and the gain search one or two more (trim bench, extracted core).
+Design failures, Trim cost and Trim cost in CI, give the time of a probe.
 
 Every probe of a trim runs in one ngspice process. The probe bench is loaded once, and each
 probe sets the code sources to 0 or to the deck's vdd and runs the bench's analysis again,
@@ -358,36 +375,58 @@ higher than the calibration's because the schematic lacks the core's extracted c
 
 The gain code changes only gin's R1, so its step follows the string code. On string s gin's
 R1 + 2Ut/IB is about 24 (10 - s) gain units at code 16, and one code moves the peak gain by
-about 8.7 dB over that. Figures at the codes of each corner's own trim, from `signoff sim` runs
-of the trim and track_trim benches (extracted core). The peak gain at code 16 is the trim's
-reading there, and the reach is the peak gain of the probe's sweep at codes 0 and 31 against
-code 16.
+about 8.7 dB over that. Figures at the codes of each corner's own trim, from the trim and
+track_trim benches of the last clean-clone sign-off run (extracted core). The peak gain at
+code 16 is the trim's reading there, and the reach is the peak gain of the probe's sweep at
+codes 0 and 31 against code 16.
 
 | corner | codes (string, DAC, gain) | peak gain at code 16 | after trim | step at the landing code | reach, code 0 / code 31 |
 |---|---|---|---|---|---|
-| tt | (5, 12, 14) | +0.14 dB | -0.002 dB | 0.072 dB | -1.09 / +1.17 dB |
-| ss_cold | (4, 30, 19) | -0.19 dB | +0.005 dB | 0.064 dB | -0.95 / +1.00 dB |
-| ss_hot | (7, 6, 13) | +0.28 dB | -0.034 dB | 0.100 dB | -1.51 / +1.71 dB |
-| ff_cold | (2, 14, 15) | +0.03 dB | -0.024 dB | 0.049 dB | -0.76 / +0.78 dB |
-| ff_hot | (4, 27, 14) | +0.14 dB | +0.007 dB | 0.063 dB | -0.98 / +1.03 dB |
-| ss_hot_cap_low | (5, 22, 15) | +0.06 dB | -0.015 dB | 0.077 dB | -1.12 / +1.20 dB |
-| tt, tracking | (5, 12, 14) | +0.14 dB | -0.002 dB | 0.072 dB | -1.09 / +1.17 dB |
-| ss_cold, tracking | (6, 24, 16) | +0.04 dB | +0.038 dB | 0.086 dB | -1.20 / +1.31 dB |
-| ss_hot, tracking | (6, 27, 15) | +0.08 dB | -0.012 dB | 0.091 dB | -1.31 / +1.45 dB |
-| ff_cold, tracking | (2, 24, 16) | -0.01 dB | -0.008 dB | 0.050 dB | -0.76 / +0.79 dB |
-| ff_hot, tracking | (2, 26, 16) | -0.02 dB | -0.024 dB | 0.053 dB | -0.81 / +0.83 dB |
-| ss_hot_cap_low, tracking | (5, 16, 15) | +0.06 dB | -0.015 dB | 0.077 dB | -1.12 / +1.20 dB |
+| tt | (5, 12, 14) | +0.17 dB | +0.021 dB | 0.072 dB | -1.09 / +1.16 dB |
+| ss_cold | (4, 29, 19) | -0.17 dB | +0.022 dB | 0.064 dB | -0.95 / +1.00 dB |
+| ss_hot | (7, 6, 13) | +0.27 dB | -0.025 dB | 0.099 dB | -1.50 / +1.69 dB |
+| ff_cold | (2, 15, 15) | +0.05 dB | +0.006 dB | 0.049 dB | -0.76 / +0.78 dB |
+| ff_hot | (4, 28, 13) | +0.17 dB | -0.027 dB | 0.064 dB | -0.98 / +1.03 dB |
+| ss_hot_cap_low | (5, 21, 15) | +0.07 dB | -0.002 dB | 0.077 dB | -1.11 / +1.20 dB |
+| tt, tracking | (5, 12, 14) | +0.17 dB | +0.020 dB | 0.071 dB | -1.09 / +1.16 dB |
+| ss_cold, tracking | (6, 23, 15) | +0.07 dB | -0.006 dB | 0.082 dB | -1.19 / +1.29 dB |
+| ss_hot, tracking | (6, 26, 15) | +0.08 dB | -0.011 dB | 0.091 dB | -1.30 / +1.44 dB |
+| ff_cold, tracking | (2, 25, 15) | +0.03 dB | -0.018 dB | 0.050 dB | -0.76 / +0.78 dB |
+| ff_hot, tracking | (2, 28, 16) | -0.01 dB | -0.015 dB | 0.053 dB | -0.81 / +0.83 dB |
+| ss_hot_cap_low, tracking | (5, 15, 15) | +0.06 dB | -0.012 dB | 0.077 dB | -1.11 / +1.20 dB |
 
 The rows hold the step to 0.15 dB and the reach to 0.7 dB each way. The thinnest margin is the
 reach on string 2 (ff_cold and ff_hot), where gin's R1 is longest. The f0 moved by at most
-0.018% between gain codes 0, 16, 31 and the kept code, against the 0.1% of gain_f0_shift. The
+0.003% between gain codes 0, 16, 31 and the kept code, against the 0.1% of gain_f0_shift. The
 gain search took one or two probes after the reading at code 16.
 
-Over the 40 mismatch samples at ss_cold (trim bench, extracted core, `signoff sim`), the peak
-gain at code 16 ran from -0.42 to +0.15 dB with a sigma of 0.154 dB, and after the gain search
-from -0.041 to +0.043 dB with a sigma of 0.022 dB. The parts landed on gain codes 14 to 22,
-with a step of 0.043 to 0.120 dB at the landing code, positive on every sample, in 1.65 probes
-on average.
+Over the 40 mismatch samples at ss_cold of the same run (trim bench), the peak gain at code 16
+ran from -0.35 to +0.21 dB with a sigma of 0.14 dB, and after the gain search from -0.033 to
++0.043 dB with a sigma of 0.022 dB. The parts landed on gain codes 14 to 21, with a step of
+0.052 to 0.095 dB at the landing code, positive on every sample, in 1.8 probes on average. The
+20 samples of the tracking mode (track_trim bench) landed on gain codes 12 to 18 at -0.030 to
++0.036 dB, with steps of 0.049 to 0.118 dB.
+
+Two more draws of 40 samples at ss_cold, which no sign-off run uses (`make trim-seeds`,
+signoff's seeds 7 and 11, trim_carry and track_trim_carry benches of the records
+configuration, extracted core), trimmed every part in both modes. These benches are the trim
+with one more probe, at gain code 15, and the carry step is the peak gain of the sweep at code
+16 against code 15 at the kept string and DAC codes, the carry into the top bit:
+
+| draw | mode | strings | gain codes | f0 error | peak gain after trim | sigma | step at the landing code | carry step, 15 to 16 |
+|---|---|---|---|---|---|---|---|---|
+| seed 7 | iref pin | 4, 5 | 14 to 23 | -0.36 to +0.32% | -0.036 to +0.039 dB | 0.019 dB | 0.041 to 0.091 dB | 0.035 to 0.117 dB |
+| seed 11 | iref pin | 4, 5 | 12 to 25 | -0.35 to +0.26% | -0.035 to +0.030 dB | 0.021 dB | 0.052 to 0.088 dB | 0.024 to 0.107 dB |
+| seed 7 | tracking | 6, 7 | 10 to 20 | -0.34 to +0.40% | -0.047 to +0.042 dB | 0.023 dB | 0.045 to 0.136 dB | 0.034 to 0.165 dB |
+| seed 11 | tracking | 6, 7 | 9 to 19 | -0.31 to +0.44% | -0.052 to +0.052 dB | 0.024 dB | 0.031 to 0.126 dB | 0.015 to 0.128 dB |
+
+Every part of the four draws lies within the 0.2 dB of peak_gain_samples, and within the
+0.15 dB of the corners' rows too. The carry step is positive on all 160 parts, so the code is
+monotonic through the carry. Its mean is 0.067 dB with the iref pin and 0.082 dB in the
+tracking mode, with a sigma of 0.02 to 0.03 dB, about 0.3 of the step, as the thermometer-coded
+top bits trade 8 units for 7. One part (seed 7, sample 11) has a carry step of 0.165 dB on
+string 6 in the tracking mode, over the 0.15 dB of the step rows; such a part still lands
+within half that step, 0.08 dB, of 0 dB. It landed on gain code 10, away from the carry.
 
 ## Cascade
 
@@ -634,19 +673,21 @@ trims their sum to 0 dB (Gain code).
 | ff_hot | (4, 27) | -0.20 dB | -0.06 dB | +0.15 dB (+6.6 mV) | +0.35 dB | -0.13 dB | +0.03 dB | +0.14 dB |
 | ss_hot_cap_low | (5, 22) | -0.20 dB | -0.06 dB | +0.06 dB (+2.9 mV) | +0.34 dB | -0.13 dB | +0.05 dB | +0.06 dB |
 
-The differential output resistance of ota_hi at the trimmed codes is 0.94 (ff_hot) to
-1.35 GOhm (tt), and 0.8 GOhm is the row rout_ota_hi. Single-ended that is 0.47 to 0.68 GOhm,
+The differential output resistance of ota_hi at the trimmed codes is 1.10 (ss_cold) to
+1.49 GOhm (tt) (model bench, last clean-clone sign-off run), and 0.8 GOhm is the row
+rout_ota_hi. Single-ended that is 0.55 to 0.75 GOhm,
 short of the 1 GOhm of the architecture's OTA budget (signoff/pending, ota_hi_rout_single). It comes from W=6 L=12 folding sources, which keep 0.18 V or
 more of Vsd above Vdsat at ff, 85 C, and W=16 L=2 PMOS and W=4 L=2 NMOS cascodes (OTA
 figures). The fold and source nodes of g2 and gf2 lie together at the left of their rows in
 meisa_core, which cut their wiring from 70 to 43 fF and from 42 to 30 fF and with it the part
 of the excess phase that follows the codes.
 
-| figure (trim bench, extracted core, `signoff sim`) | result | limit | row |
+| figure (trim and track_trim benches, extracted core, last clean-clone sign-off run) | result | limit | row |
 |---|---|---|---|
-| peak gain after trim, six corners | -0.034 (ss_hot) to +0.007 dB (ff_hot) | within 0.15 dB | peak_gain_trimmed |
-| the same, tracking mode | -0.024 to +0.038 dB | within 0.15 dB | peak_gain_trimmed_tracking |
-| peak gain of the 40 samples at ss_cold | -0.041 to +0.043 dB | within 0.2 dB | peak_gain_samples |
+| peak gain after trim, six corners | -0.027 (ff_hot) to +0.022 dB (ss_cold) | within 0.15 dB | peak_gain_trimmed |
+| the same, tracking mode | -0.018 to +0.020 dB | within 0.15 dB | peak_gain_trimmed_tracking |
+| peak gain of the 40 samples at ss_cold | -0.033 to +0.043 dB | within 0.2 dB | peak_gain_samples |
+| the same, 20 samples of the tracking mode | -0.030 to +0.036 dB | within 0.2 dB | peak_gain_samples_tracking |
 | sigma of the 40 samples | 0.022 dB | 0.12 dB at most | peak_gain_sigma |
 | worst sample to the 1 dB limit of mismatch_yield | 0.96 dB | | |
 
