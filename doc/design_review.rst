@@ -325,10 +325,16 @@ signoff/pending.
        to -40 C, ota bench). Three recorded attempts to give R1 a law of its own did not hold
        both ends, and none was kept (Tracking law at every trim code). The drift at the
        extreme codes is 2.78% at (7, 7) and 2.88% at (2, 31) with the crossings, against
-       1.5% (track_drift_codes bench, tt, last clean-clone sign-off run). The part's term has a sigma of 1.09% at -40 C over 12 samples, against 0.5%.
+       1.5% (track_drift_codes bench, tt, last clean-clone sign-off run). Over 40 samples at
+       tt the change has a sigma of 1.42% at -40 C and 0.76% at 85 C, against 0.5%. It
+       follows the string each part lands on, about a third through the code term and the
+       rest through the part's own term; within one string it is 0.4 to 0.7% at -40 C
+       (`make drift-samples`). 10 samples at ss_cold of a draw of the project's own
+       give 0.59% and 0.34% and drift by 1.92 to 3.00% (`make drift-samples-cold`).
      - Open: drift_tracking_codes (track_drift_codes bench) and the sigma stand in
-       signoff/pending; `make drift-codes` records the whole grid of codes and
-       doc/tracking_sensitivity.py the part's term.
+       signoff/pending; `make drift-codes` records the whole grid of codes, `make
+       drift-samples` and `make drift-samples-cold` the samples (Drift at fixed codes, On the
+       cells as built), and doc/tracking_sensitivity.py the part's term.
    * - N2
      - The drift bench varied temperature and supply one at a time, two crossing labels
        collided, and from 1.8 to 1.62 V f0 fell by 0.5% (iref pin) and 0.6 to 1.0% (tracking).

@@ -14,8 +14,10 @@ figure is untrimmed. f0 and the peak gain are read from the whole-decade magnitu
 (15 to 150 kHz, 400 points a decade) and not from the trim probe, because the probe's sweep
 of 47.6 to 56 kHz does not bracket an f0 that has moved by more than 7%.
 
-The tables below were run before ota_hi's output resistance, the buffer and the gin to gf1
-ratio were reworked. `make drift` was run again on the reworked design, and gave the same
+The last section, On the cells as built, holds the runs on the cells with the gain code and
+the self-cascoded bias and DAC; the sections before it keep the runs of earlier cells as they
+were. The tables below were run before ota_hi's output resistance, the buffer and the gin to
+gf1 ratio were reworked. `make drift` was run again on the reworked design, and gave the same
 codes and changes within 0.5% of f0 (+18.84% at -40 C and -11.72% at 85 C with the iref pin,
 -0.58% and -0.75% with the tracking reference); the datasheet (Drift at fixed codes) holds
 that run. The track_drift bench of the last sign-off run gave 0.75% (tt), 1.21% (ss) and
@@ -625,7 +627,8 @@ Over mismatch samples
 first.
 
 Change of f0 from its value at 27 C and 1.8 V over the 40 samples (track_drift bench, tt,
-extracted core, 40 of 40 runs completed; the trims landed on strings 4 and 5):
+extracted core, 40 of 40 runs completed; the trims landed on strings 4 and 5; run before the
+crossings, the gain code and the self-cascodes, and run again in On the cells as built below):
 
 .. list-table::
    :header-rows: 1
@@ -678,3 +681,154 @@ law, which a trim at 27 C cannot see. The supply figures hardly spread. A sample
 by 2.63% from 27 to -40 C moves by about 0.04% per kelvin, so it uses up the 0.65% that the
 trim leaves after about 17 K. The modem should therefore re-trim the section after a change
 of about 15 K in the tracking mode, not the 30 K that the nominal part allows.
+
+On the cells as built
+---------------------
+
+Every run of this section is on the cells with the gain code and the self-cascodes of bias and
+idac (extracted core, schematic leaves). The trims at tt land on string 5, DAC 12, gain 14.
+
+`make drift` at tt, change of f0 from 27 C and 1.8 V (drift and track_drift benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - iref pin
+     - tracking reference
+   * - -40 C
+     - +18.57%
+     - -0.67%
+   * - 0 C
+     - +6.66%
+     - +0.01%
+   * - 60 C
+     - -7.09%
+     - -0.45%
+   * - 85 C
+     - -11.86%
+     - -1.02%
+   * - 1.62 V
+     - +0.02%
+     - -0.11%
+   * - 1.98 V
+     - -0.15%
+     - -0.03%
+   * - -40 C, 1.62 V
+     - +18.76%
+     - -0.58%
+   * - -40 C, 1.98 V
+     - +18.29%
+     - -0.81%
+   * - 85 C, 1.62 V
+     - -11.99%
+     - -1.49%
+   * - 85 C, 1.98 V
+     - -11.96%
+     - -0.98%
+
+The supply term is now +0.02% with the iref pin and -0.11% with the tracking reference at
+1.62 V, where it was -0.46% and -0.66% (Crossings and the supply term), and the tracking
+drift with the crossings is 1.49%, at 85 C and 1.62 V. The datasheet (Drift at fixed codes)
+gives the ss and ff processes and the forced codes from the last clean-clone sign-off run.
+
+`make drift-codes` at tt in the tracking mode, with the codes forced at every string where
+parts land and DAC 0, 16 and 31 at gain code 16, the eleven points of each code in one ngspice
+process and eight codes side by side, took about 12 minutes of wall time on the 8-core host.
+Change of f0 from its value at 27 C and 1.8 V (drift_codes bench, tt, extracted core,
+schematic leaves):
+
+.. csv-table::
+   :header: "codes", "f0 at 27 C", "largest", "-40 C", "85 C", "1.62 V", "-40 C, 1.62 V", "85 C, 1.62 V"
+
+   "(2, 0)", 33.45 kHz, 1.79%, +0.42%, -1.55%, +0.04%, +0.67%, -1.79%
+   "(2, 16)", 37.65 kHz, 2.32%, +0.93%, -1.83%, -0.05%, +1.09%, -2.32%
+   "(2, 31)", 41.21 kHz, 2.88%, +1.30%, -2.01%, -0.14%, +1.39%, -2.88%
+   "(3, 0)", 37.02 kHz, 1.64%, +0.04%, -1.36%, +0.00%, +0.24%, -1.64%
+   "(3, 16)", 41.72 kHz, 2.19%, +0.57%, -1.66%, -0.09%, +0.69%, -2.19%
+   "(3, 31)", 45.71 kHz, 2.75%, +0.96%, -1.86%, -0.18%, +1.02%, -2.75%
+   "(4, 0)", 41.54 kHz, 1.32%, -0.49%, -1.08%, +0.02%, -0.30%, -1.32%
+   "(4, 16)", 46.91 kHz, 1.87%, +0.05%, -1.39%, -0.06%, +0.18%, -1.87%
+   "(4, 31)", 51.48 kHz, 2.44%, +0.46%, -1.61%, -0.15%, +0.53%, -2.44%
+   "(5, 0)", 47.22 kHz, 1.29%, -1.09%, -0.77%, -0.04%, -0.95%, -1.07%
+   "(5, 16)", 53.44 kHz, 1.63%, -0.53%, -1.10%, -0.12%, -0.46%, -1.63%
+   "(5, 31)", 58.74 kHz, 2.22%, -0.10%, -1.34%, -0.21%, -0.08%, -2.22%
+   "(6, 0)", 54.79 kHz, 2.08%, -1.93%, -0.32%, -0.07%, -1.84%, -0.63%
+   "(6, 16)", 62.22 kHz, 1.44%, -1.34%, -0.66%, -0.15%, -1.32%, -1.20%
+   "(6, 31)", 68.56 kHz, 1.79%, -0.88%, -0.92%, -0.22%, -0.91%, -1.79%
+   "(7, 0)", 65.14 kHz, 3.07%, -3.00%, +0.28%, -0.16%, -3.02%, -0.11%
+   "(7, 16)", 74.29 kHz, 2.47%, -2.40%, -0.08%, -0.25%, -2.47%, -0.70%
+   "(7, 31)", 82.13 kHz, 2.03%, -1.91%, -0.37%, -0.32%, -2.03%, -1.29%
+
+The reference current is the same at every code (0.759 uA at -40 C, 1.002 uA at 27 C and
+1.210 uA at 85 C), and T of ota_hi at 27 C runs from 2.07 at (7, 0) to 6.52 at (2, 31). The
+law tilts with T as before the self-cascodes (Drift against code): f0 rises toward -40 C at
+high T and falls at low T, and the order reverses at 85 C. The supply term is now -0.32 to
++0.04% at every code, where it was -0.53 to -0.88%. With the crossings three codes meet
+1.5%, (5, 0) at 1.29%, (4, 0) at 1.32% and (6, 16) at 1.44%, and the largest change is 3.07%
+at (7, 0), at -40 C and 1.98 V.
+
+Over mismatch samples, tracking mode, each part trimmed at 27 C and 1.8 V first: 40 samples at
+tt (`make drift-samples`, 40 of 40 runs completed) and 10 samples at ss_cold of signoff's seed
+7, a draw that the sign-off does not use (`make drift-samples-cold`, 10 of 10 completed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - tt: min, mean, max
+     - tt: sigma
+     - ss_cold: min, mean, max
+     - ss_cold: sigma
+   * - -40 C, 1.8 V
+     - -2.87, -0.37, +2.03%
+     - 1.42%
+     - -0.92, -0.22, +0.96%
+     - 0.59%
+   * - 0 C, 1.8 V
+     - -0.76, +0.11, +0.93%
+     - 0.48%
+     - -0.04, +0.20, +0.62%
+     - 0.21%
+   * - 60 C, 1.8 V
+     - -1.35, -0.53, +0.31%
+     - 0.47%
+     - -1.10, -0.68, -0.46%
+     - 0.21%
+   * - 85 C, 1.8 V
+     - -2.48, -1.16, +0.20%
+     - 0.76%
+     - -2.13, -1.45, -1.09%
+     - 0.34%
+   * - 27 C, 1.62 V
+     - -0.19, -0.13, -0.08%
+     - 0.03%
+     - -0.24, -0.21, -0.19%
+     - 0.02%
+   * - 85 C, 1.62 V
+     - -3.41, -1.78, -0.39%
+     - 0.91%
+     - -3.00, -2.33, -1.92%
+     - 0.37%
+   * - largest change
+     - 1.21, 2.11, 3.41%
+     - 0.74%
+     - 1.92, 2.33, 2.996%
+     - 0.37%
+
+At tt the parts landed on string 4 (13, DAC 23 to 30) and string 5 (27, DAC 11 to 23), and
+the spread follows the string. Those on string 4 rise by 1.47% at -40 C (sigma 0.40%) and fall
+by 2.14% at 85 C (sigma 0.21%); those on string 5 fall by 1.25% at -40 C (sigma 0.70%) and by
+0.68% at 85 C (sigma 0.36%). The nominal part with its codes forced there (the grid above)
+changes at -40 C by about +0.1 to +0.5% on string 4 and -0.3 to -0.8% on string 5, so the code
+term makes about a third of the split of 2.7% between the two groups, and the rest is the
+part's own term, which goes with the string a part lands on. Within one string the sigma is
+0.4 to 0.7% at -40 C and 0.2 to 0.4% at 85 C. At ss_cold every part landed on string 6, and
+the sigma is 0.59% at -40 C and 0.34% at 85 C.
+
+Against the budget of the plan (Architecture, Tracking law at every trim code): the sigma of
+the change at tt is 1.42% at -40 C and 0.76% at 85 C against 0.5% at each end, and 7 of the
+40 parts at tt drift by more than the 3% that every part must meet, the largest by 3.41% at
+85 C and 1.62 V. Both stand in signoff/pending (tracking_drift_sigma). The record of 40
+samples before these cells (Over mismatch samples) gave sigmas of 1.26% and 0.66%.
+

@@ -110,11 +110,33 @@ the modes:
 | wakeup_f0 | within 0.1% | +0.0002% | wakeup_tone | tt |
 
 The datasheet (Tracking mode) gives the rows of the tracking mode and of power-down with
-iref_sel high. All are met but two drift rows at 1.5%: drift_tracking_nominal, 1.49% (tt),
-2.30% (ss) and 2.04% (ff) at each process's own codes, and drift_tracking_codes, 2.78% at
-string 7, DAC 7 and 2.88% at string 2, DAC 31 (track_drift and track_drift_codes benches, with
-the four crossings of temperature and supply). Both stand in signoff/pending after three
-recorded attempts; the drift_tracking row at 3% is met at 2.30%.
+iref_sel high. All are met but two drift rows at 1.5%, which stand in signoff/pending after
+three recorded attempts.
+
+### Drift in the tracking mode
+
+f0 after one trim at 27 C and 1.8 V, with the codes held over -40 to 85 C, 1.62 to 1.98 V and
+the four crossings of the two (largest change, extracted core):
+
+| part | largest change | worst point | run | row |
+|---|---|---|---|---|
+| tt, (5, 12, 14) | 1.49% | 85 C, 1.62 V | track_drift, last clean-clone sign-off run | drift_tracking_nominal, 1.5% (met here) |
+| ss, (6, 22, 14) | 2.30% | 85 C, 1.62 V | the same | drift_tracking 3% (met), drift_tracking_nominal 1.5% (open) |
+| ff, (2, 26, 16) | 2.04% | 85 C, 1.62 V | the same | the same |
+| tt, forced (7, 7) | 2.78% | -40 C, 1.98 V | track_drift_codes, the same run | drift_tracking_codes, 1.5% (open) |
+| tt, forced (2, 31) | 2.88% | 85 C, 1.62 V | the same | the same |
+| 40 samples at tt | 1.21 to 3.41%, 7 over 3%; sigma 1.42% at -40 C, 0.76% at 85 C | | `make drift-samples` | budget 0.5% sigma (open, tracking_drift_sigma) |
+| 10 samples at ss_cold, seed 7 | 1.92 to 2.996%; sigma 0.59% at -40 C, 0.34% at 85 C | | `make drift-samples-cold` | record |
+
+The supply term, f0 from 1.8 to 1.62 V at 27 C, is -0.11% (tt), -0.20% (ss) and -0.12% (ff)
+in the tracking mode and +0.02%, -0.07% and +0.02% with the iref pin (supply_term_tracking and
+supply_term, 0.3%, met), since the bias master sink, its reference diode and the DAC's i_vg
+source are self-cascodes. The code term is the weight of the string's R1 against the pairs'
+share of 1/Gm: from 27 to -40 C R1 falls by 4.4% and the pairs' share rises by 7 to 10% under
+one reference current, so f0 falls toward -40 C on the upper strings, where R1 weighs little,
+and toward 85 C on the lower ones. At tt the samples' spread follows the string each part
+lands on. The datasheet (Drift at fixed codes) gives every point and doc/tracking_law.rst the
+attempts.
 
 ## Sign-off
 
@@ -185,6 +207,7 @@ failures included, are kept in doc/:
 | doc/design_review.rst | the review of the architecture and what covers each finding |
 | doc/failures.rst | design failures met so far, with cause and fix |
 | doc/tracking_study.rst | the reference level against T, IB/Gm and reach per corner, worked out before the circuit |
+| doc/tracking_law.rst, doc/tracking_sensitivity.py | the tracking law at every trim code: the code term, the part's own term with the mismatch taken out of one group at a time, the attempts and what was kept |
 | doc/trim_range.rst, doc/calibration.rst, doc/untrimmed.rst, doc/linearity.rst, doc/drift.rst, doc/cascade.rst, doc/crossings.rst | the records outside CI |
 | records/trim_codes.csv | the codes, probes and phases of every trim of the last sign-off run |
 | records/peak_gain_sigma/ | the three attempts on the sigma of the peak gain, with their runs |

@@ -445,40 +445,90 @@ record.
 
 ## Drift at fixed codes, untrimmed
 
-The section was trimmed at 27 C and 1.8 V, and the codes were held while the temperature and
-then the supply moved, once with iref_sel low and once high (`make drift`, drift and
-track_drift benches, tt, extracted core). Both trims landed on string 5, DAC 12. Every figure
-is untrimmed and is the change of f0 from its value at 27 C and 1.8 V.
+The section was trimmed at 27 C and 1.8 V, and the codes were held while the temperature, the
+supply and their four crossings moved, once with iref_sel low and once high (`make drift`,
+drift and track_drift benches, tt, extracted core). Both trims landed on string 5, DAC 12,
+gain 14. Every figure is untrimmed and is the change of f0 from its value at 27 C and 1.8 V.
 
 | condition | iref pin | tracking reference |
 |---|---|---|
-| -40 C, 1.8 V | +18.84% | -0.58% |
-| 0 C, 1.8 V | +6.68% | -0.02% |
-| 60 C, 1.8 V | -7.03% | -0.30% |
-| 85 C, 1.8 V | -11.72% | -0.75% |
-| 27 C, 1.62 V | -0.46% | -0.66% |
-| 27 C, 1.98 V | +0.26% | +0.42% |
-| f0 at 27 C, 1.8 V | 51.86 kHz | 51.94 kHz |
+| -40 C, 1.8 V | +18.57% | -0.67% |
+| 0 C, 1.8 V | +6.66% | +0.01% |
+| 60 C, 1.8 V | -7.09% | -0.45% |
+| 85 C, 1.8 V | -11.86% | -1.02% |
+| 27 C, 1.62 V | +0.02% | -0.11% |
+| 27 C, 1.98 V | -0.15% | -0.03% |
+| -40 C, 1.62 V | +18.76% | -0.58% |
+| -40 C, 1.98 V | +18.29% | -0.81% |
+| 85 C, 1.62 V | -11.99% | -1.49% |
+| 85 C, 1.98 V | -11.96% | -0.98% |
+| f0 at 27 C, 1.8 V | 51.89 kHz | 51.95 kHz |
 
-The tracking reference holds f0 within 1.21% at the ss process and 0.94% at ff as well
-(track_drift bench at ss_cold and ff_cold in the last sign-off run, each trimmed at 27 C and
-1.8 V on its own process, res and cap corner, drift_tracking row). Its worst point is 85 C at
-ss, -1.21%. The peak gain moves by 0.05 dB at most in either mode.
+The peak gain moves by 0.09 dB at most with the iref pin and 0.10 dB with the tracking
+reference.
 
 ![f0 against temperature at fixed codes in both modes](drift.png)
 
 `make drift` (doc/plot_drift.py) draws the plot from the two benches.
 
+In the tracking mode at each process, trimmed at 27 C and 1.8 V on its own process, res and
+cap corner, and at the extreme codes where parts land, forced without a trim (track_drift and
+track_drift_codes benches of the last clean-clone sign-off run, extracted core):
+
+| condition | tt, (5, 12, 14) | ss, (6, 22, 14) | ff, (2, 26, 16) | tt, forced (7, 7) | tt, forced (2, 31) |
+|---|---|---|---|---|---|
+| -40 C, 1.8 V | -0.67% | -0.12% | +0.20% | -2.74% | +1.30% |
+| 0 C, 1.8 V | +0.01% | +0.23% | +0.28% | -0.70% | +0.67% |
+| 60 C, 1.8 V | -0.45% | -0.71% | -0.62% | +0.25% | -1.08% |
+| 85 C, 1.8 V | -1.02% | -1.50% | -1.20% | +0.11% | -2.01% |
+| 27 C, 1.62 V | -0.11% | -0.20% | -0.12% | -0.20% | -0.14% |
+| 27 C, 1.98 V | -0.03% | +0.02% | -0.04% | +0.04% | -0.05% |
+| -40 C, 1.62 V | -0.58% | -0.13% | +0.30% | -2.77% | +1.39% |
+| -40 C, 1.98 V | -0.81% | -0.19% | +0.05% | -2.78% | +1.14% |
+| 85 C, 1.62 V | -1.49% | -2.30% | -2.04% | -0.37% | -2.88% |
+| 85 C, 1.98 V | -0.98% | -1.41% | -1.15% | +0.22% | -1.98% |
+| largest change | 1.49% | 2.30% | 2.04% | 2.78% | 2.88% |
+
+The rows are drift_tracking (3%, met), drift_tracking_nominal and drift_tracking_codes (1.5%,
+open, signoff/pending) and supply_term_tracking (0.3% at 1.62 V, met). With the iref pin f0
+moves by +0.02% (tt), -0.07% (ss) and +0.02% (ff) from 1.8 to 1.62 V at the trimmed codes
+(drift_supply bench, supply_term row).
+
+The code term: Gm of each OTA is 1/(n (R1 + 2 Ut/IB)), and from 27 to -40 C the string's R1
+falls by 4.4% while the pairs' share of 1/Gm rises by 7 to 10% at the same reference current
+(ota bench). The weight of R1 is T, about 2 at string 7 and low DAC codes and about 6 at
+string 2 and DAC 31, so f0 at fixed codes falls toward -40 C on the upper strings and toward
+85 C on the lower ones. The two terms would hold under different current laws, and one DAC
+code feeds both, so the reference's law is their compromise at the T of tt's codes (Tracking
+law at every trim code, doc/tracking_law.rst). Over the whole grid of codes where parts land,
+strings 2 to 7 at DAC 0, 16 and 31 (`make drift-codes`, drift_codes bench, tt, gain code 16),
+the largest change with the crossings runs from 1.29% at (5, 0) to 3.07% at (7, 0), and the
+change at 1.62 V from -0.32 to +0.04%; Drift at fixed codes (doc/drift.rst, On the cells as
+built) gives every code.
+
+Over mismatch samples in the tracking mode, each trimmed at 27 C and 1.8 V (track_drift bench,
+extracted core):
+
+| draw | parts | change at -40 C, mean and sigma | at 85 C | largest change with the crossings |
+|---|---|---|---|---|
+| tt, 40 samples (`make drift-samples`) | 13 on string 4, 27 on string 5 | -0.37%, 1.42% | -1.16%, 0.76% | 1.21 to 3.41%, 7 over 3% |
+| ss_cold, 10 samples of seed 7 (`make drift-samples-cold`) | all on string 6 | -0.22%, 0.59% | -1.45%, 0.34% | 1.92 to 2.996% |
+
+At tt the spread follows the string each part lands on: the 13 parts on string 4 rise by
+1.47% at -40 C (sigma 0.40%) and fall by 2.14% at 85 C, the 27 on string 5 fall by 1.25% at
+-40 C (sigma 0.70%) and by 0.68% at 85 C. The nominal part forced to those codes moves by only
++0.1 to +0.5% and -0.3 to -0.8% at -40 C, so the code term makes about a third of that split
+and the part's own term the rest. The sigmas miss the 0.5% of the tracking-drift budget at
+both ends, and 7 of the 40 parts drift by more than 3% (signoff/pending, tracking_drift_sigma).
+
 The trim leaves up to half a DAC step, about 0.35%, so the drift may use 0.65% before the 1%
 row is missed. With iref_sel low, Gm of ota_hi falls by a factor of 1.35 from -40 to 85 C,
 because R1 rises with temperature while the DAC current stays flat, and the section must be
-re-trimmed after every change of about 2 K near -40 C and 3 K near 85 C. With iref_sel high the
-steepest slope is 0.02% per kelvin (ss, above 27 C), so a re-trim is needed after a change of
-about 30 K, and a trim at 27 C holds from -40 to 60 C at all three processes. Over 40 mismatch
-samples at tt the largest change was 0.68 to 2.63% (mean 1.40%, `make drift-samples`, run
-before the output-stage rework and not run again), widest at -40 C, so in the field the section should be re-trimmed after a change of about 15 K. The
-supply is not part of this interval, because the modem trims at its own supply. Drift at
-fixed codes explains the record.
+re-trimmed after every change of about 2 K near -40 C and 3 K near 85 C. With iref_sel high
+the nominal part at tt moves by at most 0.02% per kelvin, but the worst of the 40 samples at
+tt moves by about 0.04% per kelvin between 27 and 85 C, so in the field the section should
+be re-trimmed after a change of about 15 K. The supply is not part of this interval, because
+the modem trims at its own supply. Drift at fixed codes (doc/drift.rst) explains the record.
 
 ## Linearity
 
