@@ -522,12 +522,12 @@ moves by 0.0015 deg. A probe takes about 11% more time.
 Trim cost in CI
 ---------------
 
-A clean-clone run of .ci/run took 44.8 minutes (2,689 s wall, 11,576 s user CPU) on the
-8-core host, against 30. About 95 trims of seven to nine probes each made most of it, and
-after the entry above every probe ran a 60 us transient, which only the tracking mode needs.
-Five and two sign-off runs at a time left cores idle: 24 copies of one probe (ss_cold, codes
-(4, 29), gain 19) took 41 s five at a time, 36 s six, 29 s seven and 27 s eight, so eight at
-once do more work in the hour although each takes about 1.4 times its time alone.
+The project's CI run of .ci/run took 44.8 minutes (2,689 s wall, 11,576 s user CPU), against
+30. About 95 trims of 5 to 12 probes each made most of it, and after the entry above every
+probe ran a 60 us transient, which only the tracking mode needs. Five and two sign-off runs at
+a time left cores idle: 24 copies of one probe (ss_cold, codes (4, 29), gain 19) took 41 s
+five at a time, 36 s six, 29 s seven and 27 s eight, so eight at once finish the same work
+sooner, although each takes about 1.4 times as long as alone.
 
 One probe alone at ss_cold, codes (4, 29), gain 19, extracted core (user CPU):
 
@@ -552,3 +552,6 @@ source, and the decks of the probe, the sweeps, the reference bench, the drift p
 CM loop use KLU. The trim bench at ss_cold went from 92 s to 52 s (nine probes, alone on the
 machine, extracted core), with the same codes, f0 within 0.0001% and peak gain within
 0.0002 dB. The section's configuration runs seven at a time and the core's one, side by side.
+Clean-clone runs of .ci/run then took 18.9 and 20.7 minutes (1,135 and 1,240 s wall, 5,977
+and 6,603 s user CPU), the section's spec check 792 and 855 s and its planted faults 328 and
+360 s.
