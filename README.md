@@ -181,7 +181,8 @@ output. The datasheet (Production trim) describes the search and the tester's li
 
 `make sim BENCH=tone CORNER=ss_hot` runs one bench at one corner, and `make blocks` runs the
 block benches at every corner. The records outside CI are make targets, and their results,
-failures included, are kept in doc/:
+failures included, are kept in doc/. The targets that draw a plot (`make plots`, `make drift`,
+`make linearity`) need matplotlib, which .ci/run does not install, because CI draws none:
 
 | target | record | document |
 |---|---|---|
