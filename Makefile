@@ -144,7 +144,8 @@ drift-samples:
 		--out build/records/track_drift_samples
 
 # the tracking drift over 10 mismatch samples at ss_cold on a draw that the sign-off does not
-# use (signoff's --seed), recorded in doc/drift.rst
+# use (signoff's --seed), recorded in doc/drift.rst; it exits non-zero while the nominal part
+# misses drift_tracking_nominal at ss_cold, which the record shows
 drift-samples-cold:
 	mkdir -p build/records
 	signoff sim records/meisa_band.toml track_drift --corner ss_cold --samples 10 --seed 7 -j 8 \

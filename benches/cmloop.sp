@@ -11,14 +11,10 @@ vinn inn_drv 0 0.9
 
 .control
 set num_threads=1
-* operating point as in the trim probe (benches/probe.sp): a transient from rest, 40 us
-* long with the iref pin and 60 us with the tracking reference
+* operating point as in the trim probe with the iref pin, which this deck holds (iref_sel=0):
+* a transient from rest of 40 us (benches/probe.sp)
 option klu
-if @viref_sel[dc] > 0
-  optran 0 0 0 200n 60u 0
-else
-  optran 0 0 0 200n 40u 0
-end
+optran 0 0 0 200n 40u 0
 alter vvcm acmag=1
 ac dec 40 10k 200meg
 

@@ -548,8 +548,9 @@ about 0.02%, and no probe settled to a wrong state.
 
 Fix: the decks that take their operating point from a transient from rest run it 40 us with
 the iref pin and 60 us with the tracking reference, chosen in the deck by the iref_sel
-source, and the decks of the probe, the sweeps, the reference bench, the drift points and the
-CM loop use KLU. The trim bench at ss_cold went from 92 s to 52 s (nine probes, alone on the
+source; the CM-loop deck, which holds iref_sel low, runs 40 us alone, and tests/test_spice.py
+checks every such deck. The decks of the probe, the sweeps, the reference bench, the drift
+points and the CM loop use KLU. The trim bench at ss_cold went from 92 s to 52 s (nine probes, alone on the
 machine, extracted core), with the same codes, f0 within 0.0001% and peak gain within
 0.0002 dB. The section's configuration runs seven at a time and the core's one, side by side.
 Clean-clone runs of .ci/run then took 18.9 and 20.7 minutes (1,135 and 1,240 s wall, 5,977

@@ -250,3 +250,24 @@ def test_real_ngspice_interactive_divider(tmp_path):
         ngspice.step(["alter v1 dc = 4"])
         second = ngspice.step(commands, expect=("vmid",))
     assert (first["vmid"], second["vmid"]) == (pytest.approx(0.5), pytest.approx(1.0))
+
+
+def test_tracking_mode_decks_settle_60_us_and_iref_decks_40_us():
+    """Every deck that takes its operating point from a transient from rest runs it 60 us
+    with the tracking reference (Design failures, Probe operating point in the tracking
+    mode): either it branches on the iref_sel source, or it holds iref_sel=0 and runs 40 us."""
+    checked = 0
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        lines = [line.strip() for line in deck.read_text().splitlines()]
+        at = [i for i, line in enumerate(lines) if line.startswith("optran")]
+        if not at:
+            continue
+        checked += 1
+        if "iref_sel=0" in " ".join(line for line in lines if line.startswith(("+", ".param"))):
+            assert [lines[i] for i in at] == ["optran 0 0 0 200n 40u 0"], deck.name
+            continue
+        assert len(at) == 2, deck.name
+        i = at[0]
+        assert lines[i - 1:i + 4] == ["if @viref_sel[dc] > 0", "optran 0 0 0 200n 60u 0", "else",
+                                      "optran 0 0 0 200n 40u 0", "end"], deck.name
+    assert checked >= 8
