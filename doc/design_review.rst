@@ -380,8 +380,8 @@ signoff/pending.
        (about 25% less CPU than separate runs), and the forced codes run side by side.
        The transient operating point runs 40 us with the iref pin and 60 us only with the
        tracking reference, the probe decks use KLU, and eight sign-off runs go at a time
-       (Design failures, Trim cost in CI): clean-clone runs of .ci/run took 18.9 and 20.7
-       minutes (5,977 and 6,603 s user CPU), where the project's CI run before these changes
+       (Design failures, Trim cost in CI): clean-clone runs of .ci/run took 18.9 to 22.0
+       minutes (5,977 to 7,114 s user CPU), where the project's CI run before these changes
        took 44.8.
      - the CI time printed by .ci/run (README, Sign-off time).
    * - D1 to D5

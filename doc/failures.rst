@@ -553,6 +553,6 @@ checks every such deck. The decks of the probe, the sweeps, the reference bench,
 points and the CM loop use KLU. The trim bench at ss_cold went from 92 s to 52 s (nine probes, alone on the
 machine, extracted core), with the same codes, f0 within 0.0001% and peak gain within
 0.0002 dB. The section's configuration runs seven at a time and the core's one, side by side.
-Clean-clone runs of .ci/run then took 18.9 and 20.7 minutes (1,135 and 1,240 s wall, 5,977
-and 6,603 s user CPU), the section's spec check 792 and 855 s and its planted faults 328 and
-360 s.
+Three clean-clone runs of .ci/run then took 18.9, 20.7 and 22.0 minutes (1,135 to 1,318 s
+wall, 5,977 to 7,114 s user CPU), the section's spec check 792 to 945 s and its planted faults
+328 to 360 s.

@@ -154,13 +154,14 @@ under build/, runs `make test` and prints the wall and CPU time of the whole run
 
 ### Sign-off time
 
-The last clean-clone run (8 cores, empty HOME) took 20.7 minutes (1,240 s wall) and 6,603 s
-user and 182 s system CPU. meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN: its
-spec check took 855 s and its planted faults 360 s, all five caught, and the two rows that
+The last clean-clone run (8 cores, empty HOME) took 22.0 minutes (1,318 s wall) and 7,114 s
+user and 185 s system CPU. meisa_core ended SIGNOFF PASS. meisa_band ended SIGNOFF OPEN: its
+spec check took 945 s and its planted faults 354 s, all five caught, and the two rows that
 failed, drift_tracking_nominal and drift_tracking_codes, stand in signoff/pending with three
-recorded attempts each. The clean-clone run before it, of the same design and rows, took 18.9
-minutes (1,135 s wall, 5,977 s user CPU) and gave the same figure in every row. The
-project's CI run before these two, of the same rows with every transient operating point 60 us
+recorded attempts each. Two clean-clone runs before it, of the same rows and circuits, took
+18.9 and 20.7 minutes (1,135 and 1,240 s wall, 5,977 and 6,603 s user CPU), and all three gave
+the same figure in every row. The
+project's CI run before these, of the same rows with every transient operating point 60 us
 long, Sparse 1.3 and five and two runs at a time, took 44.8 minutes (2,689 s wall, 11,576 s
 user CPU) and ended SIGNOFF FAIL on a pending row under which nothing failed any more. Design failures, Trim cost in CI, gives what changed. About 95 trims
 run in a sign-off, each of 5 to 12 probes with the gain search and, at the corners, the reach
